@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* steady.inc: enabled macro at the centre code, bypass open
+* ----------------------------------------------------------------------------
+
+vccd   vccd   0      {vccd}
+ven    en_s   0      {vccd}
+vbyp   byp_s  0      0
+vt0    t0_s   0      0
+vt1    t1_s   0      0
+vt2    t2_s   0      0
+vt3    t3_s   0      {vccd}

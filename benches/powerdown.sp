@@ -1,0 +1,30 @@
+* sitreftrim power-down current, EN low, TRIM at 1111, output held low
+
+.include ../cells/sitreftrim_analog.spice
+.include include/pins.inc
+
+xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+vdda   vdda   0      {vdd}
+vccd   vccd   0      {vccd}
+ven    en_s   0      0
+vbyp   byp_s  0      {vccd}
+vt0    t0_s   0      {vccd}
+vt1    t1_s   0      {vccd}
+vt2    t2_s   0      {vccd}
+vt3    t3_s   0      {vccd}
+
+.tran 10n 20u
+.meas tran ipd_avg avg i(vdda) from=15u to=20u
+.meas tran vref_pd max v(vref) from=15u to=20u
+
+.control
+run
+let ipd_na = -ipd_avg*1e9
+let vref_pd_mv = vref_pd*1e3
+print ipd_na vref_pd_mv
+.endc
+.end

@@ -1,0 +1,23 @@
+* sitreftrim supply rejection at 10 kHz, centre code, filter active
+
+.include ../cells/sitreftrim_analog.spice
+.include include/pins.inc
+.include include/steady.inc
+
+* ----------------------------------------------------------------------------
+* Supply and macro
+* ----------------------------------------------------------------------------
+vdda   vdda   0      dc {vdd} ac 1
+xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+
+.control
+op
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
+  echo Error: filter node off its operating point
+end
+ac dec 20 1k 100k
+meas ac gain_10k find vdb(vref) at=10k
+let psr_10k_db = -gain_10k
+print psr_10k_db
+.endc
+.end

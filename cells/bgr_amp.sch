@@ -1,0 +1,158 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+bgr_amp.sch: folded-cascode error amplifier of the core loop
+------------------------------------------------------------} -40 -260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdda}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vssa}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -300 160 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=bias}
+C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=en}
+T {Input pair and tail} 0 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=f1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
+T {LVT, large area for offset and flicker} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=f2}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
+C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=vssa}
+T {matched to M1} 420 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT L=4 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=tail}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=bias}
+C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=vssa}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vssa}
+T {tail, 4x bias, 5 uA} 780 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=bias}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=bias}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=vssa}
+C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=vssa}
+T {bias diode, 1.25 uA in} 1140 -10 0 0 0.2 0.2 {}
+T {Folding sources and cascodes} 0 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3 L=4 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=vdda}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=pb}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=f1}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vdda}
+T {5 uA, never below the tail current} 60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M4 L=4 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 230 0 1 {name=l21 lab=vdda}
+C {devices/lab_pin.sym} 340 260 0 0 {name=l22 lab=pb}
+C {devices/lab_pin.sym} 380 290 0 1 {name=l23 lab=f2}
+C {devices/lab_pin.sym} 380 260 0 1 {name=l24 lab=vdda}
+T {matched to M3} 420 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 230 0 1 {name=l25 lab=f1}
+C {devices/lab_pin.sym} 700 260 0 0 {name=l26 lab=pc}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l27 lab=o1}
+C {devices/lab_pin.sym} 740 260 0 1 {name=l28 lab=vdda}
+T {cascode, 2.5 uA} 780 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M6 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 230 0 1 {name=l29 lab=f2}
+C {devices/lab_pin.sym} 1060 260 0 0 {name=l30 lab=pc}
+C {devices/lab_pin.sym} 1100 290 0 1 {name=l31 lab=out}
+C {devices/lab_pin.sym} 1100 260 0 1 {name=l32 lab=vdda}
+T {cascode, 2.5 uA} 1140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M7 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l33 lab=o1x}
+C {devices/lab_pin.sym} 1420 260 0 0 {name=l34 lab=o1}
+C {devices/lab_pin.sym} 1460 290 0 1 {name=l35 lab=vssa}
+C {devices/lab_pin.sym} 1460 260 0 1 {name=l36 lab=vssa}
+T {self-cascode, lower half} 1500 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l37 lab=outx}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=o1}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l39 lab=vssa}
+C {devices/lab_pin.sym} 1820 260 0 1 {name=l40 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M9 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=o1}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l42 lab=o1}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l43 lab=o1x}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l44 lab=vssa}
+T {self-cascode, upper half} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M10 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 490 0 1 {name=l45 lab=out}
+C {devices/lab_pin.sym} 340 520 0 0 {name=l46 lab=o1}
+C {devices/lab_pin.sym} 380 550 0 1 {name=l47 lab=outx}
+C {devices/lab_pin.sym} 380 520 0 1 {name=l48 lab=vssa}
+T {Gate biases of the folding stage} 0 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPB L=4 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l49 lab=vdda}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l50 lab=pb}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l51 lab=pb}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l52 lab=vdda}
+T {1/4 of M3} 60 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 750 0 1 {name=l53 lab=pb}
+C {devices/lab_pin.sym} 340 780 0 0 {name=l54 lab=bias}
+C {devices/lab_pin.sym} 380 810 0 1 {name=l55 lab=vssa}
+C {devices/lab_pin.sym} 380 780 0 1 {name=l56 lab=vssa}
+T {1.25 uA} 420 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 780 0 0 {name=MPC L=8 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 750 0 1 {name=l57 lab=vdda}
+C {devices/lab_pin.sym} 700 780 0 0 {name=l58 lab=pc}
+C {devices/lab_pin.sym} 740 810 0 1 {name=l59 lab=pc}
+C {devices/lab_pin.sym} 740 780 0 1 {name=l60 lab=vdda}
+T {long L keeps M3, M4 saturated} 780 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 780 0 0 {name=MNC L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 750 0 1 {name=l61 lab=pc}
+C {devices/lab_pin.sym} 1060 780 0 0 {name=l62 lab=bias}
+C {devices/lab_pin.sym} 1100 810 0 1 {name=l63 lab=vssa}
+C {devices/lab_pin.sym} 1100 780 0 1 {name=l64 lab=vssa}
+T {1.25 uA} 1140 770 0 0 0.2 0.2 {}
+T {Power-down} 0 960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MIP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l65 lab=vdda}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l66 lab=en}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l67 lab=enb}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l68 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1040 0 0 {name=MIN L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 1010 0 1 {name=l69 lab=enb}
+C {devices/lab_pin.sym} 340 1040 0 0 {name=l70 lab=en}
+C {devices/lab_pin.sym} 380 1070 0 1 {name=l71 lab=vssa}
+C {devices/lab_pin.sym} 380 1040 0 1 {name=l72 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MPO L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 1010 0 1 {name=l73 lab=vdda}
+C {devices/lab_pin.sym} 700 1040 0 0 {name=l74 lab=en}
+C {devices/lab_pin.sym} 740 1070 0 1 {name=l75 lab=out}
+C {devices/lab_pin.sym} 740 1040 0 1 {name=l76 lab=vdda}
+T {vbp to vdda} 780 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1040 0 0 {name=MPP L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 1010 0 1 {name=l77 lab=vdda}
+C {devices/lab_pin.sym} 1060 1040 0 0 {name=l78 lab=en}
+C {devices/lab_pin.sym} 1100 1070 0 1 {name=l79 lab=pb}
+C {devices/lab_pin.sym} 1100 1040 0 1 {name=l80 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1040 0 0 {name=MPQ L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 1010 0 1 {name=l81 lab=vdda}
+C {devices/lab_pin.sym} 1420 1040 0 0 {name=l82 lab=en}
+C {devices/lab_pin.sym} 1460 1070 0 1 {name=l83 lab=pc}
+C {devices/lab_pin.sym} 1460 1040 0 1 {name=l84 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MND L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1010 0 1 {name=l85 lab=bias}
+C {devices/lab_pin.sym} 1780 1040 0 0 {name=l86 lab=enb}
+C {devices/lab_pin.sym} 1820 1070 0 1 {name=l87 lab=vssa}
+C {devices/lab_pin.sym} 1820 1040 0 1 {name=l88 lab=vssa}
+T {Wire loads} 0 1220 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 1300 0 0 {name=C_out m=1 value=100f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 1270 0 1 {name=l89 lab=out}
+C {devices/lab_pin.sym} 0 1330 0 1 {name=l90 lab=vssa}
+T {wire load estimate} 40 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 360 1300 0 0 {name=C_f1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 360 1270 0 1 {name=l91 lab=f1}
+C {devices/lab_pin.sym} 360 1330 0 1 {name=l92 lab=vssa}
+T {wire load estimate} 400 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1300 0 0 {name=C_f2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 720 1270 0 1 {name=l93 lab=f2}
+C {devices/lab_pin.sym} 720 1330 0 1 {name=l94 lab=vssa}
+T {wire load estimate} 760 1290 0 0 0.2 0.2 {}

@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------------
+* sitreftrim_analog.spice: analog part of the reference, hand-written
+* ----------------------------------------------------------------------------
+* The logic inputs (en, byp, t0 to t3) and core_ok are levels of the VCCD
+* domain; the receivers move them across to VDDA and back. The error
+* amplifier and the buffer sit outside sitreftrim_body so that the loop
+* benches can open either loop with a series probe.
+
+.subckt sitreftrim_analog vdda vssa vccd en byp t0 t1 t2 t3 core_ok vref
+xbody     vdda vssa vccd en byp t0 t1 t2 t3 core_ok
++         va vb vbp ibias_amp vflt ibuf en_a                  sitreftrim_body
+* More branch current lifts vb above va, and a higher vbp cuts the current,
+* so vb goes to the non-inverting input.
+xamp      vdda vssa vb va vbp ibias_amp en_a                  bgr_amp
+xbuf      vdda vssa vflt vref vref ibuf en_a                  vref_buffer
+cw_vref   vref   vssa  100f
+.ends sitreftrim_analog
+
+.subckt sitreftrim_body vdda vssa vccd en byp t0 t1 t2 t3 core_ok
++         va vb vbp ibias_amp vflt ibuf en_a
+
+* ----------------------------------------------------------------------------
+* Domain crossings
+* ----------------------------------------------------------------------------
+xrx_en    vdda vssa vccd en   en_a   level_rx
+xrx_byp   vdda vssa vccd byp  byp_a  level_rx
+xrx_t0    vdda vssa vccd t0   t0_a   level_rx
+xrx_t1    vdda vssa vccd t1   t1_a   level_rx
+xrx_t2    vdda vssa vccd t2   t2_a   level_rx
+xrx_t3    vdda vssa vccd t3   t3_a   level_rx
+* core_ok runs the other way, so the receiver's supplies are swapped
+xrx_ok    vccd vssa vdda core_ok_a core_ok level_rx
+
+* ----------------------------------------------------------------------------
+* Core, start-up, bias, trim and filter
+* ----------------------------------------------------------------------------
+xcore     vdda vssa vbp vbpc va vb vbg                        bgr_core
+xstart    vdda vssa vbg vbp vbpc en_a core_ok_a               bgr_startup
+xbias     vdda vssa vbp vbpc ibias_amp ibuf en_a              bias_gen
+xtrim     vdda vssa vbp vbpc vbg t0_a t1_a t2_a t3_a          ptat_trim
+xfilt     vdda vssa vbg vflt byp_a en_a                       rc_filter
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+cw_vbp    vbp    vssa  60f
+cw_vbpc   vbpc   vssa  60f
+cw_vbg    vbg    vssa  40f
+cw_vflt   vflt   vssa  40f
+cw_ibuf   ibuf   vssa  40f
+
+.ends sitreftrim_body
