@@ -17,6 +17,7 @@ meas tran vbg_end find v(xdut.xbody.vbg) at=19.9u
 meas tran vflt_end find v(xdut.vflt) at=19.9u
 if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
+  quit 1
 end
 meas tran vfinal avg v(vref) from=19u to=20u
 let bad = (abs(v(vref) - vfinal) gt 1e-3) * (time gt 10u)

@@ -17,14 +17,19 @@ vt1    t1_s   0      {vccd}
 vt2    t2_s   0      {vccd}
 vt3    t3_s   0      {vccd}
 
-.tran 10n 20u
-.meas tran ipd_avg avg i(vdda) from=15u to=20u
-.meas tran vref_pd max v(vref) from=15u to=20u
-
 .control
-run
+tran 10n 20u
+meas tran ipd_avg avg i(vdda) from=15u to=20u
+meas tran vref_pd max v(vref) from=15u to=20u
+meas tran vflt_pd max v(xdut.vflt) from=15u to=20u
+* Powered down, the buffer holds the output low and the filter is discharged.
+if vref_pd gt 10e-3
+  echo Error: output not held low in power-down
+  quit 1
+end
 let ipd_na = -ipd_avg*1e9
 let vref_pd_mv = vref_pd*1e3
-print ipd_na vref_pd_mv
+let vflt_pd_mv = vflt_pd*1e3
+print ipd_na vref_pd_mv vflt_pd_mv
 .endc
 .end

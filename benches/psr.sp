@@ -14,6 +14,7 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 op
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
   echo Error: filter node off its operating point
+  quit 1
 end
 ac dec 20 1k 100k
 meas ac gain_10k find vdb(vref) at=10k

@@ -21,7 +21,10 @@ vtrim3  trim3_s 0     {vccd}
 
 .control
 save v(vref) v(ready) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
-tran 5n 590u
+* The run starts from every node at 0 V (uic). With VDDA at 0 the operating
+* point is ill-posed, and the filter resistor's voltage-coefficient model
+* lets Newton land on a state hundreds of volts off that never recovers.
+tran 5n 590u uic
 meas tran final_ramp avg v(vref) from=240u to=250u
 meas tran final_dip avg v(vref) from=410u to=420u
 meas tran final_code avg v(vref) from=580u to=590u
@@ -29,6 +32,7 @@ meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=580u to=590u
 meas tran vflt_end avg v(xdut.xanalog.vflt) from=580u to=590u
 if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
+  quit 1
 end
 
 * the settled value of each stretch
@@ -37,6 +41,7 @@ let ready_high = v(ready) gt vccd_level/2
 let rises = vecmax(ready_high * (time lt 250u)) + vecmax(ready_high * (time gt 260u) * (time lt 420u)) + vecmax(ready_high * (time gt 421u))
 if rises lt 3
   echo Error: READY did not rise in every stretch
+  quit 1
 end
 let ready_error_mv = vecmax(abs(v(vref) - final) * ready_high) * 1e3
 let code_step_mv = (final_code - final_dip) * 1e3

@@ -25,10 +25,12 @@ meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=175u to=180u
 meas tran vflt_end avg v(xdut.xanalog.vflt) from=175u to=180u
 if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
+  quit 1
 end
 let ready_high = v(ready) gt vccd_level/2
 if vecmax(ready_high) lt 1
   echo Error: READY never rose
+  quit 1
 end
 let outside = abs(v(vref) - vfinal) gt 1e-3*vfinal
 let settle_us = (vecmax(outside * time) - 2u) * 1e6
