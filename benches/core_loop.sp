@@ -18,6 +18,11 @@ vprobe vbp    vamp   dc 0 ac 1
 iprobe 0      vbp    dc 0 ac 0
 xbuf   vdda 0 vflt vref vref ibuf en_a                                           vref_buffer
 
+* Each analysis solves its own operating point, and the bandgap has more
+* than one; the node sets steer every solve to the working one.
+.nodeset v(xbody.vbg)=1.0 v(vflt)=1.0 v(vref)=1.0 v(va)=0.65
++        v(vb)=0.65 v(vbp)=0.65 v(xbody.vbpc)=0.5
+
 .control
 op
 if abs(v(vflt) - v(xbody.vbg)) gt 2e-3

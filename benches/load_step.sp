@@ -11,6 +11,11 @@ vdda   vdda   0      {vdd}
 xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 iload  vref   0      pwl(0 0 10u 0 10.01u 20u)
 
+* The bandgap has more than one operating point; the node sets steer the
+* solve to the working one.
+.nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65
++        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5
+
 .control
 tran 2n 20u 0 5n
 meas tran vbg_end find v(xdut.xbody.vbg) at=19.9u

@@ -10,6 +10,11 @@
 vdda   vdda   0      dc {vdd} ac 1
 xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 
+* Each analysis solves its own operating point, and the bandgap has more
+* than one; the node sets steer every solve to the working one.
+.nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65
++        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5
+
 .control
 op
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3

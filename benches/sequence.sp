@@ -6,13 +6,15 @@
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* VDDA ramps in 100 us with EN high, dips to 1.2 V at 250 us, and the code
-* moves from 1000 to 1001 at 420 us.
-vdda    vdda    0     pwl(0 0 100u {vdd} 250u {vdd} 252u 1.2 257u 1.2 259u {vdd})
+* EN is held low for the first microsecond, as the chip's reset logic holds
+* it while VCCD comes up. VDDA ramps in 100 us with EN high, dips to 1.2 V at
+* 260 us, and the code moves from 1000 to 1001 at 445 us. Each stretch's
+* final value is read at least 150 us after its bypass opens.
+vdda    vdda    0     pwl(0 0 100u {vdd} 260u {vdd} 262u 1.2 267u 1.2 269u {vdd})
 vccd    vccd    0     {vccd}
-ven     en_s    0     {vccd}
+ven     en_s    0     pwl(0 0 1u 0 1.001u {vccd})
 vclk    clk_s   0     pulse(0 {vccd} 0 1n 1n 49n 100n)
-vtrim0  trim0_s 0     pwl(0 0 420u 0 420.001u {vccd})
+vtrim0  trim0_s 0     pwl(0 0 445u 0 445.001u {vccd})
 vtrim1  trim1_s 0     0
 vtrim2  trim2_s 0     0
 vtrim3  trim3_s 0     {vccd}
@@ -20,31 +22,50 @@ vtrim3  trim3_s 0     {vccd}
 .csparam vccd_level = {vccd}
 
 .control
-save v(vref) v(ready) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
+save v(vref) v(ready) v(xdut.byp) v(xdut.t0) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
 * The run starts from every node at 0 V (uic). With VDDA at 0 the operating
 * point is ill-posed, and the filter resistor's voltage-coefficient model
 * lets Newton land on a state hundreds of volts off that never recovers.
-tran 5n 590u uic
-meas tran final_ramp avg v(vref) from=240u to=250u
-meas tran final_dip avg v(vref) from=410u to=420u
-meas tran final_code avg v(vref) from=580u to=590u
-meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=580u to=590u
-meas tran vflt_end avg v(xdut.xanalog.vflt) from=580u to=590u
+tran 5n 615u 0 50n uic
+meas tran final_ramp avg v(vref) from=245u to=255u
+meas tran final_dip avg v(vref) from=430u to=440u
+meas tran final_code avg v(vref) from=605u to=615u
+meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=605u to=615u
+meas tran vflt_end avg v(xdut.xanalog.vflt) from=605u to=615u
 if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end
 
-* the settled value of each stretch
-let final = final_ramp * (time lt 250u) + final_dip * (time ge 250u) * (time lt 420u) + final_code * (time ge 420u)
-let ready_high = v(ready) gt vccd_level/2
-let rises = vecmax(ready_high * (time lt 250u)) + vecmax(ready_high * (time gt 260u) * (time lt 420u)) + vecmax(ready_high * (time gt 421u))
+* Bypass openings, one a stretch, each 150 us or more before its final value
+let half = vccd_level/2
+meas tran open_ramp when v(xdut.byp)=$&half fall=1
+meas tran open_dip when v(xdut.byp)=$&half fall=2
+meas tran open_code when v(xdut.byp)=$&half fall=3
+if open_ramp gt 95u or open_dip gt 280u or open_code gt 455u
+  echo Error: a final value read less than 150 us after its bypass opened
+  quit 1
+end
+
+* Output error while READY is high, against each stretch's final value. The
+* code stretch starts when the new code reaches the trim legs, which the
+* sequencer allows only after READY has fallen.
+meas tran code_s when v(xdut.t0)=$&half rise=1 td=445u
+meas tran ready_fall_s when v(ready)=$&half fall=1 td=445u
+let ready_fall_ns = (ready_fall_s - 445u) * 1e9
+let final = final_ramp * (time lt 260u) + final_dip * (time ge 260u) * (time lt code_s) + final_code * (time ge code_s)
+let ready_high = v(ready) gt half
+let rises = vecmax(ready_high * (time lt 260u)) + vecmax(ready_high * (time gt 270u) * (time lt 445u)) + vecmax(ready_high * (time gt 446u))
 if rises lt 3
   echo Error: READY did not rise in every stretch
   quit 1
 end
-let ready_error_mv = vecmax(abs(v(vref) - final) * ready_high) * 1e3
+let error_mv = abs(v(vref) - final) * ready_high * 1e3
+let ready_error_ramp_mv = vecmax(error_mv * (time lt 260u))
+let ready_error_dip_mv = vecmax(error_mv * (time ge 260u) * (time lt code_s))
+let ready_error_code_mv = vecmax(error_mv * (time ge code_s))
+let ready_error_mv = vecmax(error_mv)
 let code_step_mv = (final_code - final_dip) * 1e3
-print ready_error_mv code_step_mv
+print ready_error_mv ready_error_ramp_mv ready_error_dip_mv ready_error_code_mv code_step_mv ready_fall_ns
 .endc
 .end

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from sitreftrim import trim  # noqa: E402
 
-TEMPS = "-40 85 5"
+TEMPS = [float(temp) for temp in range(-40, 86, 5)]
 VFLT_ERROR = 2e-3
 
 
@@ -37,45 +37,91 @@ def deck(header, netlist, vccd):
     lines += [f"vt{bit}    t{bit}_s   0      0" for bit in range(4)]
     lines += [
         "",
+        "* The bandgap has more than one operating point. A .dc sweep of",
+        "* temperature applies node sets at its first point only, so every",
+        "* temperature is a separate op, each steered by them. Gmin stepping",
+        "* can still land on a state with vbg above VDDA, and such a point is",
+        "* solved again by source stepping alone.",
+        ".nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65",
+        "+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5",
+        "",
+        ".option klu",
+        "",
         ".control",
+        "set appendwrite",
         "set wr_singlescale",
-        "set wr_vecnames",
     ]
+    temps = " ".join(f"{temp:g}" for temp in TEMPS)
     for code in trim.CODES:
-        for bit in range(4):
-            lines.append(f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}")
-        lines += [f"dc temp {TEMPS}", f"wrdata code{code}.dat v(vref) v(xdut.vflt) v(xdut.xbody.vbg)", "destroy all"]
+        lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
+        lines += [
+            f"foreach temp_c {temps}",
+            "  option temp = $temp_c",
+            "  op",
+            "  if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3",
+            f"    echo retry {code} $temp_c",
+            "    option gminsteps = 0",
+            "    op",
+            "    option gminsteps = 10",
+            "  end",
+            f"  let code = {code}",
+            "  let temp_now = $temp_c",
+            "  wrdata points.dat code temp_now v(vref) v(xdut.vflt) v(xdut.xbody.vbg)",
+            "  destroy all",
+            "end",
+        ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_code(path):
-    """Rows of (temp, vref, vflt, vbg) that wrdata wrote for one code."""
-    text = path.read_text().split("\n")
-    names = text[0].split()
-    if names[:1] != ["temp-sweep"] or len(names) != 4:
-        raise ValueError(f"{path}: unexpected columns {names}")
-    rows = [[float(word) for word in line.split()] for line in text[1:] if line.strip()]
-    if not rows or any(len(row) != 4 for row in rows):
-        raise ValueError(f"{path}: garbled or empty")
+def read_points(text):
+    """(code, temp, vref, vflt, vbg) rows from wrdata lines, each led by the op plot's scale.
+
+    Every code must appear at every temperature of TEMPS exactly once."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 6:
+            raise ValueError(f"line {number}: {len(words)} columns, not 6")
+        try:
+            values = [float(word) for word in words][1:]
+        except ValueError:
+            raise ValueError(f"line {number}: not a number in {line.strip()!r}") from None
+        code = int(round(values[0]))
+        if code != values[0] or code not in trim.CODES:
+            raise ValueError(f"line {number}: {values[0]} is not a trim code")
+        rows.append((code, *values[1:]))
+    seen = sorted((code, temp) for code, temp, *_ in rows)
+    wanted = sorted((code, temp) for code in trim.CODES for temp in TEMPS)
+    if seen != wanted:
+        raise ValueError(f"{len(rows)} points, not one for each of 16 codes at {len(TEMPS)} temperatures")
     return rows
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
+    # wrdata appends, so a file left by an earlier run must go
+    (folder / "points.dat").unlink(missing_ok=True)
+
+    # Same compatibility mode as the deck benches, and one thread a run
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vccd))
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         sys.exit(f"ngspice failed with exit code {done.returncode}; see trim.log")
 
+    retries = sum(line.startswith("retry ") for line in done.stdout.splitlines())
+    print(f"op_retries = {retries}")
+
     records = []
-    for code in trim.CODES:
-        for temp, vref, vflt, vbg in read_code(folder / f"code{code}.dat"):
-            if abs(vflt - vbg) > VFLT_ERROR or not 0.5 < vflt < 1.5:
-                sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
-            records.append((code, temp, vref))
+    for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text()):
+        if abs(vflt - vbg) > VFLT_ERROR or not 0.5 < vflt < 1.5:
+            sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
+        records.append((code, temp, vref))
     result = trim.figures(trim.curves_from_rows(records))
     with open(folder / "curves.csv", "w") as handle:
         handle.write("code,temp_c,vref_v\n" + "".join(f"{c},{t:g},{v:.9g}\n" for c, t, v in records))

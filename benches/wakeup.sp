@@ -18,8 +18,8 @@ vtrim3  trim3_s 0     {vccd}
 .csparam vccd_level = {vccd}
 
 .control
-save v(vref) v(ready) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
-tran 5n 180u
+save v(vref) v(ready) v(en) v(xdut.byp) v(xdut.core_ok) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
+tran 5n 180u 0 50n
 meas tran vfinal avg v(vref) from=175u to=180u
 meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=175u to=180u
 meas tran vflt_end avg v(xdut.xanalog.vflt) from=175u to=180u
@@ -27,7 +27,28 @@ if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end
-let ready_high = v(ready) gt vccd_level/2
+
+* Bypass timing: closed from the start until N1 cycles after EN and core_ok
+* are both high, and the final value read at least 150 us after it opens.
+* The logic first runs at 0 s, with every bridge output starting from 0 and
+* taking a 1 ns edge, so the check starts at 10 ns.
+let half = vccd_level/2
+let both = (v(en) gt half) * (v(xdut.core_ok) gt half)
+let both_us = vecmin(time + 1 - both) * 1e6
+meas tran open_s when v(xdut.byp)=$&half fall=1
+let bypass_cycles = (open_s - both_us*1e-6) / 100n
+let closed_min = vecmin(v(xdut.byp) + 2*vccd_level*((time ge open_s - 5n) + (time lt 10n)))
+if closed_min lt half or bypass_cycles lt 80
+  echo Error: bypass open before N1 cycles of EN and core_ok
+  quit 1
+end
+if open_s gt 175u - 150u
+  echo Error: final value read less than 150 us after the bypass opened
+  quit 1
+end
+
+* Settling and READY
+let ready_high = v(ready) gt half
 if vecmax(ready_high) lt 1
   echo Error: READY never rose
   quit 1
@@ -37,6 +58,6 @@ let settle_us = (vecmax(outside * time) - 2u) * 1e6
 let ready_error_mv = vecmax(abs(v(vref) - vfinal) * ready_high) * 1e3
 let vref_v = vfinal
 let ready_us = (vecmin(time + 1 - ready_high) - 2u) * 1e6
-print vref_v settle_us ready_error_mv ready_us
+print vref_v settle_us ready_error_mv ready_us bypass_cycles
 .endc
 .end

@@ -91,3 +91,41 @@ signoff/sitreftrim.toml.
      - minor
      - Table restated with faults, as wall time on 8 cores.
      - the CI run's own time, recorded in the README
+
+2. Second review
+================
+
+A second reading of the plan gave two more cases on the wake-up sequence.
+The table below gives them in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A final value read too soon after the bypass opens still carries the
+       filter's 30 us settling, so a READY error judged against it is wrong.
+       The sequence bench read its VDDA-dip stretch 142 us after the bypass
+       opened.
+     - minor
+     - The final value of every stretch is the output with the bypass open,
+       at the same code, supply and temperature, read 150 us or more after
+       the bypass opens. Both benches stop with an error when a window starts
+       earlier.
+     - wakeup and sequence at every corner
+   * - S2
+     - The bypass must stay closed throughout reset (EN low) and until N1
+       cycles after EN and core_ok are both high, or vflt starts from a
+       partly charged filter.
+     - serious
+     - The sequencer drives the bypass as its registered state OR not EN, and
+       resets on EN low, so the bypass is closed in reset without a clock. The
+       wakeup bench stops with an error if the bypass opens early, and prints
+       the cycles counted (bypass_cycles).
+     - wakeup at every corner; the sequencer's own bench is not built yet
+       (listed in signoff/pending)

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# test_trim_bench.py: reading the trim bench's operating points
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def case_text():
+    return (CASES / "trim_points.dat").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_reads_every_point():
+    rows = bench.read_points(case_text())
+    assert len(rows) == 16 * 26
+    code, temp, vref, vflt, vbg = rows[0]
+    assert (code, temp) == (0, -40.0)
+    assert vref == pytest.approx(1.0 + 1e-6 * (0 - 8) * 10 * (-40 - 22.5), abs=1e-9)
+
+
+def test_points_give_known_slopes():
+    # The case has 10 ppm/C a code about code 8, so the span is -80 to +70.
+    records = [(code, temp, vref) for code, temp, vref, _, _ in bench.read_points(case_text())]
+    result = bench.trim.figures(bench.trim.curves_from_rows(records))
+    assert result["code"] == 8
+    assert result["span_low_ppm"] == pytest.approx(-80.0, rel=1e-4)
+    assert result["span_high_ppm"] == pytest.approx(70.0, rel=1e-4)
+    assert result["step_max_ppm"] == pytest.approx(10.0, rel=1e-4)
+
+
+def test_order_of_lines_does_not_matter():
+    text = "\n".join(reversed(case_text().splitlines()))
+    assert sorted(bench.read_points(text)) == sorted(bench.read_points(case_text()))
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_point():
+    lines = case_text().splitlines()
+    with pytest.raises(ValueError):
+        bench.read_points("\n".join(lines[:100] + lines[101:]))
+
+
+def test_repeated_point():
+    lines = case_text().splitlines()
+    with pytest.raises(ValueError):
+        bench.read_points("\n".join(lines[:-1] + [lines[0]]))
+
+
+@pytest.mark.parametrize("column", range(6))
+def test_garbled_number(column):
+    lines = case_text().splitlines()
+    words = lines[5].split()
+    words[column] = words[column].replace("e", "x")
+    lines[5] = " ".join(words)
+    with pytest.raises(ValueError):
+        bench.read_points("\n".join(lines))
+
+
+def test_short_line():
+    lines = case_text().splitlines()
+    lines[7] = " ".join(lines[7].split()[:5])
+    with pytest.raises(ValueError):
+        bench.read_points("\n".join(lines))
+
+
+def test_not_a_code():
+    lines = case_text().splitlines()
+    words = lines[3].split()
+    words[1] = "8.5"
+    lines[3] = " ".join(words)
+    with pytest.raises(ValueError):
+        bench.read_points("\n".join(lines))
+
+
+def test_empty():
+    with pytest.raises(ValueError):
+        bench.read_points("")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.read_points((tmp_path / "points.dat").read_text())
