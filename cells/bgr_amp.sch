@@ -15,24 +15,24 @@ C {devices/opin.sym} -300 160 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=bias}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=en}
 T {Input pair and tail} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=f1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {LVT, large area for offset and flicker} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+T {LVT, 5 uA, 640 um2 for flicker} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=4 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=f2}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=vssa}
 T {matched to M1} 420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT L=4 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=bias}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vssa}
-T {tail, 4x bias, 5 uA} 780 -10 0 0 0.2 0.2 {}
+T {tail, 8x bias, 10 uA} 780 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=bias}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=bias}
@@ -40,71 +40,71 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=vssa}
 T {bias diode, 1.25 uA in} 1140 -10 0 0 0.2 0.2 {}
 T {Folding sources and cascodes} 0 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3 L=4 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3[15:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=pb}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=f1}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vdda}
-T {5 uA, never below the tail current} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M4 L=4 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {16 units, 10 uA, never below the tail; long L for low gm} 60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M4[15:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l22 lab=pb}
 C {devices/lab_pin.sym} 380 290 0 1 {name=l23 lab=f2}
 C {devices/lab_pin.sym} 380 260 0 1 {name=l24 lab=vdda}
 T {matched to M3} 420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 260 0 0 {name=M5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 260 0 0 {name=M5 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l25 lab=f1}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l26 lab=pc}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l27 lab=o1}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l28 lab=vdda}
-T {cascode, 2.5 uA} 780 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M6 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {LVT cascode, 5 uA, keeps M3 out of triode at cold} 780 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 260 0 0 {name=M6 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l29 lab=f2}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l30 lab=pc}
 C {devices/lab_pin.sym} 1100 290 0 1 {name=l31 lab=out}
 C {devices/lab_pin.sym} 1100 260 0 1 {name=l32 lab=vdda}
-T {cascode, 2.5 uA} 1140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M7 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l33 lab=o1x}
-C {devices/lab_pin.sym} 1420 260 0 0 {name=l34 lab=o1}
-C {devices/lab_pin.sym} 1460 290 0 1 {name=l35 lab=vssa}
-C {devices/lab_pin.sym} 1460 260 0 1 {name=l36 lab=vssa}
-T {self-cascode, lower half} 1500 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l37 lab=outx}
-C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=o1}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l39 lab=vssa}
-C {devices/lab_pin.sym} 1820 260 0 1 {name=l40 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M9 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {matched to M5} 1140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=R7 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 230 0 1 {name=l33 lab=o1x}
+C {devices/lab_pin.sym} 1420 260 0 0 {name=l34 lab=vssa}
+C {devices/lab_pin.sym} 1440 290 0 1 {name=l35 lab=vssa}
+T {mirror degeneration, 50 kOhm, 0.3 V at tt} 1480 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 260 0 0 {name=R8 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l37 lab=outx}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=vssa}
+C {devices/lab_pin.sym} 1800 290 0 1 {name=l39 lab=vssa}
+T {matched to R7} 1840 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M9 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=o1}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 lab=o1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l43 lab=o1x}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l44 lab=vssa}
-T {self-cascode, upper half} 60 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M10 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {mirror diode, 5 uA, long L for flicker} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M10 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 490 0 1 {name=l45 lab=out}
 C {devices/lab_pin.sym} 340 520 0 0 {name=l46 lab=o1}
 C {devices/lab_pin.sym} 380 550 0 1 {name=l47 lab=outx}
 C {devices/lab_pin.sym} 380 520 0 1 {name=l48 lab=vssa}
+T {matched to M9} 420 510 0 0 0.2 0.2 {}
 T {Gate biases of the folding stage} 0 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPB L=4 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPB[3:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l50 lab=pb}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l51 lab=pb}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l52 lab=vdda}
-T {1/4 of M3} 60 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {4 units of M3, 1/4 of it} 60 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNB[1:0] L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 750 0 1 {name=l53 lab=pb}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l54 lab=bias}
 C {devices/lab_pin.sym} 380 810 0 1 {name=l55 lab=vssa}
 C {devices/lab_pin.sym} 380 780 0 1 {name=l56 lab=vssa}
-T {1.25 uA} 420 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 780 0 0 {name=MPC L=8 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {2 units of MB, 2.5 uA} 420 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 780 0 0 {name=MPC L=4 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 750 0 1 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 700 780 0 0 {name=l58 lab=pc}
 C {devices/lab_pin.sym} 740 810 0 1 {name=l59 lab=pc}
 C {devices/lab_pin.sym} 740 780 0 1 {name=l60 lab=vdda}
-T {long L keeps M3, M4 saturated} 780 770 0 0 0.2 0.2 {}
+T {sets pc so that M3 and the LVT cascodes both stay saturated} 780 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 780 0 0 {name=MNC L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 750 0 1 {name=l61 lab=pc}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l62 lab=bias}
