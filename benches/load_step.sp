@@ -11,12 +11,11 @@ vdda   vdda   0      {vdd}
 xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 iload  vref   0      pwl(0 0 10u 0 10.01u 20u)
 
-* The bandgap has more than one operating point; the node sets steer the
-* solve to the working one.
-.nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65
-+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5
-
 .control
+* Every operating point comes from a 300 us power-up transient (optran) with
+* the start-up circuit acting, because gmin stepping can settle on a false
+* state of the bandgap, such as vbp at ground with vbg at 1.75 V.
+optran 0 0 0 1u 300u 0
 tran 2n 20u 0 5n
 meas tran vbg_end find v(xdut.xbody.vbg) at=19.9u
 meas tran vflt_end find v(xdut.vflt) at=19.9u

@@ -31,15 +31,18 @@ itest  0      rt     dc 0 ac 0
 rlin   rl     0      1meg
 ilin   0      rl     dc 0 ac 0
 
-* Each analysis solves its own operating point, and the bandgap has more
-* than one; the node sets steer every solve to the working one.
-.nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65
-+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5
-
 .control
+* Every operating point comes from a 300 us power-up transient (optran) with
+* the start-up circuit acting, because gmin stepping can settle on a false
+* state of the bandgap, such as vbp at ground with vbg at 1.75 V.
+optran 0 0 0 1u 300u 0
 op
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
   echo Error: filter node off its operating point
+  quit 1
+end
+if v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+  echo Error: core off its operating point
   quit 1
 end
 

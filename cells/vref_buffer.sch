@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 700 870 0 1 {name=l46 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 700 840 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 660 840 0 0 {name=l48 sig_type=std_logic lab=vbnc}
 T {long L sets NMOS cascode gate} 620 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 560 0 0 {name=M25 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 560 0 0 {name=M25 L=8 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 530 0 1 {name=l49 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1040 590 0 1 {name=l50 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1040 560 0 1 {name=l51 sig_type=std_logic lab=vdda}
