@@ -17,6 +17,11 @@ from sitreftrim import trim  # noqa: E402
 
 TEMPS = [float(temp) for temp in range(-40, 86, 5)]
 VFLT_ERROR = 2e-3
+VBG_WINDOW = (0.8, 1.2)
+BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
+             f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}")
+POWER_UP = "0 0 0 1u 300u 0"
+DEFAULT_OP = "1 1 1 100n 10u 0"
 
 
 def deck(header, netlist, vccd):
@@ -40,8 +45,8 @@ def deck(header, netlist, vccd):
         "* The bandgap has more than one operating point. A .dc sweep of",
         "* temperature applies node sets at its first point only, so every",
         "* temperature is a separate op, each steered by them. Gmin stepping",
-        "* can still land on a state with vbg above VDDA, and such a point is",
-        "* solved again by source stepping alone.",
+        "* can still land on a false state (vbp at ground, vbg near VDDA), and",
+        "* such a point is solved again from a power-up transient (optran).",
         ".nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65",
         "+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5",
         "",
@@ -58,11 +63,11 @@ def deck(header, netlist, vccd):
             f"foreach temp_c {temps}",
             "  option temp = $temp_c",
             "  op",
-            "  if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3",
+            f"  if {BAD_POINT}",
             f"    echo retry {code} $temp_c",
-            "    option gminsteps = 0",
+            f"    optran {POWER_UP}",
             "    op",
-            "    option gminsteps = 10",
+            f"    optran {DEFAULT_OP}",
             "  end",
             f"  let code = {code}",
             "  let temp_now = $temp_c",
@@ -119,7 +124,7 @@ def main():
 
     records = []
     for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text()):
-        if abs(vflt - vbg) > VFLT_ERROR or not 0.5 < vflt < 1.5:
+        if abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]:
             sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
         records.append((code, temp, vref))
     result = trim.figures(trim.curves_from_rows(records))

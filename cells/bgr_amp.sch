@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=vssa}
 T {matched to M1} 420 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=bias}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=tb}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vssa}
-T {tail, 8x bias, 10 uA} 780 -10 0 0 0.2 0.2 {}
+T {tail, 8x MNT, 10 uA} 780 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=bias}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=bias}
@@ -111,6 +111,18 @@ C {devices/lab_pin.sym} 1060 780 0 0 {name=l62 lab=bias}
 C {devices/lab_pin.sym} 1100 810 0 1 {name=l63 lab=vssa}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l64 lab=vssa}
 T {1.25 uA} 1140 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 780 0 0 {name=MPT[1:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 750 0 1 {name=l1001 lab=vdda}
+C {devices/lab_pin.sym} 1420 780 0 0 {name=l1002 lab=pb}
+C {devices/lab_pin.sym} 1460 810 0 1 {name=l1003 lab=tb}
+C {devices/lab_pin.sym} 1460 780 0 1 {name=l1004 lab=vdda}
+T {two units of M3, so the tail can never outgrow the folding sources} 1500 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MNT L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l1005 lab=tb}
+C {devices/lab_pin.sym} 1780 780 0 0 {name=l1006 lab=tb}
+C {devices/lab_pin.sym} 1820 810 0 1 {name=l1007 lab=vssa}
+C {devices/lab_pin.sym} 1820 780 0 1 {name=l1008 lab=vssa}
+T {tail diode, matched to MB, 1.25 uA} 1860 770 0 0 0.2 0.2 {}
 T {Power-down} 0 960 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MIP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l65 lab=vdda}
