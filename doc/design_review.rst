@@ -61,7 +61,7 @@ signoff/sitreftrim.toml.
      - An LSB leg of minimum width moves its PMOS threshold and grows the step
        to about 30 ppm/C.
      - minor
-     - Unit legs of one finger, W = 2.5 um and L = 8 um (20 um2).
+     - Unit legs of one finger, W = 2.5 um and L = 9 um (22.5 um2).
      - trim (trim_step, trim_step_mismatch)
    * - R7
      - A TRIM change after the bypass opens settles through 1 MOhm with READY
