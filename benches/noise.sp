@@ -59,6 +59,9 @@ alter vdda acmag = 1
 
 * Kit resistor noise against a linear resistor's. Each analysis makes a new
 * plot, so values are read from their plots by name (ac1, noise1 and so on).
+* The two test resistors stand apart from the macro, so these two runs take
+* the plain operating point.
+optran 1 1 1 100n 10u 0
 noise v(rt) vdda lin 1 1k 1k
 let density_xhigh = onoise_spectrum^2 / ac1.rseg
 noise v(rl) vdda lin 1 1k 1k
@@ -72,6 +75,7 @@ if xhigh_noise_ratio lt 0.5
 end
 
 * Output noise, then without the added filter resistor noise
+optran 0 0 0 1u 300u 0
 noise v(vref) vdda dec 20 10 100k 1
 setplot noise4
 let noise_uvrms = onoise_total*1e6

@@ -8,30 +8,33 @@
 * ----------------------------------------------------------------------------
 * EN is held low for the first microsecond, as the chip's reset logic holds
 * it while VCCD comes up. VDDA ramps in 100 us with EN high, dips to 1.2 V at
-* 260 us, and the code moves from 1000 to 1001 at 445 us. Each stretch's
+* 280 us, and the code moves from 1000 to 1001 at 470 us. Each stretch's
 * final value is read at least 150 us after its bypass opens.
-vdda    vdda    0     pwl(0 0 100u {vdd} 260u {vdd} 262u 1.2 267u 1.2 269u {vdd})
+vdda    vdda    0     pwl(0 0 100u {vdd} 280u {vdd} 282u 1.2 287u 1.2 289u {vdd})
 vccd    vccd    0     {vccd}
 ven     en_s    0     pwl(0 0 1u 0 1.001u {vccd})
 vclk    clk_s   0     pulse(0 {vccd} 0 1n 1n 49n 100n)
-vtrim0  trim0_s 0     pwl(0 0 445u 0 445.001u {vccd})
+vtrim0  trim0_s 0     pwl(0 0 470u 0 470.001u {vccd})
 vtrim1  trim1_s 0     0
 vtrim2  trim2_s 0     0
 vtrim3  trim3_s 0     {vccd}
+
+* With VDDA at 0 the operating point is ill-posed, and the filter resistor's
+* voltage-coefficient model lets Newton land on a state hundreds of volts
+* off. The filter nodes are held at 0 V while the first point is solved.
+.ic v(xdut.xanalog.xbody.vbg)=0 v(xdut.xanalog.vflt)=0 v(xdut.xanalog.xbody.xfilt.rmid1)=0
++   v(xdut.xanalog.xbody.xfilt.rmid2)=0 v(xdut.xanalog.xbody.xfilt.rmid3)=0
 
 .csparam vccd_level = {vccd}
 
 .control
 save v(vref) v(ready) v(xdut.byp) v(xdut.t0) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
-* The run starts from every node at 0 V (uic). With VDDA at 0 the operating
-* point is ill-posed, and the filter resistor's voltage-coefficient model
-* lets Newton land on a state hundreds of volts off that never recovers.
-tran 5n 615u 0 50n uic
-meas tran final_ramp avg v(vref) from=245u to=255u
-meas tran final_dip avg v(vref) from=430u to=440u
-meas tran final_code avg v(vref) from=605u to=615u
-meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=605u to=615u
-meas tran vflt_end avg v(xdut.xanalog.vflt) from=605u to=615u
+tran 5n 640u 0 50n
+meas tran final_ramp avg v(vref) from=265u to=275u
+meas tran final_dip avg v(vref) from=455u to=465u
+meas tran final_code avg v(vref) from=630u to=640u
+meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=630u to=640u
+meas tran vflt_end avg v(xdut.xanalog.vflt) from=630u to=640u
 if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
@@ -42,7 +45,7 @@ let half = vccd_level/2
 meas tran open_ramp when v(xdut.byp)=$&half fall=1
 meas tran open_dip when v(xdut.byp)=$&half fall=2
 meas tran open_code when v(xdut.byp)=$&half fall=3
-if open_ramp gt 95u or open_dip gt 280u or open_code gt 455u
+if open_ramp gt 115u or open_dip gt 305u or open_code gt 480u
   echo Error: a final value read less than 150 us after its bypass opened
   quit 1
 end
@@ -50,19 +53,19 @@ end
 * Output error while READY is high, against each stretch's final value. The
 * code stretch starts when the new code reaches the trim legs, which the
 * sequencer allows only after READY has fallen.
-meas tran code_s when v(xdut.t0)=$&half rise=1 td=445u
-meas tran ready_fall_s when v(ready)=$&half fall=1 td=445u
-let ready_fall_ns = (ready_fall_s - 445u) * 1e9
-let final = final_ramp * (time lt 260u) + final_dip * (time ge 260u) * (time lt code_s) + final_code * (time ge code_s)
+meas tran code_s when v(xdut.t0)=$&half rise=1 td=470u
+meas tran ready_fall_s when v(ready)=$&half fall=1 td=470u
+let ready_fall_ns = (ready_fall_s - 470u) * 1e9
+let final = final_ramp * (time lt 280u) + final_dip * (time ge 280u) * (time lt code_s) + final_code * (time ge code_s)
 let ready_high = v(ready) gt half
-let rises = vecmax(ready_high * (time lt 260u)) + vecmax(ready_high * (time gt 270u) * (time lt 445u)) + vecmax(ready_high * (time gt 446u))
+let rises = vecmax(ready_high * (time lt 280u)) + vecmax(ready_high * (time gt 290u) * (time lt 470u)) + vecmax(ready_high * (time gt 471u))
 if rises lt 3
   echo Error: READY did not rise in every stretch
   quit 1
 end
 let error_mv = abs(v(vref) - final) * ready_high * 1e3
-let ready_error_ramp_mv = vecmax(error_mv * (time lt 260u))
-let ready_error_dip_mv = vecmax(error_mv * (time ge 260u) * (time lt code_s))
+let ready_error_ramp_mv = vecmax(error_mv * (time lt 280u))
+let ready_error_dip_mv = vecmax(error_mv * (time ge 280u) * (time lt code_s))
 let ready_error_code_mv = vecmax(error_mv * (time ge code_s))
 let ready_error_mv = vecmax(error_mv)
 let code_step_mv = (final_code - final_dip) * 1e3
