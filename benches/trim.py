@@ -20,8 +20,7 @@ VFLT_ERROR = 2e-3
 VBG_WINDOW = (0.8, 1.2)
 BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
              f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}")
-POWER_UP = "0 0 0 1u 300u 0"
-DEFAULT_OP = "1 1 1 100n 10u 0"
+SETTLE = "300u"
 
 
 def deck(header, netlist, vccd):
@@ -45,8 +44,9 @@ def deck(header, netlist, vccd):
         "* The bandgap has more than one operating point. A .dc sweep of",
         "* temperature applies node sets at its first point only, so every",
         "* temperature is a separate op, each steered by them. Gmin stepping",
-        "* can still land on a false state (vbp at ground, vbg near VDDA), and",
-        "* such a point is solved again from a power-up transient (optran).",
+        "* can still land on a false state (vbg or vflt off), and such a point",
+        "* is solved again by source stepping, or else settled by a 300 us",
+        "* power-up transient whose last point is taken.",
         ".nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65",
         "+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5",
         "",
@@ -65,13 +65,30 @@ def deck(header, netlist, vccd):
             "  op",
             f"  if {BAD_POINT}",
             f"    echo retry {code} $temp_c",
-            f"    optran {POWER_UP}",
+            "    option gminsteps = 0",
             "    op",
-            f"    optran {DEFAULT_OP}",
+            "    option gminsteps = 10",
             "  end",
+            f"  if {BAD_POINT}",
+            f"    echo settle {code} $temp_c",
+            f"    tran 1u {SETTLE} uic",
+            "    let last = length(time) - 1",
+            "    let p_vref = v(vref)[last]",
+            "    let p_vflt = v(xdut.vflt)[last]",
+            "    let p_vbg = v(xdut.xbody.vbg)[last]",
+            "  else",
+            "    let p_vref = v(vref)",
+            "    let p_vflt = v(xdut.vflt)",
+            "    let p_vbg = v(xdut.xbody.vbg)",
+            "  end",
+            "  set source = $curplot",
+            "  setplot new",
             f"  let code = {code}",
             "  let temp_now = $temp_c",
-            "  wrdata points.dat code temp_now v(vref) v(xdut.vflt) v(xdut.xbody.vbg)",
+            "  let vref_now = {$source}.p_vref",
+            "  let vflt_now = {$source}.p_vflt",
+            "  let vbg_now = {$source}.p_vbg",
+            "  wrdata points.dat code temp_now vref_now vflt_now vbg_now",
             "  destroy all",
             "end",
         ]
@@ -80,7 +97,7 @@ def deck(header, netlist, vccd):
 
 
 def read_points(text):
-    """(code, temp, vref, vflt, vbg) rows from wrdata lines, each led by the op plot's scale.
+    """(code, temp, vref, vflt, vbg) rows from wrdata lines, each led by its plot's scale.
 
     Every code must appear at every temperature of TEMPS exactly once."""
     rows = []
@@ -119,8 +136,9 @@ def main():
     if done.returncode != 0:
         sys.exit(f"ngspice failed with exit code {done.returncode}; see trim.log")
 
-    retries = sum(line.startswith("retry ") for line in done.stdout.splitlines())
-    print(f"op_retries = {retries}")
+    lines = done.stdout.splitlines()
+    print(f"op_retries = {sum(line.startswith('retry ') for line in lines)}")
+    print(f"op_settled = {sum(line.startswith('settle ') for line in lines)}")
 
     records = []
     for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text()):
