@@ -6,7 +6,9 @@ The bandgap has more than one DC solution, and every .ac, .noise and .dc point s
 
 ## 2. Fix
 
-The AC, noise and trim benches set node sets on vbg, vflt, vref, va, vb, vbp and vbpc, which steer each solve to the working point. Transients that ramp VDDA from 0 start from every node at 0 V (uic). Every bench still checks vflt against vbg before it measures, and stops on a mismatch.
+The AC, noise and load-step benches take every operating point from a 300 us power-up transient (ngspice's optran), in which the start-up circuit acts as it does on silicon. The trim bench solves each temperature as its own op with node sets on vbg, vflt, vref, va, vb, vbp and vbpc. A point whose vflt is off vbg, or whose vbg lies outside 0.8 to 1.2 V, is solved again by source stepping and, if still off, settled by a 300 us power-up transient whose last point is taken. The bench prints how often each happened (op_retries, op_settled). Transients that ramp VDDA from 0 start from every node at 0 V (uic), or hold the filter nodes at 0 V while the first point is solved. Every bench still checks vflt against vbg before it measures, and stops on a mismatch.
+
+One mismatch sample of 30 (sample 28, code 1110, 45 C) still lands on vflt at 1.98 V by all three routes, and stays on the pending list.
 
 ## 3. Run that showed it
 
