@@ -45,7 +45,7 @@ let half = vccd_level/2
 meas tran open_ramp when v(xdut.byp)=$&half fall=1
 meas tran open_dip when v(xdut.byp)=$&half fall=2
 meas tran open_code when v(xdut.byp)=$&half fall=3
-if open_ramp gt 115u or open_dip gt 305u or open_code gt 480u
+if open_ramp gt 265u - 150u or open_dip gt 455u - 150u or open_code gt 630u - 150u
   echo Error: a final value read less than 150 us after its bypass opened
   quit 1
 end

@@ -17,7 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-
 def measure_block(bench):
     text = (ROOT / "benches" / bench).read_text()
     match = re.search(r"\* loop measure begin\n(.*?)\* loop measure end\n", text, re.S)
