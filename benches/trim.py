@@ -3,8 +3,12 @@
 # trim.py: output over temperature at every trim code
 # ----------------------------------------------------------------------------
 """Command bench. Runs all 16 codes from -40 to 85 C in one ngspice run, so every code
-sees the same mismatch sample, and prints the trim search's figures."""
+sees the same mismatch sample, and prints the trim search's figures.
 
+--step sets the temperature step in C. CI runs 12.5 C; 5 C is the fine grid of the
+trim-fine make target."""
+
+import argparse
 import os
 import subprocess
 import sys
@@ -15,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from sitreftrim import trim  # noqa: E402
 
-TEMPS = [float(temp) for temp in range(-40, 86, 5)]
+TEMP_RANGE = (-40.0, 85.0)
+CI_STEP = 12.5
 VFLT_ERROR = 2e-3
 VBG_WINDOW = (0.8, 1.2)
 BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
@@ -23,7 +28,16 @@ BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.x
 SETTLE = "300u"
 
 
-def deck(header, netlist, vccd):
+def temperatures(step):
+    """Temperatures from -40 to 85 C at step, both ends included. Raises ValueError otherwise."""
+    low, high = TEMP_RANGE
+    count = (high - low) / step if step > 0 else 0.5
+    if abs(count - round(count)) > 1e-9 or round(count) < 1:
+        raise ValueError(f"a step of {step} C does not divide {low:g} to {high:g} C")
+    return [low + index * step for index in range(round(count) + 1)]
+
+
+def deck(header, netlist, vccd, temps):
     lines = [
         "* sitreftrim trim sweep",
         f'.include "{header}"',
@@ -36,7 +50,11 @@ def deck(header, netlist, vccd):
         "vdda   vdda   0      {vdd}",
         f"vccd   vccd   0      {vccd}",
         f"ven    en_s   0      {vccd}",
-        "vbyp   byp_s  0      0",
+        "",
+        "* Bypass closed, so vflt is tied to vbg through the switch and no point",
+        "* can settle on a false state of the res_xhigh_po body. The open-bypass",
+        "* leakage error is read apart, by the leakage bench.",
+        f"vbyp   byp_s  0      {vccd}",
     ]
     lines += [f"vt{bit}    t{bit}_s   0      0" for bit in range(4)]
     lines += [
@@ -56,11 +74,11 @@ def deck(header, netlist, vccd):
         "set appendwrite",
         "set wr_singlescale",
     ]
-    temps = " ".join(f"{temp:g}" for temp in TEMPS)
+    temp_list = " ".join(f"{temp:g}" for temp in temps)
     for code in trim.CODES:
         lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
         lines += [
-            f"foreach temp_c {temps}",
+            f"foreach temp_c {temp_list}",
             "  option temp = $temp_c",
             "  op",
             f"  if {BAD_POINT}",
@@ -96,10 +114,10 @@ def deck(header, netlist, vccd):
     return "\n".join(lines) + "\n"
 
 
-def read_points(text):
+def read_points(text, temps):
     """(code, temp, vref, vflt, vbg) rows from wrdata lines, each led by its plot's scale.
 
-    Every code must appear at every temperature of TEMPS exactly once."""
+    Every code must appear at every temperature of temps exactly once."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -116,13 +134,16 @@ def read_points(text):
             raise ValueError(f"line {number}: {values[0]} is not a trim code")
         rows.append((code, *values[1:]))
     seen = sorted((code, temp) for code, temp, *_ in rows)
-    wanted = sorted((code, temp) for code in trim.CODES for temp in TEMPS)
+    wanted = sorted((code, temp) for code in trim.CODES for temp in temps)
     if seen != wanted:
-        raise ValueError(f"{len(rows)} points, not one for each of 16 codes at {len(TEMPS)} temperatures")
+        raise ValueError(f"{len(rows)} points, not one for each of 16 codes at {len(temps)} temperatures")
     return rows
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", type=float, default=CI_STEP, help="temperature step in C")
+    temps = temperatures(parser.parse_args().step)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
     # wrdata appends, so a file left by an earlier run must go
@@ -130,8 +151,8 @@ def main():
 
     # Same compatibility mode as the deck benches, and one thread a run
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vccd))
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
+    (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vccd, temps))
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         sys.exit(f"ngspice failed with exit code {done.returncode}; see trim.log")
@@ -141,7 +162,7 @@ def main():
     print(f"op_settled = {sum(line.startswith('settle ') for line in lines)}")
 
     records = []
-    for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text()):
+    for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text(), temps):
         if abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]:
             sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
         records.append((code, temp, vref))

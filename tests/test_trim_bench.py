@@ -15,8 +15,15 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 
+FINE = bench.temperatures(5)
+
+
 def case_text():
     return (CASES / "trim_points.dat").read_text()
+
+
+def read(text):
+    return bench.read_points(text, FINE)
 
 
 # ----------------------------------------------------------------------------
@@ -24,7 +31,7 @@ def case_text():
 # ----------------------------------------------------------------------------
 
 def test_reads_every_point():
-    rows = bench.read_points(case_text())
+    rows = read(case_text())
     assert len(rows) == 16 * 26
     code, temp, vref, vflt, vbg = rows[0]
     assert (code, temp) == (0, -40.0)
@@ -33,7 +40,7 @@ def test_reads_every_point():
 
 def test_points_give_known_slopes():
     # The case has 10 ppm/C a code about code 8, so the span is -80 to +70.
-    records = [(code, temp, vref) for code, temp, vref, _, _ in bench.read_points(case_text())]
+    records = [(code, temp, vref) for code, temp, vref, _, _ in read(case_text())]
     result = bench.trim.figures(bench.trim.curves_from_rows(records))
     assert result["code"] == 8
     assert result["span_low_ppm"] == pytest.approx(-80.0, rel=1e-4)
@@ -43,7 +50,30 @@ def test_points_give_known_slopes():
 
 def test_order_of_lines_does_not_matter():
     text = "\n".join(reversed(case_text().splitlines()))
-    assert sorted(bench.read_points(text)) == sorted(bench.read_points(case_text()))
+    assert sorted(read(text)) == sorted(read(case_text()))
+
+
+def test_ci_grid():
+    temps = bench.temperatures(bench.CI_STEP)
+    assert temps[0] == -40 and temps[-1] == 85
+    assert len(temps) == 11
+    assert temps[1] - temps[0] == pytest.approx(12.5)
+
+
+def test_fine_grid():
+    assert len(FINE) == 26
+    assert FINE[1] == -35
+
+
+@pytest.mark.parametrize("step", [7, 0, -5, 200])
+def test_step_that_misses_an_end(step):
+    with pytest.raises(ValueError):
+        bench.temperatures(step)
+
+
+def test_points_on_the_other_grid():
+    with pytest.raises(ValueError):
+        bench.read_points(case_text(), bench.temperatures(bench.CI_STEP))
 
 
 # ----------------------------------------------------------------------------
@@ -53,13 +83,13 @@ def test_order_of_lines_does_not_matter():
 def test_missing_point():
     lines = case_text().splitlines()
     with pytest.raises(ValueError):
-        bench.read_points("\n".join(lines[:100] + lines[101:]))
+        read("\n".join(lines[:100] + lines[101:]))
 
 
 def test_repeated_point():
     lines = case_text().splitlines()
     with pytest.raises(ValueError):
-        bench.read_points("\n".join(lines[:-1] + [lines[0]]))
+        read("\n".join(lines[:-1] + [lines[0]]))
 
 
 @pytest.mark.parametrize("column", range(6))
@@ -69,14 +99,14 @@ def test_garbled_number(column):
     words[column] = words[column].replace("e", "x")
     lines[5] = " ".join(words)
     with pytest.raises(ValueError):
-        bench.read_points("\n".join(lines))
+        read("\n".join(lines))
 
 
 def test_short_line():
     lines = case_text().splitlines()
     lines[7] = " ".join(lines[7].split()[:5])
     with pytest.raises(ValueError):
-        bench.read_points("\n".join(lines))
+        read("\n".join(lines))
 
 
 def test_not_a_code():
@@ -85,14 +115,14 @@ def test_not_a_code():
     words[1] = "8.5"
     lines[3] = " ".join(words)
     with pytest.raises(ValueError):
-        bench.read_points("\n".join(lines))
+        read("\n".join(lines))
 
 
 def test_empty():
     with pytest.raises(ValueError):
-        bench.read_points("")
+        read("")
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
-        bench.read_points((tmp_path / "points.dat").read_text())
+        read((tmp_path / "points.dat").read_text())
