@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl pytest test bench main signoff clean
+.PHONY: all netlists rtl pytest test bench main trim-fine signoff clean
 
 all: netlists rtl
 
@@ -50,6 +50,10 @@ bench: all
 
 main: all
 	signoff sim $(CONFIG) wakeup --corner tt
+
+# The trim bench on the 5 C grid, at one corner without mismatch samples
+trim-fine: all
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 -D trim_step=5 --out build/trim-fine
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

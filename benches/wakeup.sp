@@ -1,4 +1,8 @@
 * sitreftrim wake-up from EN with the sequencer acting, centre code
+* ----------------------------------------------------------------------------
+* Run by final_value.py, which adds the models, the cells and final_1000, the
+* settled output at the centre code with the bypass open.
+* ----------------------------------------------------------------------------
 
 .include ../cells/sitreftrim.spice
 .include include/macro_pins.inc
@@ -16,20 +20,21 @@ vtrim2  trim2_s 0     0
 vtrim3  trim3_s 0     {vccd}
 
 .csparam vccd_level = {vccd}
+.csparam vfinal = {final_1000}
 
 .control
 save v(vref) v(ready) v(en) v(xdut.byp) v(xdut.core_ok) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
-tran 5n 180u 0 50n
-meas tran vfinal avg v(vref) from=175u to=180u
-meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=175u to=180u
-meas tran vflt_end avg v(xdut.xanalog.vflt) from=175u to=180u
+tran 5n 40u 0 50n
+meas tran vref_end avg v(vref) from=38u to=40u
+meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=38u to=40u
+meas tran vflt_end avg v(xdut.xanalog.vflt) from=38u to=40u
 if abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end
 
 * Bypass timing: closed from the start until N1 cycles after EN and core_ok
-* are both high, and the final value read at least 150 us after it opens.
+* are both high.
 * The logic first runs at 0 s, with every bridge output starting from 0 and
 * taking a 1 ns edge, so the check starts at 10 ns.
 let half = vccd_level/2
@@ -42,8 +47,8 @@ if closed_min lt half or bypass_cycles lt 80
   echo Error: bypass open before N1 cycles of EN and core_ok
   quit 1
 end
-if open_s gt 175u - 150u
-  echo Error: final value read less than 150 us after the bypass opened
+if open_s gt 30u
+  echo Error: bypass still closed 10 us before the end
   quit 1
 end
 
@@ -56,7 +61,7 @@ end
 let outside = abs(v(vref) - vfinal) gt 1e-3*vfinal
 let settle_us = (vecmax(outside * time) - 2u) * 1e6
 let ready_error_mv = vecmax(abs(v(vref) - vfinal) * ready_high) * 1e3
-let vref_v = vfinal
+let vref_v = vref_end
 let ready_us = (vecmin(time + 1 - ready_high) - 2u) * 1e6
 print vref_v settle_us ready_error_mv ready_us bypass_cycles
 .endc

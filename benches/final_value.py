@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# final_value.py: settled output, then the macro's transient
+# ----------------------------------------------------------------------------
+"""Command bench. Solves the analog part alone with the bypass open at each code given, from a
+power-up transient, and checks every point. Then runs the transient deck of the whole macro with
+those outputs as the parameters final_CODE (final_1000 for the centre code), and prints the
+figures that it prints.
+
+    python3 benches/final_value.py benches/sequence.sp 1000 1001
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+VFLT_ERROR = 2e-3
+VBG_WINDOW = (0.9, 1.1)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def parse_code(text):
+    """A 4-bit trim code written as four binary digits. Raises ValueError otherwise."""
+    if not re.fullmatch(r"[01]{4}", text):
+        raise ValueError(f"{text!r} is not a 4-bit code such as 1000")
+    return int(text, 2)
+
+
+def final_deck(header, netlist, vccd, codes):
+    lines = [
+        "* sitreftrim settled output with the bypass open",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        ".include ../cells/sitreftrim_analog.spice",
+        ".include include/pins.inc",
+        "",
+        "xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog",
+        "vdda   vdda   0      {vdd}",
+        "vccd   vccd   0      {vccd}",
+        "ven    en_s   0      {vccd}",
+        "vbyp   byp_s  0      0",
+    ]
+    lines += [f"vt{bit}    t{bit}_s   0      0" for bit in range(4)]
+    lines += [
+        "",
+        ".control",
+        "* Every point comes from a 300 us power-up transient with the start-up",
+        "* circuit acting, which leaves the open filter 15 time constants.",
+        "optran 0 0 0 1u 300u 0",
+    ]
+    for code in codes:
+        name = f"final_{code:04b}"
+        lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
+        lines += [
+            "op",
+            f"if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
+            f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]} or v(xdut.xbody.byp_a) gt 0.1",
+            f"  echo Error: code {code:04b} off its operating point",
+            "  quit 1",
+            "end",
+            f"let {name} = v(vref)",
+            f"print {name}",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(body, header, netlist, finals):
+    """The deck body with the models, the cells and the final values after its title line."""
+    title, _, rest = body.partition("\n")
+    if not title.startswith("*") or not rest:
+        raise ValueError("the deck has no title line")
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f".param final_{code:04b} = {value:.9g}" for code, value in sorted(finals.items())]
+    return "\n".join(lines) + "\n" + rest
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def figures(text):
+    """{name: value} of every 'name = number' line. A name printed twice raises ValueError."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = value
+    return found
+
+
+def finals_from(text, codes):
+    """{code: volts} for every code, each printed once as final_CODE. Raises ValueError otherwise."""
+    found = figures(text)
+    finals = {}
+    for code in codes:
+        name = f"final_{code:04b}"
+        if name not in found:
+            raise ValueError(f"{name} was not printed")
+        value = found[name]
+        if not math.isfinite(value) or not 0.5 < value < 1.5:
+            raise ValueError(f"{name} = {value} is no reference output")
+        finals[code] = value
+    return finals
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(folder, deck_name, text):
+    """Runs ngspice on text in folder/benches and returns its output. Exits on any failure."""
+    deck = folder / "benches" / deck_name
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(output)
+    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        sys.exit(f"{deck_name}: ngspice exit code {done.returncode}; {errors[:1]}; see {deck.with_suffix('.log')}")
+    return done.stdout
+
+
+def stage(folder):
+    """The hand-written cells and the bench includes, laid out as in the project, with $ROOT set."""
+    for source in list((ROOT / "cells").glob("*.spice")) + list((ROOT / "benches" / "include").glob("*.inc")):
+        target = folder / source.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(source.read_text().replace("$ROOT", str(ROOT)))
+    (folder / "benches" / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+
+
+def main(argv):
+    if len(argv) < 2:
+        sys.exit("usage: final_value.py DECK CODE [CODE ...]")
+    body = (ROOT / argv[0]).read_text()
+    codes = [parse_code(word) for word in argv[1:]]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vccd = float(os.environ["SIGNOFF_VCCD"])
+
+    stage(folder)
+    finals = finals_from(run(folder, "final.sp", final_deck(header, netlist, vccd, codes)), codes)
+    for code, value in sorted(finals.items()):
+        print(f"final_{code:04b} = {value:.9g}")
+    output = run(folder, Path(argv[0]).name, transient_deck(body, header, netlist, finals))
+    for name, value in figures(output).items():
+        print(f"{name} = {value:.9g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# test_final_value.py: settled outputs handed to the transient benches
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("final_value", ROOT / "benches" / "final_value.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+OUTPUT = """Note: Transient op started
+Note: Transient op finished successfully
+final_1000 = 9.940720e-01
+No. of Data Rows : 1
+final_1001 = 9.993100e-01
+"""
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_codes():
+    assert bench.parse_code("1000") == 8
+    assert bench.parse_code("0001") == 1
+    assert bench.parse_code("1110") == 14
+
+
+def test_finals_by_code():
+    finals = bench.finals_from(OUTPUT, [8, 9])
+    assert finals == {8: pytest.approx(0.994072), 9: pytest.approx(0.99931)}
+
+
+def test_finals_in_either_order():
+    swapped = "\n".join(reversed(OUTPUT.splitlines()))
+    assert bench.finals_from(swapped, [9, 8]) == bench.finals_from(OUTPUT, [8, 9])
+
+
+def test_final_deck_sets_each_code():
+    text = bench.final_deck("h.spice", "n.spice", 1.62, [8, 9])
+    assert text.startswith("* ")
+    assert "alter vt3 dc = 1.62" in text and "alter vt0 dc = 1.62" in text
+    assert text.index("let final_1000") < text.index("let final_1001")
+    assert "vbyp   byp_s  0      0" in text
+
+
+def test_transient_deck_keeps_title_first():
+    body = "* a deck title\n.include ../cells/sitreftrim.spice\n.end\n"
+    text = bench.transient_deck(body, "h.spice", "n.spice", {9: 0.9993, 8: 0.9941})
+    lines = text.splitlines()
+    assert lines[0] == "* a deck title"
+    assert lines[1:3] == ['.include "h.spice"', '.include "n.spice"']
+    assert lines[3:5] == [".param final_1000 = 0.9941", ".param final_1001 = 0.9993"]
+    assert lines[-2:] == [".include ../cells/sitreftrim.spice", ".end"]
+
+
+def test_figures_skip_other_lines():
+    found = bench.figures("settle_us = 4.5\nv(vref) = 1.0\nNo. of Data Rows : 81\nready_error_mv = 2.5e-02\n")
+    assert found == {"settle_us": 4.5, "ready_error_mv": 0.025}
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["8", "10000", "100", "10a0", ""])
+def test_bad_code(text):
+    with pytest.raises(ValueError):
+        bench.parse_code(text)
+
+
+def test_missing_final():
+    with pytest.raises(ValueError):
+        bench.finals_from(OUTPUT, [8, 9, 10])
+
+
+def test_final_off_the_reference():
+    with pytest.raises(ValueError):
+        bench.finals_from(OUTPUT.replace("9.940720e-01", "1.750000e+00"), [8])
+
+
+def test_garbled_final():
+    with pytest.raises(ValueError):
+        bench.finals_from(OUTPUT.replace("9.940720e-01", "9.94x720e-01"), [8])
+
+
+def test_final_printed_twice():
+    with pytest.raises(ValueError):
+        bench.finals_from(OUTPUT + "final_1000 = 9.9e-01\n", [8])
+
+
+def test_deck_without_title():
+    with pytest.raises(ValueError):
+        bench.transient_deck(".include x\n.end\n", "h", "n", {8: 1.0})
+
+
+def test_empty_output():
+    with pytest.raises(ValueError):
+        bench.finals_from("", [8])
