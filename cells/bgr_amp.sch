@@ -20,19 +20,19 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=f1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {LVT, 5 uA, 640 um2 for flicker} 60 -10 0 0 0.2 0.2 {}
+T {LVT, 6.25 uA, 640 um2 for flicker} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=4 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=f2}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=vssa}
 T {matched to M1} 420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MT L=4 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=tb}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vssa}
-T {tail, 8x MNT, 10 uA} 780 -10 0 0 0.2 0.2 {}
+T {tail, 10x MNT, 12.5 uA for input gm} 780 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=bias}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=bias}
@@ -40,13 +40,13 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=vssa}
 T {bias diode, 1.25 uA in} 1140 -10 0 0 0.2 0.2 {}
 T {Folding sources and cascodes} 0 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3[15:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3[11:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=pb}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=f1}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vdda}
-T {16 units, 10 uA, never below the tail; long L for low gm} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M4[15:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {12 units, 7.5 uA, 1.25 uA above half the tail; long L for low gm} 60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M4[11:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l22 lab=pb}
 C {devices/lab_pin.sym} 380 290 0 1 {name=l23 lab=f2}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l25 lab=f1}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l26 lab=pc}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l27 lab=o1}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l28 lab=vdda}
-T {LVT cascode, 5 uA, keeps M3 out of triode at cold} 780 250 0 0 0.2 0.2 {}
+T {LVT cascode, 1.25 uA, keeps M3 out of triode at cold} 780 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 260 0 0 {name=M6 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l29 lab=f2}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l30 lab=pc}
@@ -68,7 +68,7 @@ C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=R7 W=1 L=150 model=res_high_
 C {devices/lab_pin.sym} 1440 230 0 1 {name=l33 lab=o1x}
 C {devices/lab_pin.sym} 1420 260 0 0 {name=l34 lab=vssa}
 C {devices/lab_pin.sym} 1440 290 0 1 {name=l35 lab=vssa}
-T {mirror degeneration, 50 kOhm, 0.3 V at tt} 1480 250 0 0 0.2 0.2 {}
+T {mirror degeneration, 50 kOhm, 60 mV at tt} 1480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 260 0 0 {name=R8 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 230 0 1 {name=l37 lab=outx}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=vssa}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=o1}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 lab=o1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l43 lab=o1x}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l44 lab=vssa}
-T {mirror diode, 5 uA, long L for flicker} 60 510 0 0 0.2 0.2 {}
+T {mirror diode, 1.25 uA, long L for flicker} 60 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M10 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 490 0 1 {name=l45 lab=out}
 C {devices/lab_pin.sym} 340 520 0 0 {name=l46 lab=o1}
@@ -87,18 +87,18 @@ C {devices/lab_pin.sym} 380 550 0 1 {name=l47 lab=outx}
 C {devices/lab_pin.sym} 380 520 0 1 {name=l48 lab=vssa}
 T {matched to M9} 420 510 0 0 0.2 0.2 {}
 T {Gate biases of the folding stage} 0 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPB[3:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPB[1:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l50 lab=pb}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l51 lab=pb}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l52 lab=vdda}
-T {4 units of M3, 1/4 of it} 60 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNB[1:0] L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {2 units of M3, 1/6 of it} 60 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 750 0 1 {name=l53 lab=pb}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l54 lab=bias}
 C {devices/lab_pin.sym} 380 810 0 1 {name=l55 lab=vssa}
 C {devices/lab_pin.sym} 380 780 0 1 {name=l56 lab=vssa}
-T {2 units of MB, 2.5 uA} 420 770 0 0 0.2 0.2 {}
+T {1 unit of MB, 1.25 uA} 420 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 780 0 0 {name=MPC L=4 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 750 0 1 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 700 780 0 0 {name=l58 lab=pc}

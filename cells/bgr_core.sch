@@ -15,58 +15,54 @@ C {devices/opin.sym} -300 160 0 0 {name=p5 lab=va}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vb}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=vbg}
 T {PTAT mirror, 0.25 uA per unit} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAM[39:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAM[95:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=a_x}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {40 units, branch into Q1} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MAC[39:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {96 units, 24 uA into Q1, low flicker from the current} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MAC[95:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=a_x}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vbpc}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=va}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=vdda}
-T {cascode, 40 units} 420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MBM[39:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {cascode, 96 units} 420 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MBM[95:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=b_x}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vdda}
-T {40 units, branch into R1 and Q2} 780 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MBC[39:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {96 units, equal to leg A so the PTAT ratio holds} 780 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MBC[95:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=b_x}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=vb}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdda}
-T {cascode, 40 units} 1140 -10 0 0 0.2 0.2 {}
+T {cascode, 96 units} 1140 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MOM[71:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l19 lab=o_x}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l20 lab=vdda}
-T {72 units, output leg} 1500 -10 0 0 0.2 0.2 {}
+T {72 units, 18 uA, with 8 LSB near 20 uA} 1500 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MOC[71:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l21 lab=o_x}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l23 lab=vbg}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdda}
 T {cascode, 72 units} 1860 -10 0 0 0.2 0.2 {}
-T {Q1, two units} 0 180 0 0 0.3 0.3 {}
+T {Q1, centre unit} 0 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 260 0 0 {name=Q1_1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l25 lab=va}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=vssa}
-T {2 units, 10 uA, halves the flicker per unit} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 360 260 0 0 {name=Q1_2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 380 230 0 1 {name=l400 lab=va}
-C {devices/lab_pin.sym} 340 260 0 0 {name=l401 lab=vssa}
-C {devices/lab_pin.sym} 380 290 0 1 {name=l402 lab=vssa}
-T {Q2, 48 units} 0 440 0 0 0.3 0.3 {}
+T {single unit at the centre of the 5x5 array} 60 250 0 0 0.2 0.2 {}
+T {Q2, 24 units} 0 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 520 0 0 {name=Q2_1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l28 lab=e2}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l29 lab=vssa}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l30 lab=vssa}
-T {24:1 with Q1, centroid shared with Q1} 60 510 0 0 0.2 0.2 {}
+T {the 24 units around Q1, centroid shared} 60 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 360 520 0 0 {name=Q2_2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 490 0 1 {name=l31 lab=e2}
 C {devices/lab_pin.sym} 340 520 0 0 {name=l32 lab=vssa}
@@ -159,102 +155,6 @@ C {sky130_fd_pr/pnp_05v5.sym} 1800 1300 0 0 {name=Q2_24 model=pnp_05v5_W3p40L3p4
 C {devices/lab_pin.sym} 1820 1270 0 1 {name=l97 lab=e2}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l98 lab=vssa}
 C {devices/lab_pin.sym} 1820 1330 0 1 {name=l99 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 520 0 0 {name=Q2_25 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 490 0 1 {name=l403 lab=e2}
-C {devices/lab_pin.sym} 2140 520 0 0 {name=l404 lab=vssa}
-C {devices/lab_pin.sym} 2180 550 0 1 {name=l405 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 520 0 0 {name=Q2_26 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 490 0 1 {name=l406 lab=e2}
-C {devices/lab_pin.sym} 2500 520 0 0 {name=l407 lab=vssa}
-C {devices/lab_pin.sym} 2540 550 0 1 {name=l408 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 520 0 0 {name=Q2_27 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 490 0 1 {name=l409 lab=e2}
-C {devices/lab_pin.sym} 2860 520 0 0 {name=l410 lab=vssa}
-C {devices/lab_pin.sym} 2900 550 0 1 {name=l411 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 520 0 0 {name=Q2_28 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 490 0 1 {name=l412 lab=e2}
-C {devices/lab_pin.sym} 3220 520 0 0 {name=l413 lab=vssa}
-C {devices/lab_pin.sym} 3260 550 0 1 {name=l414 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 520 0 0 {name=Q2_29 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 490 0 1 {name=l415 lab=e2}
-C {devices/lab_pin.sym} 3580 520 0 0 {name=l416 lab=vssa}
-C {devices/lab_pin.sym} 3620 550 0 1 {name=l417 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 520 0 0 {name=Q2_30 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 490 0 1 {name=l418 lab=e2}
-C {devices/lab_pin.sym} 3940 520 0 0 {name=l419 lab=vssa}
-C {devices/lab_pin.sym} 3980 550 0 1 {name=l420 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 780 0 0 {name=Q2_31 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 750 0 1 {name=l421 lab=e2}
-C {devices/lab_pin.sym} 2140 780 0 0 {name=l422 lab=vssa}
-C {devices/lab_pin.sym} 2180 810 0 1 {name=l423 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 780 0 0 {name=Q2_32 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 750 0 1 {name=l424 lab=e2}
-C {devices/lab_pin.sym} 2500 780 0 0 {name=l425 lab=vssa}
-C {devices/lab_pin.sym} 2540 810 0 1 {name=l426 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 780 0 0 {name=Q2_33 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 750 0 1 {name=l427 lab=e2}
-C {devices/lab_pin.sym} 2860 780 0 0 {name=l428 lab=vssa}
-C {devices/lab_pin.sym} 2900 810 0 1 {name=l429 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 780 0 0 {name=Q2_34 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 750 0 1 {name=l430 lab=e2}
-C {devices/lab_pin.sym} 3220 780 0 0 {name=l431 lab=vssa}
-C {devices/lab_pin.sym} 3260 810 0 1 {name=l432 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 780 0 0 {name=Q2_35 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 750 0 1 {name=l433 lab=e2}
-C {devices/lab_pin.sym} 3580 780 0 0 {name=l434 lab=vssa}
-C {devices/lab_pin.sym} 3620 810 0 1 {name=l435 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 780 0 0 {name=Q2_36 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 750 0 1 {name=l436 lab=e2}
-C {devices/lab_pin.sym} 3940 780 0 0 {name=l437 lab=vssa}
-C {devices/lab_pin.sym} 3980 810 0 1 {name=l438 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 1040 0 0 {name=Q2_37 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1010 0 1 {name=l439 lab=e2}
-C {devices/lab_pin.sym} 2140 1040 0 0 {name=l440 lab=vssa}
-C {devices/lab_pin.sym} 2180 1070 0 1 {name=l441 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 1040 0 0 {name=Q2_38 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 1010 0 1 {name=l442 lab=e2}
-C {devices/lab_pin.sym} 2500 1040 0 0 {name=l443 lab=vssa}
-C {devices/lab_pin.sym} 2540 1070 0 1 {name=l444 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 1040 0 0 {name=Q2_39 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 1010 0 1 {name=l445 lab=e2}
-C {devices/lab_pin.sym} 2860 1040 0 0 {name=l446 lab=vssa}
-C {devices/lab_pin.sym} 2900 1070 0 1 {name=l447 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 1040 0 0 {name=Q2_40 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 1010 0 1 {name=l448 lab=e2}
-C {devices/lab_pin.sym} 3220 1040 0 0 {name=l449 lab=vssa}
-C {devices/lab_pin.sym} 3260 1070 0 1 {name=l450 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 1040 0 0 {name=Q2_41 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1010 0 1 {name=l451 lab=e2}
-C {devices/lab_pin.sym} 3580 1040 0 0 {name=l452 lab=vssa}
-C {devices/lab_pin.sym} 3620 1070 0 1 {name=l453 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 1040 0 0 {name=Q2_42 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 1010 0 1 {name=l454 lab=e2}
-C {devices/lab_pin.sym} 3940 1040 0 0 {name=l455 lab=vssa}
-C {devices/lab_pin.sym} 3980 1070 0 1 {name=l456 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 1300 0 0 {name=Q2_43 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1270 0 1 {name=l457 lab=e2}
-C {devices/lab_pin.sym} 2140 1300 0 0 {name=l458 lab=vssa}
-C {devices/lab_pin.sym} 2180 1330 0 1 {name=l459 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 1300 0 0 {name=Q2_44 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 1270 0 1 {name=l460 lab=e2}
-C {devices/lab_pin.sym} 2500 1300 0 0 {name=l461 lab=vssa}
-C {devices/lab_pin.sym} 2540 1330 0 1 {name=l462 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 1300 0 0 {name=Q2_45 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 1270 0 1 {name=l463 lab=e2}
-C {devices/lab_pin.sym} 2860 1300 0 0 {name=l464 lab=vssa}
-C {devices/lab_pin.sym} 2900 1330 0 1 {name=l465 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 1300 0 0 {name=Q2_46 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 1270 0 1 {name=l466 lab=e2}
-C {devices/lab_pin.sym} 3220 1300 0 0 {name=l467 lab=vssa}
-C {devices/lab_pin.sym} 3260 1330 0 1 {name=l468 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 1300 0 0 {name=Q2_47 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1270 0 1 {name=l469 lab=e2}
-C {devices/lab_pin.sym} 3580 1300 0 0 {name=l470 lab=vssa}
-C {devices/lab_pin.sym} 3620 1330 0 1 {name=l471 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 1300 0 0 {name=Q2_48 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 1270 0 1 {name=l472 lab=e2}
-C {devices/lab_pin.sym} 3940 1300 0 0 {name=l473 lab=vssa}
-C {devices/lab_pin.sym} 3980 1330 0 1 {name=l474 lab=vssa}
 T {Q3, output branch} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 1560 0 0 {name=Q3_1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l100 lab=e3}
@@ -291,22 +191,35 @@ C {devices/lab_pin.sym} 340 1820 0 0 {name=l122 lab=vssa}
 C {devices/lab_pin.sym} 380 1850 0 1 {name=l123 lab=vssa}
 T {R1, from vb to Q2} 0 2000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R1_1 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2050 0 1 {name=l124 lab=vb}
-C {devices/lab_pin.sym} 0 2110 0 1 {name=l125 lab=r1_1}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l126 lab=vssa}
-T {unit segment, 2.1 kOhm} 40 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 2080 0 0 {name=R1_2 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 2050 0 1 {name=l127 lab=r1_1}
-C {devices/lab_pin.sym} 360 2110 0 1 {name=l128 lab=r1_2}
-C {devices/lab_pin.sym} 340 2080 0 0 {name=l129 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 720 2080 0 0 {name=R1_3 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 2050 0 1 {name=l130 lab=r1_2}
-C {devices/lab_pin.sym} 720 2110 0 1 {name=l131 lab=r1_3}
-C {devices/lab_pin.sym} 700 2080 0 0 {name=l132 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1080 2080 0 0 {name=R1_4 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 2050 0 1 {name=l133 lab=r1_3}
-C {devices/lab_pin.sym} 1080 2110 0 1 {name=l134 lab=e2}
-C {devices/lab_pin.sym} 1060 2080 0 0 {name=l135 lab=vssa}
+T {unit segment, 2.1 kOhm; R1 = 5/3 unit for 24 uA} 40 2150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 2050 0 1 {name=l100001 lab=vb}
+C {devices/lab_pin.sym} 0 2110 0 1 {name=l100002 lab=r1_1}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l100003 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 360 2080 0 0 {name=R1_P1 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
+T {two groups of 3 in parallel} 400 2150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 2050 0 1 {name=l100004 lab=r1_1}
+C {devices/lab_pin.sym} 360 2110 0 1 {name=l100005 lab=r1_2}
+C {devices/lab_pin.sym} 340 2080 0 0 {name=l100006 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 720 2080 0 0 {name=R1_P2 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 2050 0 1 {name=l100007 lab=r1_1}
+C {devices/lab_pin.sym} 720 2110 0 1 {name=l100008 lab=r1_2}
+C {devices/lab_pin.sym} 700 2080 0 0 {name=l100009 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 1080 2080 0 0 {name=R1_P3 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 2050 0 1 {name=l100010 lab=r1_1}
+C {devices/lab_pin.sym} 1080 2110 0 1 {name=l100011 lab=r1_2}
+C {devices/lab_pin.sym} 1060 2080 0 0 {name=l100012 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 1440 2080 0 0 {name=R1_P4 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 2050 0 1 {name=l100013 lab=r1_2}
+C {devices/lab_pin.sym} 1440 2110 0 1 {name=l100014 lab=e2}
+C {devices/lab_pin.sym} 1420 2080 0 0 {name=l100015 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 1800 2080 0 0 {name=R1_P5 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2050 0 1 {name=l100016 lab=r1_2}
+C {devices/lab_pin.sym} 1800 2110 0 1 {name=l100017 lab=e2}
+C {devices/lab_pin.sym} 1780 2080 0 0 {name=l100018 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 2160 2080 0 0 {name=R1_P6 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2160 2050 0 1 {name=l100019 lab=r1_2}
+C {devices/lab_pin.sym} 2160 2110 0 1 {name=l100020 lab=e2}
+C {devices/lab_pin.sym} 2140 2080 0 0 {name=l100021 lab=vssa}
 T {Ra, from vbg to Q3} 0 2260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=RA_1 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2310 0 1 {name=l136 lab=vbg}
@@ -620,24 +533,3 @@ C {sky130_fd_pr/res_high_po.sym} 0 5720 0 0 {name=RB_61 W=1 L=5.3 model=res_high
 C {devices/lab_pin.sym} 0 5690 0 1 {name=l364 lab=rb_60}
 C {devices/lab_pin.sym} 0 5750 0 1 {name=l365 lab=vssa}
 C {devices/lab_pin.sym} -20 5720 0 0 {name=l366 lab=vssa}
-T {Wire loads} 0 5900 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 5980 0 0 {name=C_vbp m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 5950 0 1 {name=l367 lab=vbp}
-C {devices/lab_pin.sym} 0 6010 0 1 {name=l368 lab=vssa}
-T {wire load estimate} 40 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 5980 0 0 {name=C_vbpc m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 360 5950 0 1 {name=l369 lab=vbpc}
-C {devices/lab_pin.sym} 360 6010 0 1 {name=l370 lab=vssa}
-T {wire load estimate} 400 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 5980 0 0 {name=C_va m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 5950 0 1 {name=l371 lab=va}
-C {devices/lab_pin.sym} 720 6010 0 1 {name=l372 lab=vssa}
-T {wire load estimate} 760 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 5980 0 0 {name=C_vb m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 5950 0 1 {name=l373 lab=vb}
-C {devices/lab_pin.sym} 1080 6010 0 1 {name=l374 lab=vssa}
-T {wire load estimate} 1120 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 5980 0 0 {name=C_vbg m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 5950 0 1 {name=l375 lab=vbg}
-C {devices/lab_pin.sym} 1440 6010 0 1 {name=l376 lab=vssa}
-T {wire load estimate} 1480 5970 0 0 0.2 0.2 {}
