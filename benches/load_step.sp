@@ -1,4 +1,4 @@
-* sitreftrim settling after a 0 to 20 uA load step with 10 ns edges
+* sitreftrim settling after a 0 to 20 uA load step and back, 10 ns edges
 
 .include ../cells/sitreftrim_analog.spice
 .include include/pins.inc
@@ -9,27 +9,67 @@
 * ----------------------------------------------------------------------------
 vdda   vdda   0      {vdd}
 xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
-iload  vref   0      pwl(0 0 10u 0 10.01u 20u)
+iload  vref   0      pwl(0 0 10u 0 10.01u 20u 20u 20u 20.01u 0)
+
+* Edge times of iload, read by the settling measure
+.csparam t_on  = 10u
+.csparam t_off = 20u
+.csparam t_end = 30u
 
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
 * the start-up circuit acting, because gmin stepping can settle on a false
 * state of the bandgap, such as vbp at ground with vbg at 1.75 V.
 optran 0 0 0 1u 300u 0
-tran 2n 20u 0 5n
-meas tran vbg_end find v(xdut.xbody.vbg) at=19.9u
-meas tran vflt_end find v(xdut.vflt) at=19.9u
-if abs(vflt_end - vbg_end) gt 2e-3
+tran 2n 30u 0 5n
+let vbg_end = -1
+let vflt_end = -1
+meas tran vbg_end find v(xdut.xbody.vbg) at=29.9u
+meas tran vflt_end find v(xdut.vflt) at=29.9u
+if vbg_end lt 0 or vflt_end lt 0 or abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end
-meas tran vfinal avg v(vref) from=19u to=20u
-let bad = (abs(v(vref) - vfinal) gt 1e-3) * (time gt 10u)
-let settle_us = (vecmax(bad * time) - 10u) * 1e6
-if settle_us lt 0
-  let settle_us = 0
+
+* settle measure begin
+* Each edge settles to its own final value, the mean of the last microsecond
+* before the next edge or the end of the run. The sentinels stay at -1 when a
+* measure fails, because a failed measure keeps its old value.
+if vecmax(time) lt t_end
+  echo Error: the run ends before the last settling window
+  quit 1
 end
-let step_mv = (vecmin(v(vref)) - vfinal) * 1e3
-print settle_us step_mv
+let on_from = t_off - 1u
+let off_from = t_end - 1u
+let v_on = -1
+let v_off = -1
+meas tran v_on avg v(vref) from=$&on_from to=$&t_off
+meas tran v_off avg v(vref) from=$&off_from to=$&t_end
+if v_on lt 0 or v_off lt 0
+  echo Error: no final value for one of the edges
+  quit 1
+end
+
+let out_on = (abs(v(vref) - v_on) gt 1e-3) * (time gt t_on) * (time lt t_off)
+let out_off = (abs(v(vref) - v_off) gt 1e-3) * (time gt t_off)
+let settle_on_us = (vecmax(out_on * time) - t_on) * 1e6
+let settle_off_us = (vecmax(out_off * time) - t_off) * 1e6
+if settle_on_us lt 0
+  let settle_on_us = 0
+end
+if settle_off_us lt 0
+  let settle_off_us = 0
+end
+let settle_us = settle_on_us
+if settle_off_us gt settle_us
+  let settle_us = settle_off_us
+end
+
+let in_on = (time gt t_on) * (time lt t_off)
+let in_off = time gt t_off
+let dip_mv = (vecmin(v(vref) + 10*(1 - in_on)) - v_on) * 1e3
+let peak_mv = (vecmax(v(vref) - 10*(1 - in_off)) - v_off) * 1e3
+* settle measure end
+print settle_us settle_on_us settle_off_us dip_mv peak_mv
 .endc
 .end

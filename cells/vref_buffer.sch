@@ -68,54 +68,54 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l31 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l32 sig_type=std_logic lab=ibias}
 T {NMOS unit diode} -60 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 0 {name=M21 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 0 {name=M21 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 810 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 360 870 0 1 {name=l34 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 360 840 0 1 {name=l35 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 320 840 0 0 {name=l36 sig_type=std_logic lab=ibias}
-T {1 unit} 280 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 560 0 0 {name=M22 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {quarter unit, 0.5 uA} 280 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 560 0 0 {name=M22 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 530 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 360 590 0 1 {name=l38 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 360 560 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 320 560 0 0 {name=l40 sig_type=std_logic lab=vbp}
-T {diode, PMOS unit} 280 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 560 0 0 {name=M23 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {PMOS unit diode, W=2 L=8} 280 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 560 0 0 {name=M23 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 530 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 700 590 0 1 {name=l42 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 700 560 0 1 {name=l43 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 660 560 0 0 {name=l44 sig_type=std_logic lab=vbp}
-T {half unit} 620 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 840 0 0 {name=M24 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {1 unit} 620 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 840 0 0 {name=M24 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 810 0 1 {name=l45 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l46 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 700 840 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 660 840 0 0 {name=l48 sig_type=std_logic lab=vbnc}
-T {long L sets NMOS cascode gate} 620 890 0 0 0.2 0.2 {}
+T {L=20 lifts vbnc over the degenerated mirror} 620 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 560 0 0 {name=M25 L=8 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 530 0 1 {name=l49 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1040 590 0 1 {name=l50 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1040 560 0 1 {name=l51 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1000 560 0 0 {name=l52 sig_type=std_logic lab=vbpc}
 T {long L sets PMOS cascode gate} 960 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 840 0 0 {name=M26 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 840 0 0 {name=M26 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 810 0 1 {name=l53 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1040 870 0 1 {name=l54 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1040 840 0 1 {name=l55 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1000 840 0 0 {name=l56 sig_type=std_logic lab=ibias}
-T {half unit} 960 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 560 0 0 {name=M27 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {quarter unit} 960 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 560 0 0 {name=M27 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 530 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 590 0 1 {name=l58 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1380 560 0 1 {name=l59 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 560 0 0 {name=l60 sig_type=std_logic lab=vbp}
-T {half unit} 1300 610 0 0 0.2 0.2 {}
+T {1 unit} 1300 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 840 0 0 {name=M28 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 810 0 1 {name=l61 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1380 870 0 1 {name=l62 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1380 840 0 1 {name=l63 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1340 840 0 0 {name=l64 sig_type=std_logic lab=vbn}
-T {half unit, follows vbp} 1300 890 0 0 0.2 0.2 {}
+T {tail unit diode, follows vbp} 1300 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 280 0 0 {name=M37 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 250 0 1 {name=l65 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1040 310 0 1 {name=l66 sig_type=std_logic lab=vssa}
@@ -128,18 +128,18 @@ pulls the output gate low, so VREF overshoots to VDDA at wake-up.} 960 1080 0 0 
 T {----------------------------------------
 folded-cascode first stage
 ----------------------------------------} 1700 -380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M5 L=8 W=56 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M5[13:0] L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l69 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l70 sig_type=std_logic lab=folda}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l71 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l72 sig_type=std_logic lab=vbp}
-T {7 units, long L for noise} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 0 0 0 {name=M6 L=8 W=56 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {14 units, 6.5 uA, branch 1.8x input} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 0 0 0 {name=M6[13:0] L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2060 -30 0 1 {name=l73 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2060 30 0 1 {name=l74 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 2060 0 0 1 {name=l75 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l76 sig_type=std_logic lab=vbp}
-T {7 units, long L for noise} 1980 50 0 0 0.2 0.2 {}
+T {14 units, 6.5 uA, branch 1.8x input} 1980 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 280 0 0 {name=M7 L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1720 250 0 1 {name=l77 sig_type=std_logic lab=folda}
 C {devices/lab_pin.sym} 1720 310 0 1 {name=l78 sig_type=std_logic lab=mira}
@@ -164,18 +164,18 @@ C {devices/lab_pin.sym} 2060 590 0 1 {name=l90 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 2060 560 0 1 {name=l91 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2020 560 0 0 {name=l92 sig_type=std_logic lab=vbnc}
 T {wide, gm sets C1 pole} 1980 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=M11 L=12 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 840 0 0 {name=M11 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1720 810 0 1 {name=l93 sig_type=std_logic lab=casa}
-C {devices/lab_pin.sym} 1720 870 0 1 {name=l94 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1720 870 0 1 {name=l94 sig_type=std_logic lab=dega}
 C {devices/lab_pin.sym} 1720 840 0 1 {name=l95 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1680 840 0 0 {name=l96 sig_type=std_logic lab=mira}
-T {L=12 for flicker} 1640 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 840 0 0 {name=M12 L=12 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {degenerated by R1 for noise} 1640 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 840 0 0 {name=M12 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2060 810 0 1 {name=l97 sig_type=std_logic lab=casb}
-C {devices/lab_pin.sym} 2060 870 0 1 {name=l98 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2060 870 0 1 {name=l98 sig_type=std_logic lab=degb}
 C {devices/lab_pin.sym} 2060 840 0 1 {name=l99 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2020 840 0 0 {name=l100 sig_type=std_logic lab=mira}
-T {L=12 for flicker} 1980 890 0 0 0.2 0.2 {}
+T {degenerated by R2 for noise} 1980 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 280 0 0 {name=M1 L=3 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 250 0 1 {name=l101 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 2400 310 0 1 {name=l102 sig_type=std_logic lab=tail}
@@ -188,12 +188,12 @@ C {devices/lab_pin.sym} 2740 310 0 1 {name=l106 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2740 280 0 1 {name=l107 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2700 280 0 0 {name=l108 sig_type=std_logic lab=inn}
 T {inverting input, tied to out by the parent} 2660 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 840 0 0 {name=M3 L=4 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 840 0 0 {name=M3[9:0] L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 810 0 1 {name=l109 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2400 870 0 1 {name=l110 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2400 840 0 1 {name=l111 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2360 840 0 0 {name=l112 sig_type=std_logic lab=vbn}
-T {5 units} 2320 890 0 0 0.2 0.2 {}
+T {10 units, 4.6 uA tail} 2320 890 0 0 0.2 0.2 {}
 T {----------------------------------------
 output stage
 ----------------------------------------} 3400 -380 0 0 0.25 0.25 {}
@@ -203,12 +203,12 @@ C {devices/lab_pin.sym} 3420 30 0 1 {name=l114 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3420 0 0 1 {name=l115 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l116 sig_type=std_logic lab=gate}
 T {wide for low VSG at ss, -40 C} 3340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 840 0 0 {name=M14 L=4 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 840 0 0 {name=M14[2:0] L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3420 810 0 1 {name=l117 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3420 870 0 1 {name=l118 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3420 840 0 1 {name=l119 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3380 840 0 0 {name=l120 sig_type=std_logic lab=ibias}
-T {6 units} 3340 890 0 0 0.2 0.2 {}
+T {3 units of M20, 7.5 uA} 3340 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 280 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 250 0 1 {name=l121 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 3740 310 0 1 {name=l122 sig_type=std_logic lab=out}
@@ -225,3 +225,13 @@ C {devices/capa.sym} 4080 840 0 0 {name=C4 m=1 value=20f footprint=1206 device="
 C {devices/lab_pin.sym} 4080 810 0 1 {name=l127 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 4080 870 0 1 {name=l128 sig_type=std_logic lab=vssa}
 T {wire load estimate} 4020 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 1120 0 0 {name=R1 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 1090 0 1 {name=l129 sig_type=std_logic lab=dega}
+C {devices/lab_pin.sym} 1680 1120 0 0 {name=l130 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1700 1150 0 1 {name=l131 sig_type=std_logic lab=vssa}
+T {26 kOhm, 0.11 V at 4 uA} 1640 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2040 1120 0 0 {name=R2 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2040 1090 0 1 {name=l132 sig_type=std_logic lab=degb}
+C {devices/lab_pin.sym} 2020 1120 0 0 {name=l133 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2040 1150 0 1 {name=l134 sig_type=std_logic lab=vssa}
+T {matches R1} 1980 1170 0 0 0.2 0.2 {}
