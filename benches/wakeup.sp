@@ -20,6 +20,7 @@ vtrim3  trim3_s 0     {vccd}
 .control
 save v(vref) v(ready) v(en) v(xdut.byp) v(xdut.core_ok) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
 tran 5n 180u 0 50n
+let vfinal = -1
 meas tran vfinal avg v(vref) from=175u to=180u
 meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=175u to=180u
 meas tran vflt_end avg v(xdut.xanalog.vflt) from=175u to=180u
@@ -58,6 +59,17 @@ let settle_us = (vecmax(outside * time) - 2u) * 1e6
 let ready_error_mv = vecmax(abs(v(vref) - vfinal) * ready_high) * 1e3
 let vref_v = vfinal
 let ready_us = (vecmin(time + 1 - ready_high) - 2u) * 1e6
-print vref_v settle_us ready_error_mv ready_us bypass_cycles
+
+* Overshoot: VREF's peak after EN (2 us) above its final value. VREF is held
+* low before EN, so masking the earlier points to 0 V cannot raise the peak.
+if vfinal lt 0.5 or vfinal gt 1.5
+  echo Error: no plausible final value for the overshoot
+  quit 1
+end
+let overshoot_mv = (vecmax(v(vref) * (time gt 2u)) - vfinal) * 1e3
+if overshoot_mv lt 0
+  let overshoot_mv = 0
+end
+print vref_v settle_us ready_error_mv ready_us bypass_cycles overshoot_mv
 .endc
 .end

@@ -106,34 +106,35 @@ C {devices/lab_pin.sym} 1100 750 0 1 {name=l61 lab=k}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l62 lab=enb}
 C {devices/lab_pin.sym} 1100 810 0 1 {name=l63 lab=vssa}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l64 lab=vssa}
-T {Supply divider, 2/3 of vdda} 0 960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MD1 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l65 lab=vdda}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l66 lab=t2}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l67 lab=t2}
-C {devices/lab_pin.sym} 20 1040 0 1 {name=l68 lab=vdda}
-T {equal diodes, own wells} 60 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1040 0 0 {name=MD2 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 380 1010 0 1 {name=l69 lab=t2}
-C {devices/lab_pin.sym} 340 1040 0 0 {name=l70 lab=t1}
-C {devices/lab_pin.sym} 380 1070 0 1 {name=l71 lab=t1}
-C {devices/lab_pin.sym} 380 1040 0 1 {name=l72 lab=t2}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MD3 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 740 1010 0 1 {name=l73 lab=t1}
-C {devices/lab_pin.sym} 700 1040 0 0 {name=l74 lab=vssa}
-C {devices/lab_pin.sym} 740 1070 0 1 {name=l75 lab=vssa}
-C {devices/lab_pin.sym} 740 1040 0 1 {name=l76 lab=t1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1040 0 0 {name=CD1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1010 0 1 {name=l77 lab=vdda}
-C {devices/lab_pin.sym} 1080 1070 0 1 {name=l78 lab=t2}
-T {equal caps divide fast ramps} 1120 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1040 0 0 {name=CD2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1010 0 1 {name=l79 lab=t2}
-C {devices/lab_pin.sym} 1440 1070 0 1 {name=l80 lab=t1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1040 0 0 {name=CD3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1010 0 1 {name=l81 lab=t1}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l82 lab=vssa}
-T {Supply comparator, t2 against vbg} 0 1220 0 0 0.3 0.3 {}
+T {Supply divider, trips near vbg / 0.65} 0 960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MDE L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l300 lab=vdda}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l301 lab=enb}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l302 lab=dtop}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l303 lab=vdda}
+T {cuts the divider in power-down} -60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 360 1040 0 0 {name=RH W=0.69 L=13 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 1010 0 1 {name=l304 lab=dtop}
+C {devices/lab_pin.sym} 340 1040 0 0 {name=l305 lab=vssa}
+C {devices/lab_pin.sym} 360 1070 0 1 {name=l306 lab=dh}
+T {hysteresis, 0.26 of a unit} 300 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MDH L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 1010 0 1 {name=l307 lab=dtop}
+C {devices/lab_pin.sym} 700 1040 0 0 {name=l308 lab=vob}
+C {devices/lab_pin.sym} 740 1070 0 1 {name=l309 lab=dh}
+C {devices/lab_pin.sym} 740 1040 0 1 {name=l310 lab=vdda}
+T {shorts RH once VDDA is good} 660 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1080 1040 0 0 {name=RT W=0.69 L=350 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 1010 0 1 {name=l311 lab=dh}
+C {devices/lab_pin.sym} 1060 1040 0 0 {name=l312 lab=vssa}
+C {devices/lab_pin.sym} 1080 1070 0 1 {name=l313 lab=vdiv}
+T {7 units of L=50} 1020 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1440 1040 0 0 {name=RB W=0.69 L=650 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 1010 0 1 {name=l314 lab=vdiv}
+C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
+C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=vssa}
+T {13 units of L=50} 1380 1090 0 0 0.2 0.2 {}
+T {Supply comparator, vdiv against vbg} 0 1220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCM L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l83 lab=vdda}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l84 lab=vbp}
@@ -162,22 +163,22 @@ C {devices/lab_pin.sym} 1460 1270 0 1 {name=l99 lab=cd}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l100 lab=enb}
 C {devices/lab_pin.sym} 1460 1330 0 1 {name=l101 lab=vssa}
 C {devices/lab_pin.sym} 1460 1300 0 1 {name=l102 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=MC1 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=MC1 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 1270 0 1 {name=l103 lab=cx}
-C {devices/lab_pin.sym} 1780 1300 0 0 {name=l104 lab=t2}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l104 lab=vdiv}
 C {devices/lab_pin.sym} 1820 1330 0 1 {name=l105 lab=ct}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l106 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MC2 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MC2 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l107 lab=vo}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l108 lab=vbg}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l109 lab=ct}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l110 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=MCP1 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=MCP1 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 1530 0 1 {name=l111 lab=vdda}
 C {devices/lab_pin.sym} 340 1560 0 0 {name=l112 lab=cx}
 C {devices/lab_pin.sym} 380 1590 0 1 {name=l113 lab=cx}
 C {devices/lab_pin.sym} 380 1560 0 1 {name=l114 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1560 0 0 {name=MCP2 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1560 0 0 {name=MCP2 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 1530 0 1 {name=l115 lab=vdda}
 C {devices/lab_pin.sym} 700 1560 0 0 {name=l116 lab=cx}
 C {devices/lab_pin.sym} 740 1590 0 1 {name=l117 lab=vo}
@@ -264,3 +265,4 @@ C {devices/lab_pin.sym} 380 2310 0 1 {name=l179 lab=enb}
 C {devices/lab_pin.sym} 340 2340 0 0 {name=l180 lab=en}
 C {devices/lab_pin.sym} 380 2370 0 1 {name=l181 lab=vssa}
 C {devices/lab_pin.sym} 380 2340 0 1 {name=l182 lab=vssa}
+T {input pair and load at L=4 for offset} 1740 1350 0 0 0.2 0.2 {}

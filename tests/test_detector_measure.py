@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# test_detector_measure.py: trip and headroom measure of the detector bench
+# ----------------------------------------------------------------------------
+# The measure between "* detector measure begin" and "* detector measure end"
+# in benches/detector.sp is spliced into supply, core_ok and output waveforms
+# with known trips and edge, and run in ngspice.
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = "trip_rise_v trip_fall_v edge_v edge_margin_mv hysteresis_mv"
+
+
+def measure_block():
+    text = (ROOT / "benches" / "detector.sp").read_text()
+    match = re.search(r"\* detector measure begin\n(.*?)\* detector measure end\n", text, re.S)
+    assert match, "detector.sp has no detector measure block"
+    return match.group(1)
+
+
+def run_detector(tmp_path, circuit, stop="510u"):
+    assert shutil.which("ngspice"), "ngspice is needed to test the detector measure"
+    deck = tmp_path / "detector.sp"
+    deck.write_text(circuit + f"\n.control\ntran 10n {stop} 0 50n\n" + measure_block()
+                    + f"print {FIGURES}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    values = {}
+    for name, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
+        values[name] = float(number)
+    return result, values
+
+
+def case(rise=160, fall=418):
+    text = (CASES / "detector_ramp.sp").read_text()
+    return text.replace("160u 0 160.01u", f"{rise}u 0 {rise + 0.01}u").replace(
+        "418u 1.8 418.01u", f"{fall}u 1.8 {fall + 0.01}u")
+
+
+def with_ok(text, ok_source):
+    return re.sub(r"^vok .*$", ok_source, text, flags=re.M)
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_known_trips(tmp_path):
+    result, values = run_detector(tmp_path, case())
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert values["trip_rise_v"] == pytest.approx(1.55, abs=0.5e-3)
+    assert values["trip_fall_v"] == pytest.approx(1.53, abs=0.5e-3)
+    assert values["edge_v"] == pytest.approx(1.4375, abs=0.5e-3)
+    assert values["edge_margin_mv"] == pytest.approx(92.5, abs=0.5)
+    assert values["hysteresis_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_trips_follow_the_ramp(tmp_path):
+    # Trips 40 us later on each ramp: rising 0.1 V higher, falling 0.1 V lower.
+    _, values = run_detector(tmp_path, case(rise=200, fall=458))
+    assert values["trip_rise_v"] == pytest.approx(1.65, abs=0.5e-3)
+    assert values["trip_fall_v"] == pytest.approx(1.43, abs=0.5e-3)
+    assert values["edge_margin_mv"] == pytest.approx(-7.5, abs=0.5)
+    assert values["hysteresis_mv"] == pytest.approx(220.0, abs=0.5)
+
+
+def test_falling_trip_above_rising(tmp_path):
+    # A falling trip above the rising one gives a negative hysteresis.
+    _, values = run_detector(tmp_path, case(rise=170, fall=382))
+    assert values["trip_rise_v"] == pytest.approx(1.575, abs=0.5e-3)
+    assert values["trip_fall_v"] == pytest.approx(1.62, abs=0.5e-3)
+    assert values["hysteresis_mv"] == pytest.approx(-45.0, abs=0.5)
+
+
+# ----------------------------------------------------------------------------
+# Missing or bad input
+# ----------------------------------------------------------------------------
+
+def test_chatter_fails(tmp_path):
+    source = "vok    core_ok 0     pwl(0 0 160u 0 160.01u 1.8 170u 1.8 170.01u 0 171u 0 171.01u 1.8 418u 1.8 418.01u 0 510u 0)"
+    result, values = run_detector(tmp_path, with_ok(case(), source))
+    assert result.returncode != 0
+    assert "trip_rise_v" not in values
+
+
+def test_never_rising_fails(tmp_path):
+    result, values = run_detector(tmp_path, with_ok(case(), "vok    core_ok 0     0"))
+    assert result.returncode != 0
+    assert "trip_rise_v" not in values
+
+
+def test_high_below_the_trip_fails(tmp_path):
+    result, values = run_detector(tmp_path, with_ok(case(), "vok    core_ok 0     1.8"))
+    assert result.returncode != 0
+    assert "trip_rise_v" not in values
+
+
+def test_missing_output_fails(tmp_path):
+    result, values = run_detector(tmp_path, case().replace("vout   vref", "vout   vout"))
+    assert result.returncode != 0
+    assert "edge_v" not in values
+
+
+def test_short_run_fails(tmp_path):
+    result, values = run_detector(tmp_path, case(), stop="400u")
+    assert result.returncode != 0
+    assert "trip_rise_v" not in values
