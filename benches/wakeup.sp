@@ -60,8 +60,9 @@ let ready_error_mv = vecmax(abs(v(vref) - vfinal) * ready_high) * 1e3
 let vref_v = vfinal
 let ready_us = (vecmin(time + 1 - ready_high) - 2u) * 1e6
 
-* Overshoot: VREF's peak after EN (2 us) above its final value. VREF is held
-* low before EN, so masking the earlier points to 0 V cannot raise the peak.
+* overshoot measure begin
+* VREF's peak after EN (2 us) above its final value. VREF is held low before
+* EN, so masking the earlier points to 0 V cannot raise the peak.
 if vfinal lt 0.5 or vfinal gt 1.5
   echo Error: no plausible final value for the overshoot
   quit 1
@@ -70,6 +71,7 @@ let overshoot_mv = (vecmax(v(vref) * (time gt 2u)) - vfinal) * 1e3
 if overshoot_mv lt 0
   let overshoot_mv = 0
 end
+* overshoot measure end
 print vref_v settle_us ready_error_mv ready_us bypass_cycles overshoot_mv
 .endc
 .end
