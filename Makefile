@@ -7,12 +7,15 @@ PYTHON   ?= python3
 CONFIG   := signoff/sitreftrim.toml
 CORNER   ?= tt
 
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SUBCKTS  := $(CELLS:%=build/subckt/%.spice)
 
-.PHONY: all netlists rtl pytest test bench main signoff clean
+.PHONY: all netlists subckt layout rtl pytest test bench main signoff clean
 
-all: netlists rtl
+all: netlists subckt layout rtl
 
 # ----------------------------------------------------------------------------
 # Netlists from the leaf schematics
@@ -27,6 +30,27 @@ build/netlist/%.spice: cells/%.sch | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# xschem comments out the top cell's .subckt and .ends lines. Benches that
+# include a cell beside an extracted one need them back.
+subckt: $(SUBCKTS)
+
+build/subckt/%.spice: build/netlist/%.spice
+	@mkdir -p build/subckt
+	{ echo "* Generated from $< by make subckt, do not edit"; \
+	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $<; } > $@
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn core
+# ----------------------------------------------------------------------------
+
+layout: build/layout/bgr_core.gds
+
+build/layout/bgr_core.gds: layout/bgr_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/bgr_core.log 2>&1 \
+	    || { tail -20 build/layout/bgr_core.log; exit 1; }
+	@test -s $@
 
 # ----------------------------------------------------------------------------
 # Sequencer object for d_cosim

@@ -1,6 +1,7 @@
 * sitreftrim core start-up, slow supply ramp then an enable toggle
 
 .include ../cells/sitreftrim_analog.spice
+.include include/cells.inc
 .include include/pins.inc
 
 xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog

@@ -51,17 +51,13 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l23 lab=vbg}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdda}
 T {cascode, 72 units} 1860 -10 0 0 0.2 0.2 {}
-T {Q1, two units} 0 180 0 0 0.3 0.3 {}
+T {Q1, one unit at the array centre} 0 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 260 0 0 {name=Q1_1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l25 lab=va}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 lab=vssa}
-T {2 units, 10 uA, halves the flicker per unit} 60 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 360 260 0 0 {name=Q1_2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 380 230 0 1 {name=l400 lab=va}
-C {devices/lab_pin.sym} 340 260 0 0 {name=l401 lab=vssa}
-C {devices/lab_pin.sym} 380 290 0 1 {name=l402 lab=vssa}
-T {Q2, 48 units} 0 440 0 0 0.3 0.3 {}
+T {single centre unit} 60 250 0 0 0.2 0.2 {}
+T {Q2, 24 units} 0 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 520 0 0 {name=Q2_1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l28 lab=e2}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l29 lab=vssa}
@@ -159,102 +155,6 @@ C {sky130_fd_pr/pnp_05v5.sym} 1800 1300 0 0 {name=Q2_24 model=pnp_05v5_W3p40L3p4
 C {devices/lab_pin.sym} 1820 1270 0 1 {name=l97 lab=e2}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l98 lab=vssa}
 C {devices/lab_pin.sym} 1820 1330 0 1 {name=l99 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 520 0 0 {name=Q2_25 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 490 0 1 {name=l403 lab=e2}
-C {devices/lab_pin.sym} 2140 520 0 0 {name=l404 lab=vssa}
-C {devices/lab_pin.sym} 2180 550 0 1 {name=l405 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 520 0 0 {name=Q2_26 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 490 0 1 {name=l406 lab=e2}
-C {devices/lab_pin.sym} 2500 520 0 0 {name=l407 lab=vssa}
-C {devices/lab_pin.sym} 2540 550 0 1 {name=l408 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 520 0 0 {name=Q2_27 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 490 0 1 {name=l409 lab=e2}
-C {devices/lab_pin.sym} 2860 520 0 0 {name=l410 lab=vssa}
-C {devices/lab_pin.sym} 2900 550 0 1 {name=l411 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 520 0 0 {name=Q2_28 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 490 0 1 {name=l412 lab=e2}
-C {devices/lab_pin.sym} 3220 520 0 0 {name=l413 lab=vssa}
-C {devices/lab_pin.sym} 3260 550 0 1 {name=l414 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 520 0 0 {name=Q2_29 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 490 0 1 {name=l415 lab=e2}
-C {devices/lab_pin.sym} 3580 520 0 0 {name=l416 lab=vssa}
-C {devices/lab_pin.sym} 3620 550 0 1 {name=l417 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 520 0 0 {name=Q2_30 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 490 0 1 {name=l418 lab=e2}
-C {devices/lab_pin.sym} 3940 520 0 0 {name=l419 lab=vssa}
-C {devices/lab_pin.sym} 3980 550 0 1 {name=l420 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 780 0 0 {name=Q2_31 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 750 0 1 {name=l421 lab=e2}
-C {devices/lab_pin.sym} 2140 780 0 0 {name=l422 lab=vssa}
-C {devices/lab_pin.sym} 2180 810 0 1 {name=l423 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 780 0 0 {name=Q2_32 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 750 0 1 {name=l424 lab=e2}
-C {devices/lab_pin.sym} 2500 780 0 0 {name=l425 lab=vssa}
-C {devices/lab_pin.sym} 2540 810 0 1 {name=l426 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 780 0 0 {name=Q2_33 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 750 0 1 {name=l427 lab=e2}
-C {devices/lab_pin.sym} 2860 780 0 0 {name=l428 lab=vssa}
-C {devices/lab_pin.sym} 2900 810 0 1 {name=l429 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 780 0 0 {name=Q2_34 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 750 0 1 {name=l430 lab=e2}
-C {devices/lab_pin.sym} 3220 780 0 0 {name=l431 lab=vssa}
-C {devices/lab_pin.sym} 3260 810 0 1 {name=l432 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 780 0 0 {name=Q2_35 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 750 0 1 {name=l433 lab=e2}
-C {devices/lab_pin.sym} 3580 780 0 0 {name=l434 lab=vssa}
-C {devices/lab_pin.sym} 3620 810 0 1 {name=l435 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 780 0 0 {name=Q2_36 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 750 0 1 {name=l436 lab=e2}
-C {devices/lab_pin.sym} 3940 780 0 0 {name=l437 lab=vssa}
-C {devices/lab_pin.sym} 3980 810 0 1 {name=l438 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 1040 0 0 {name=Q2_37 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1010 0 1 {name=l439 lab=e2}
-C {devices/lab_pin.sym} 2140 1040 0 0 {name=l440 lab=vssa}
-C {devices/lab_pin.sym} 2180 1070 0 1 {name=l441 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 1040 0 0 {name=Q2_38 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 1010 0 1 {name=l442 lab=e2}
-C {devices/lab_pin.sym} 2500 1040 0 0 {name=l443 lab=vssa}
-C {devices/lab_pin.sym} 2540 1070 0 1 {name=l444 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 1040 0 0 {name=Q2_39 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 1010 0 1 {name=l445 lab=e2}
-C {devices/lab_pin.sym} 2860 1040 0 0 {name=l446 lab=vssa}
-C {devices/lab_pin.sym} 2900 1070 0 1 {name=l447 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 1040 0 0 {name=Q2_40 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 1010 0 1 {name=l448 lab=e2}
-C {devices/lab_pin.sym} 3220 1040 0 0 {name=l449 lab=vssa}
-C {devices/lab_pin.sym} 3260 1070 0 1 {name=l450 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 1040 0 0 {name=Q2_41 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1010 0 1 {name=l451 lab=e2}
-C {devices/lab_pin.sym} 3580 1040 0 0 {name=l452 lab=vssa}
-C {devices/lab_pin.sym} 3620 1070 0 1 {name=l453 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 1040 0 0 {name=Q2_42 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 1010 0 1 {name=l454 lab=e2}
-C {devices/lab_pin.sym} 3940 1040 0 0 {name=l455 lab=vssa}
-C {devices/lab_pin.sym} 3980 1070 0 1 {name=l456 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2160 1300 0 0 {name=Q2_43 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1270 0 1 {name=l457 lab=e2}
-C {devices/lab_pin.sym} 2140 1300 0 0 {name=l458 lab=vssa}
-C {devices/lab_pin.sym} 2180 1330 0 1 {name=l459 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2520 1300 0 0 {name=Q2_44 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2540 1270 0 1 {name=l460 lab=e2}
-C {devices/lab_pin.sym} 2500 1300 0 0 {name=l461 lab=vssa}
-C {devices/lab_pin.sym} 2540 1330 0 1 {name=l462 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 2880 1300 0 0 {name=Q2_45 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 1270 0 1 {name=l463 lab=e2}
-C {devices/lab_pin.sym} 2860 1300 0 0 {name=l464 lab=vssa}
-C {devices/lab_pin.sym} 2900 1330 0 1 {name=l465 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3240 1300 0 0 {name=Q2_46 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3260 1270 0 1 {name=l466 lab=e2}
-C {devices/lab_pin.sym} 3220 1300 0 0 {name=l467 lab=vssa}
-C {devices/lab_pin.sym} 3260 1330 0 1 {name=l468 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3600 1300 0 0 {name=Q2_47 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1270 0 1 {name=l469 lab=e2}
-C {devices/lab_pin.sym} 3580 1300 0 0 {name=l470 lab=vssa}
-C {devices/lab_pin.sym} 3620 1330 0 1 {name=l471 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 3960 1300 0 0 {name=Q2_48 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 1270 0 1 {name=l472 lab=e2}
-C {devices/lab_pin.sym} 3940 1300 0 0 {name=l473 lab=vssa}
-C {devices/lab_pin.sym} 3980 1330 0 1 {name=l474 lab=vssa}
 T {Q3, output branch} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 1560 0 0 {name=Q3_1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l100 lab=e3}
@@ -620,24 +520,3 @@ C {sky130_fd_pr/res_high_po.sym} 0 5720 0 0 {name=RB_61 W=1 L=5.3 model=res_high
 C {devices/lab_pin.sym} 0 5690 0 1 {name=l364 lab=rb_60}
 C {devices/lab_pin.sym} 0 5750 0 1 {name=l365 lab=vssa}
 C {devices/lab_pin.sym} -20 5720 0 0 {name=l366 lab=vssa}
-T {Wire loads} 0 5900 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 5980 0 0 {name=C_vbp m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 5950 0 1 {name=l367 lab=vbp}
-C {devices/lab_pin.sym} 0 6010 0 1 {name=l368 lab=vssa}
-T {wire load estimate} 40 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 5980 0 0 {name=C_vbpc m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 360 5950 0 1 {name=l369 lab=vbpc}
-C {devices/lab_pin.sym} 360 6010 0 1 {name=l370 lab=vssa}
-T {wire load estimate} 400 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 5980 0 0 {name=C_va m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 5950 0 1 {name=l371 lab=va}
-C {devices/lab_pin.sym} 720 6010 0 1 {name=l372 lab=vssa}
-T {wire load estimate} 760 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 5980 0 0 {name=C_vb m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 5950 0 1 {name=l373 lab=vb}
-C {devices/lab_pin.sym} 1080 6010 0 1 {name=l374 lab=vssa}
-T {wire load estimate} 1120 5970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 5980 0 0 {name=C_vbg m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 5950 0 1 {name=l375 lab=vbg}
-C {devices/lab_pin.sym} 1440 6010 0 1 {name=l376 lab=vssa}
-T {wire load estimate} 1480 5970 0 0 0.2 0.2 {}
