@@ -4,17 +4,22 @@
 
 # ------------------------------- Unit counts --------------------------------
 
-set leg_units      {a 40 b 40 o 72}
-set leg_node       {a a_x b b_x o o_x}
-set leg_output     {a va b vb o vbg}
+set leg_a_units      40
+set leg_b_units      40
+set leg_out_units    72
 set mirror_columns   19
 set cascode_columns  76
+set pnp_array         5
 set q3_units          8
 set r1_units          4
 set ra_units         12
 set ra_parallel       4
 set rb_units         61
 set res_dummies       2
+
+set leg_units  [list a $leg_a_units b $leg_b_units o $leg_out_units]
+set leg_node   {a a_x b b_x o o_x}
+set leg_output {a va b vb o vbg}
 
 # ------------------------------- Unit shapes --------------------------------
 
@@ -98,13 +103,14 @@ proc ring {x1 y1 x2 y2 tap net tie_y} {
 proc centroid_grid {rows columns counts} {
     set slots [expr {$rows * $columns}]
     set half [expr {$slots / 2}]
-    set total 0
-    set odd dummy
+    set odd {}
     foreach {leg n} $counts {
-        incr total $n
         set want($leg) [expr {$n / 2}]
         set done($leg) 0
-        if {$n % 2} {set odd $leg}
+        if {$n % 2} {lappend odd $leg}
+    }
+    if {[llength $odd] > $slots % 2} {
+        error "odd unit counts ($odd) need a grid with one centre slot each"
     }
     set pairs 0
     foreach {leg n} $counts {incr pairs $want($leg)}
@@ -124,7 +130,7 @@ proc centroid_grid {rows columns counts} {
         lset grid $s [lindex $order $s]
         lset grid [expr {$slots - 1 - $s}] [lindex $order $s]
     }
-    if {$slots % 2} {lset grid $half $odd}
+    if {$slots % 2 && $odd ne ""} {lset grid $half $odd}
     return $grid
 }
 
@@ -308,25 +314,27 @@ set y [expr {$res_y - $lane_span - 1.2 - 3.0}]
 
 # -------------------------------- PNP array ---------------------------------
 
-# Q1 sits at the centre of the 5x5 array and Q2 takes the other 24 units.
+# Q1 sits at the centre of the square array and Q2 takes every other unit.
 # Q3 fills columns on the right, with dummies (emitter at vssa) left over.
-set q3_columns [expr {($q3_units + 4) / 5}]
-set q3_grid [centroid_grid 5 $q3_columns [list q3 $q3_units]]
+set q3_columns [expr {($q3_units + $pnp_array - 1) / $pnp_array}]
+set q3_grid [centroid_grid $pnp_array $q3_columns [list q3 $q3_units]]
 set emitter_net {q1 va q2 e2 q3 e3 dummy vssa}
 set emitter_track {e2 2.2 va 2.9 e3 3.6 vssa 4.3}
-set columns [expr {5 + $q3_columns}]
+set centre [expr {$pnp_array / 2}]
+set columns [expr {$pnp_array + $q3_columns}]
 set pnp_x [expr {$x0 + 1.0}]
-set pnp_y [expr {$y - 2.0 - 5 * $pnp_pitch}]
+set pnp_height [expr {$pnp_array * $pnp_pitch}]
+set pnp_y [expr {$y - 2.0 - $pnp_height}]
 set pnp_right [expr {$pnp_x + $columns * $pnp_pitch}]
 
-for {set row 0} {$row < 5} {incr row} {
+for {set row 0} {$row < $pnp_array} {incr row} {
     set yr [expr {$pnp_y + $row * $pnp_pitch}]
     set nets {vssa}
     for {set column 0} {$column < $columns} {incr column} {
         set xc [expr {$pnp_x + $column * $pnp_pitch}]
-        if {$column >= 5} {
-            set kind [lindex $q3_grid [expr {$row * $q3_columns + $column - 5}]]
-        } elseif {$row == 2 && $column == 2} {
+        if {$column >= $pnp_array} {
+            set kind [lindex $q3_grid [expr {$row * $q3_columns + $column - $pnp_array}]]
+        } elseif {$row == $centre && $column == $centre} {
             set kind q1
         } else {
             set kind q2
@@ -353,14 +361,14 @@ for {set row 0} {$row < 5} {incr row} {
 # spacing, so the gaps are filled with tap.
 for {set column 1} {$column < $columns} {incr column} {
     set xg [expr {$pnp_x + $column * $pnp_pitch}]
-    rect psubdiff [expr {$xg - 0.13}] [expr {$pnp_y + 0.13}] [expr {$xg + 0.13}] [expr {$pnp_y + 5 * $pnp_pitch - 0.13}]
+    rect psubdiff [expr {$xg - 0.13}] [expr {$pnp_y + 0.13}] [expr {$xg + 0.13}] [expr {$pnp_y + $pnp_height - 0.13}]
 }
-for {set row 1} {$row < 5} {incr row} {
+for {set row 1} {$row < $pnp_array} {incr row} {
     set yg [expr {$pnp_y + $row * $pnp_pitch}]
     rect psubdiff [expr {$pnp_x + 0.13}] [expr {$yg - 0.13}] [expr {$pnp_right - 0.13}] [expr {$yg + 0.13}]
 }
 
-ring [expr {$pnp_x - 1.5}] [expr {$pnp_y - 1.5}] [expr {$pnp_right + 1.5}] [expr {$pnp_y + 5 * $pnp_pitch + 1.5}] \
+ring [expr {$pnp_x - 1.5}] [expr {$pnp_y - 1.5}] [expr {$pnp_right + 1.5}] [expr {$pnp_y + $pnp_height + 1.5}] \
     p vssa [expr {$pnp_y + 1.0}]
 set right [expr {max($right, $pnp_right + 1.5)}]
 
