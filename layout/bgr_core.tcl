@@ -100,21 +100,22 @@ proc ring {x1 y1 x2 y2 tap net tie_y} {
 
 # Slots of a rows x columns grid, row-major. Each leg takes point-symmetric
 # pairs spread evenly over the first half, so every leg shares the centre.
+# The odd unit of each leg with an odd count goes to the middle slots.
 proc centroid_grid {rows columns counts} {
     set slots [expr {$rows * $columns}]
-    set half [expr {$slots / 2}]
-    set odd {}
+    set pairs 0
+    set middle {}
     foreach {leg n} $counts {
         set want($leg) [expr {$n / 2}]
         set done($leg) 0
-        if {$n % 2} {lappend odd $leg}
+        incr pairs $want($leg)
+        if {$n % 2} {lappend middle $leg}
     }
-    if {[llength $odd] > $slots % 2} {
-        error "odd unit counts ($odd) need a grid with one centre slot each"
-    }
-    set pairs 0
-    foreach {leg n} $counts {incr pairs $want($leg)}
-    set order [lrepeat [expr {$half - $pairs}] dummy]
+    set spare [expr {$slots - 2 * $pairs - [llength $middle]}]
+    if {$spare < 0} {error "$slots slots hold fewer units than $counts"}
+    if {$spare % 2} {lappend middle dummy}
+
+    set order [lrepeat [expr {$spare / 2}] dummy]
     for {set i 0} {$i < $pairs} {incr i} {
         set best ""
         set lead -1e9
@@ -125,13 +126,7 @@ proc centroid_grid {rows columns counts} {
         incr done($best)
         lappend order $best
     }
-    set grid [lrepeat $slots dummy]
-    for {set s 0} {$s < $half} {incr s} {
-        lset grid $s [lindex $order $s]
-        lset grid [expr {$slots - 1 - $s}] [lindex $order $s]
-    }
-    if {$slots % 2 && $odd ne ""} {lset grid $half $odd}
-    return $grid
+    return [concat $order $middle [lreverse $order]]
 }
 
 # ------------------------------- Unit cells ---------------------------------
