@@ -174,7 +174,6 @@ proc mos_block {cell gate_length columns source_of drain_of gate x0 ytop} {
     set xlast [expr {$x0 + ($columns + 1) * $pitch}]
     for {set row 0} {$row < $rows} {incr row} {
         set legs [concat dummy [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]] dummy]
-        foreach leg $legs {set used($leg) 1}
         set column 0
         foreach leg $legs {
             set x [expr {$x0 + $column * $pitch}]
@@ -309,7 +308,7 @@ set y [expr {$res_y - $lane_span - 1.2 - 3.0}]
 
 # -------------------------------- PNP array ---------------------------------
 
-# Q1 sits at the centre of the square array and Q2 takes every other unit.
+# Q1 sits at the centre of the square array and Q2 takes the rest of it.
 # Q3 fills columns on the right, with dummies (emitter at vssa) left over.
 set q3_columns [expr {($q3_units + $pnp_array - 1) / $pnp_array}]
 set q3_grid [centroid_grid $pnp_array $q3_columns [list q3 $q3_units]]
