@@ -342,12 +342,22 @@ for {set row 0} {$row < $pnp_array} {incr row} {
         rect li [expr {$xc + 5.70}] [expr {$yr + 3.1}] [expr {$xc + 6.12}] [expr {$yr + 3.6}]
     }
 
-    # collector ring of the last column to the row's vssa track
-    place [expr {$pnp_right - 0.465}] [expr {$yr + 1.0}] [expr {$pnp_right - 0.295}] [expr {$yr + 5.7}]
-    sky130::mcon_draw
-    via1 [expr {$pnp_right - 0.38}] [expr {$yr + [dict get $emitter_track vssa]}]
+    # The collector current leaves through metal at every column boundary.
+    # Carried along the rings' local interconnect it would lift the bases
+    # of the units by different amounts and shift the VEB difference.
+    for {set column 0} {$column <= $columns} {incr column} {
+        set xg [expr {$pnp_x + $column * $pnp_pitch}]
+        foreach side {-1 1} {
+            if {$column == ($side < 0 ? 0 : $columns)} continue
+            set xm [expr {$xg + $side * 0.38}]
+            place [expr {$xm - 0.085}] [expr {$yr + 1.0}] [expr {$xm + 0.085}] [expr {$yr + 5.7}]
+            sky130::mcon_draw
+        }
+        rect metal1 [expr {$xg - 0.5}] [expr {$yr + 0.9}] [expr {$xg + 0.5}] [expr {$yr + 5.8}]
+        via1 $xg [expr {$yr + [dict get $emitter_track vssa]}]
+    }
     foreach net $nets {
-        track $net [expr {$yr + [dict get $emitter_track $net]}] [expr {$pnp_x + 3.35}] $pnp_right
+        track $net [expr {$yr + [dict get $emitter_track $net]}] $pnp_x $pnp_right
     }
 }
 
