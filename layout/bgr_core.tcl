@@ -172,8 +172,14 @@ proc mos_block {cell gate_length columns source_of drain_of gate x0 ytop} {
 
     set y [expr {$ytop - $gate_y - 0.5}]
     set xlast [expr {$x0 + ($columns + 1) * $pitch}]
-    for {set row 0} {$row < $rows} {incr row} {
-        set legs [concat dummy [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]] dummy]
+    set dummy_row [lrepeat [expr {$columns + 2}] dummy]
+    for {set row -1} {$row <= $rows} {incr row} {
+        if {$row < 0 || $row == $rows} {
+            set legs $dummy_row
+        } else {
+            set legs [concat dummy [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]] dummy]
+        }
+        set used {}
         set column 0
         foreach leg $legs {
             set x [expr {$x0 + $column * $pitch}]
@@ -188,6 +194,7 @@ proc mos_block {cell gate_length columns source_of drain_of gate x0 ytop} {
             }
 
             # source and drain down to their tracks
+            lappend used {*}$pins
             foreach net $pins side {-1 1} {
                 set xs [expr {$x + $side * $strip}]
                 set yt [expr {$y + $diff_bottom - 0.55 - [lsearch $channel $net] * $track_pitch}]
@@ -196,7 +203,9 @@ proc mos_block {cell gate_length columns source_of drain_of gate x0 ytop} {
             }
             incr column
         }
-        track $gate [expr {$y + $gate_y}] [expr {$x0 + $pitch}] $xlast
+        if {[lsearch -exact -not $legs dummy] >= 0} {
+            track $gate [expr {$y + $gate_y}] [expr {$x0 + $pitch}] $xlast
+        }
 
         # Latch-up rules want an n-tap within 15 um of every p-diff, so each
         # channel carries a tap row under its tracks.
@@ -210,7 +219,7 @@ proc mos_block {cell gate_length columns source_of drain_of gate x0 ytop} {
         # channel tracks below the row
         foreach net $channel {
             set yt [expr {$y + $diff_bottom - 0.55 - [lsearch $channel $net] * $track_pitch}]
-            track $net $yt [expr {$x0 - $strip}] $xlast
+            if {$net in $used} {track $net $yt [expr {$x0 - $strip}] $xlast}
         }
         set ybottom [expr {$yt - 0.18}]
         set y [expr {$y - $row_pitch}]
