@@ -114,9 +114,9 @@ The table below gives them in the same form.
        opened.
      - minor
      - The final value of every stretch is the output with the bypass open,
-       at the same code, supply and temperature, read 150 us or more after
-       the bypass opens. Both benches stop with an error when a window starts
-       earlier.
+       at the same code, supply and temperature, solved before the transient
+       from an operating point that is checked (vflt on vbg, vbg near 1 V,
+       bypass open).
      - wakeup and sequence at every corner
    * - S2
      - The bypass must stay closed throughout reset (EN low) and until N1
@@ -129,3 +129,126 @@ The table below gives them in the same form.
        the cycles counted (bypass_cycles).
      - wakeup at every corner; the sequencer's own bench is not built yet
        (listed in signoff/pending)
+
+3. Review of the first circuit
+==============================
+
+The first whole circuit was read and simulated at every corner, and its
+revised current and noise budget was then read by a second reviewer (cases
+N1 to N7). The table below gives each case in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The core array had Q1 as two units and Q2 as 48, not the 5x5 array
+       with one unit at its centre.
+     - serious
+     - Q1 one unit, Q2 the 24 around it, each a separate instance.
+     - lvs of bgr_core against its schematic; noise at every corner
+   * - C2
+     - Noise 43.4 uVrms at ff_hot and -40 C, led by the flicker of Q1 and Q2,
+       while the buffer drew 55 uA of 125 and settled in 0.14 us.
+     - serious
+     - @C2@
+     - noise at every corner, -40 and 85 C
+   * - C3
+     - No noise figure at ss_cold and -40 C: the check of the kit resistor on
+       an isolated test resistor stopped on a false operating point.
+     - serious
+     - The noise bench solves the macro alone from a transient operating
+       point and adds the filter resistor's thermal noise from its measured
+       resistance. The kit resistors' noise is checked in a bench of its own.
+     - noise; resistor_noise (own rows filter_resistor_silent,
+       core_resistor_noisy)
+   * - C4
+     - Samples 4 and 28 of the trim bench gave no value: the filter segments
+       of res_xhigh_po settled far apart with vflt at a rail.
+     - serious
+     - The trim bench solves each point with the bypass closed, so vflt is
+       tied to vbg through the switch. The open-bypass leakage error is
+       measured once at ff_hot and 85 C.
+     - trim with 30 samples; leakage (own row filter_leakage)
+   * - C5
+     - VREF moved 5.1 mV between 1.62 and 1.98 V at ff_hot.
+     - serious
+     - @C5@
+     - line (own row line_regulation) at every corner
+   * - C6
+     - PSR 38.9 dB at ss_cold and 85 C, where the amplifier's folding node
+       loses headroom.
+     - serious
+     - @C6@
+     - psr at every corner, -40 and 85 C, and at the crossings
+   * - C7
+     - The supply detector compared vbg with 2/3 of VDDA from a PMOS stack,
+       80 mV of margin at ss_cold and 1.62 V, and core_ok chattered at
+       start-up.
+     - serious
+     - @C7@
+     - detector (own rows detector_below_supply, detector_above_edge, each
+       also over 30 samples)
+   * - C8
+     - The load-step bench stepped only from 0 to 20 uA.
+     - minor
+     - Both edges are measured and the worse is reported.
+     - load_step at every corner
+   * - C9
+     - VREF reached 1.50 V at start-up, half again its final value.
+     - minor
+     - @C9@
+     - wakeup (own row wakeup_overshoot)
+   * - C10
+     - The nets between the analog part and the sequencer carried no wire
+       load.
+     - minor
+     - 30 fF to VSSD on core_ok, the bypass and each trim line in the top
+       level.
+     - wakeup and sequence
+   * - N1
+     - A buffer cut to 26 uA oscillates at ss_cold with a 20 uA load unless
+       its compensation changes.
+     - serious
+     - @N1@
+     - buffer_loop at every corner, 0 and 20 uA; load_step
+   * - N2
+     - A detector trip of vbg over k follows the trim code, since vbg spans
+       0.960 to 1.035 V over the codes.
+     - serious
+     - @N2@
+     - detector
+   * - N3
+     - The PSR miss had no named fix in the revised budget.
+     - serious
+     - See C6.
+     - psr
+   * - N4
+     - Copies of the PTAT mirror (amplifier, buffer and cascode biases,
+       start-up legs, trim legs) grow with the unit current, and an LSB of
+       0.28 uA gives a step of about 22 ppm/C.
+     - minor
+     - @N4@
+     - trim (trim_step, trim_step_mismatch); supply
+   * - N5
+     - The listed noise terms sum to 42.1 uVrms against 43.4 measured, so
+       about 10 uVrms is unlisted and the estimate is 38.3 uVrms.
+     - minor
+     - The budget's estimate is replaced by measured figures at every corner.
+     - noise
+   * - N6
+     - A PMOS of W 2.5 um and L 8 um at ss and -40 C needs 1.27 V of
+       source-gate voltage at 0.31 uA, not 1.1 V.
+     - minor
+     - @N6@
+     - psr, core_loop and startup at ss_cold; the crossings
+   * - N7
+     - The load step was measured on one edge only.
+     - minor
+     - See C8.
+     - load_step

@@ -8,8 +8,8 @@ The bandgap has more than one DC solution, and every .ac, .noise and .dc point s
 
 The AC, noise and load-step benches take every operating point from a 300 us power-up transient (ngspice's optran), in which the start-up circuit acts as it does on silicon. The trim bench solves each temperature as its own op with node sets on vbg, vflt, vref, va, vb, vbp and vbpc. A point whose vflt is off vbg, or whose vbg lies outside 0.8 to 1.2 V, is solved again by source stepping and, if still off, settled by a 300 us power-up transient whose last point is taken. The bench prints how often each happened (op_retries, op_settled). Transients that ramp VDDA from 0 start from every node at 0 V (uic), or hold the filter nodes at 0 V while the first point is solved. Every bench still checks vflt against vbg before it measures, and stops on a mismatch.
 
-One mismatch sample of 30 (sample 28, code 1110, 45 C) still lands on vflt at 1.98 V by all three routes, and stays on the pending list.
+One mismatch sample of 30 (sample 28, code 1110, 45 C) still landed on vflt at 1.98 V by all three routes, and sample 4 had one point that was not solved at all. The trim bench now solves every point with the bypass switch closed, as the sequencer holds it while the core starts, so vflt is tied to vbg through a real switch and the filter's voltage-coefficient model has no second state to settle in. What the open bypass would add is the leakage through 1 MOhm, which the leakage bench measures at ff_hot and 85 C (own row filter_leakage). With the bypass closed, `signoff sim signoff/sitreftrim.toml trim --corner tt --samples 30` on commit 3eca7c5 gave a figure in every one of the 30 samples (drift after trim 14.0 to 19.5 ppm/C, largest step 17.9 to 18.1 ppm/C), with no retried or settled point.
 
 ## 3. Run that showed it
 
-noise at tt and -40 C, trim at tt, and startup at tt and -40 C.
+noise at tt and -40 C, trim at tt and over 30 samples, and startup at tt and -40 C.
