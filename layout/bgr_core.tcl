@@ -4,14 +4,16 @@
 
 # ------------------------------- Unit counts --------------------------------
 
-set leg_a_units      40
-set leg_b_units      40
+set leg_a_units      96
+set leg_b_units      96
 set leg_out_units    72
-set mirror_columns   19
-set cascode_columns  76
+set mirror_columns   22
+set cascode_columns  88
 set pnp_array         5
 set q3_units          8
-set r1_units          4
+set r1_units          1
+set r1_parallel       3
+set r1_groups         2
 set ra_units         12
 set ra_parallel       4
 set rb_units         61
@@ -244,10 +246,14 @@ set y [mos_block bgr_core_pcascode $cascode_l $cascode_columns \
 
 # ------------------------------ Resistor row --------------------------------
 
-# The row interleaves R1, Ra (series and parallel parts) and Rb. Each chain
-# runs left to right and turns at alternate ends, so links of one chain on
-# one side never overlap and share a lane.
+# The row interleaves R1 and Ra (each a series chain and parallel groups) and
+# Rb. Each chain runs left to right and turns at alternate ends, so links of
+# one chain on one side never overlap and share a lane. A parallel group takes
+# its input on the side where the part before it ends.
 set lane {r1 0 ra 1 rb 2 vbg 3 ra_end 4 e3 5 vb 6 e2 7 vssa 8}
+for {set group 0} {$group < $r1_groups} {incr group} {
+    dict set lane r1_p$group [dict size $lane]
+}
 set res_pad   4.70
 set res_lane0 0.6
 
@@ -273,18 +279,35 @@ proc chain {positions first last group} {
     }
 }
 
-set order [centroid_grid 1 [expr {$r1_units + $ra_units + $ra_parallel + $rb_units}] \
-    [list r1 $r1_units ra $ra_units rp $ra_parallel rb $rb_units]]
+proc parallel {positions side first last group} {
+    foreach position $positions {
+        res_pin $position $side $first $group
+        res_pin $position [expr {1 - $side}] $last $group
+    }
+}
+
+set r1_shunt [expr {$r1_parallel * $r1_groups}]
+set res_units [expr {$r1_units + $r1_shunt + $ra_units + $ra_parallel + $rb_units}]
+set order [centroid_grid 1 $res_units \
+    [list r1 $r1_units r1p $r1_shunt ra $ra_units rp $ra_parallel rb $rb_units]]
 set order [concat [lrepeat $res_dummies dummy] $order [lrepeat $res_dummies dummy]]
-foreach group {r1 ra rp rb dummy} {set at($group) {}}
+foreach group {r1 r1p ra rp rb dummy} {set at($group) {}}
 set position 0
 foreach group $order {
     lappend at($group) $position
     incr position
 }
 
+# The groups of R1 take alternate units of its shunt set.
+for {set group 0} {$group < $r1_groups} {incr group} {set shunt($group) {}}
+set index 0
+foreach position $at(r1p) {
+    lappend shunt([expr {$index % $r1_groups}]) $position
+    incr index
+}
+
 set res_x [expr {$x0 + 1.0}]
-set lane_span [expr {$res_pad + $res_lane0 + 8 * $track_pitch + 0.2}]
+set lane_span [expr {$res_pad + $res_lane0 + ([dict size $lane] - 1) * $track_pitch + 0.2}]
 set res_y [expr {$y - 2.5 - $lane_span}]
 set pins {}
 for {set i 0} {$i < [llength $order]} {incr i} {
@@ -292,14 +315,19 @@ for {set i 0} {$i < [llength $order]} {incr i} {
 }
 
 # chains and links
-set ra_side [expr {($ra_units - 1) % 2}]
-chain $at(r1) vb e2 r1
-chain $at(ra) vbg [expr {$ra_parallel ? "ra_end" : "e3"}] ra
-chain $at(rb) vbg vssa rb
-foreach p $at(rp) {
-    res_pin $p $ra_side ra_end rp
-    res_pin $p [expr {1 - $ra_side}] e3 rp
+set r1_end [expr {$r1_groups ? "r1_p0" : "e2"}]
+chain $at(r1) vb $r1_end r1
+set side [expr {$r1_units % 2 ? 0 : 1}]
+for {set group 0} {$group < $r1_groups} {incr group} {
+    set last [expr {$group == $r1_groups - 1 ? "e2" : "r1_p[expr {$group + 1}]"}]
+    parallel $shunt($group) $side r1_p$group $last r1p
+    set side [expr {1 - $side}]
 }
+
+set ra_side [expr {($ra_units - 1) % 2}]
+chain $at(ra) vbg [expr {$ra_parallel ? "ra_end" : "e3"}] ra
+parallel $at(rp) $ra_side ra_end e3 rp
+chain $at(rb) vbg vssa rb
 foreach p $at(dummy) {
     res_pin $p 0 vssa dummy
     res_pin $p 1 vssa dummy
