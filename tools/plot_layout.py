@@ -6,7 +6,9 @@
 
 Needs the klayout module ($PYTHON_EXE on this machine)."""
 
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -22,6 +24,19 @@ LAYERS = [
     ((69, 20), 0xFF60FF),   # met2
     ((70, 20), 0x40D0D0),   # met3
 ]
+
+
+def mark_generated(png, gds):
+    """Put a tEXt chunk after IHDR naming the source and this script."""
+    with open(png, "rb") as file:
+        data = file.read()
+    text = f"Generated from {gds} by tools/plot_layout.py".encode("latin-1")
+    body = b"Comment\0" + text
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    end_of_header = 8 + 8 + 13 + 4
+    with open(png, "wb") as file:
+        file.write(data[:end_of_header] + chunk + data[end_of_header:])
 
 
 def main(gds, png, width=1400):
@@ -44,6 +59,7 @@ def main(gds, png, width=1400):
     box = layout.top_cell().dbbox()
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
+    mark_generated(png, gds)
 
 
 if __name__ == "__main__":
