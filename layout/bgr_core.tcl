@@ -319,8 +319,9 @@ set r1_end [expr {$r1_groups ? "r1_p0" : "e2"}]
 chain $at(r1) vb $r1_end r1
 set side [expr {$r1_units % 2 ? 0 : 1}]
 for {set group 0} {$group < $r1_groups} {incr group} {
-    set last [expr {$group == $r1_groups - 1 ? "e2" : "r1_p[expr {$group + 1}]"}]
-    parallel $shunt($group) $side r1_p$group $last r1p
+    set first [expr {$group == 0 && $r1_units == 0 ? "vb" : "r1_p$group"}]
+    set last  [expr {$group == $r1_groups - 1 ? "e2" : "r1_p[expr {$group + 1}]"}]
+    parallel $shunt($group) $side $first $last r1p
     set side [expr {1 - $side}]
 }
 
