@@ -16,18 +16,18 @@ C {devices/ipin.sym} -340 20 0 0 {name=p6 lab=t0}
 C {devices/ipin.sym} -340 50 0 0 {name=p7 lab=t1}
 C {devices/ipin.sym} -340 80 0 0 {name=p8 lab=t2}
 C {devices/ipin.sym} -340 110 0 0 {name=p9 lab=t3}
-T {Mirror units have the core's width at L=9 instead of 8 (0.22 uA each),
-which keeps the largest step between codes clear of 20 ppm/C. Cascodes are the core's unit.
+T {Mirror units have the core's width at L=9.5 instead of 8 (0.21 uA each),
+which holds the largest step between codes near 17 ppm/C at tt. Cascodes are the core's unit.
 Every leg keeps conducting, into vbg or into the dump, so its mirror never switches off.
 Switch bodies sit on vbg, which removes body effect at 1.0 V and keeps the junctions reverse biased.} -400 180 0 0 0.25 0.25 {}
 
 T {=== leg t0, 1 unit ===} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0A L=9 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0A L=9.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=mid0}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {1 unit mirror, L=9 so one LSB is 1.1 % of the output current} 60 -10 0 0 0.2 0.2 {}
+T {1 unit mirror, L=9.5 so one LSB is 1.05 % of the output current} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=M0B L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l5 lab=mid0}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=vbpc}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l24 lab=vssa}
 T {local inverter, drives both switches} 60 660 0 0 0.2 0.2 {}
 
 T {=== leg t1, 2 units ===} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M1A[1:0] L=9 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M1A[1:0] L=9.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l32 lab=vbp}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l33 lab=mid1}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 420 780 0 1 {name=l53 lab=vssa}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l54 lab=vssa}
 
 T {=== leg t2, 4 units ===} 800 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M2A[3:0] L=9 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M2A[3:0] L=9.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l61 lab=vdda}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l62 lab=vbp}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l63 lab=mid2}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 820 780 0 1 {name=l83 lab=vssa}
 C {devices/lab_pin.sym} 820 750 0 1 {name=l84 lab=vssa}
 
 T {=== leg t3, 8 units ===} 1200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3A[7:0] L=9 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3A[7:0] L=9.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l91 lab=vdda}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l92 lab=vbp}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l93 lab=mid3}
