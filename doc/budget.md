@@ -9,11 +9,11 @@ The revised operating point is listed below. The PTAT gain from ΔVBE to vbg is 
 | Quantity | First circuit | Revised |
 |---|---|---|
 | Q1, Q2 units | 2, 48 | 1, 24 |
-| I_P, each core branch | 10 uA | 25 uA |
-| R1 | 8.2 kOhm | 3.3 kOhm |
-| Output leg I_out at the centre code | 20 uA | 20 uA |
-| Trim LSB | 0.24 uA | 0.24 uA |
-| Q1 current density at 25 uA | 0.87 uA/um2 | 2.2 uA/um2 (model range 0.01 to 10) |
+| I_P, each core branch | 10 uA | 24 uA (96 units of 0.25 uA) |
+| R1 | 8.2 kOhm | 3.5 kOhm (5/3 of a 2.1 kOhm unit) |
+| Output leg I_out at the centre code | 20 uA | 19.7 uA (72 units and 8 LSB) |
+| Trim LSB | 0.24 uA | 0.21 uA |
+| Q1 current density | 0.87 uA/um2 | 2.1 uA/um2 (model range 0.01 to 10) |
 
 ## 2. Supply current
 
@@ -59,3 +59,61 @@ Supply rejection at 10 kHz was 38.9 dB at ss_cold and 85 C, where the amplifier'
 ## 6. Supply detector
 
 core_ok must rise only once VDDA lies above the output's headroom edge (VREF moved 1.5 mV by 1.44 V in the first circuit) and must rise below 1.62 V at every corner and in every mismatch sample. A divider of kit resistors from VDDA compared with vbg gives a trip at vbg / k. A ratio of k = 0.65 trips at 1.54 V, and comparator offset, divider mismatch and vbg spread add about 30 mV at 3 sigma. Hysteresis of about 20 mV keeps a trip from chattering on the start-up overshoot.
+
+## 7. Measured core loop
+
+The core loop was measured at tt, ss_cold and ff_hot with the trim mirror units at L = 9.5 um and the core of section 1 as drawn (Q1 one unit, Q2 24 units, R1 of 5/3 unit, mirror legs of 96, 96 and 72 units, Q3 of 8 units). Each figure below comes from one single-threaded run of its testbench on the schematic, at the corner's supply and at -40 and 85 C.
+
+| Testbench | Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| noise | output noise at -40 C (uVrms) | 33.4 | 30.9 | 31.4 | 40 |
+| noise | output noise at 85 C (uVrms) | 34.6 | 33.6 | 35.7 | 40 |
+| psr | supply rejection at 10 kHz, -40 C (dB) | 53.4 | 54.0 | 52.8 | 40 |
+| psr | supply rejection at 10 kHz, 85 C (dB) | 54.1 | 54.5 | 53.6 | 40 |
+| core_loop | phase margin at -40 C (deg) | 71.7 | 70.6 | 72.8 | 45 |
+| core_loop | phase margin at 85 C (deg) | 70.5 | 69.6 | 71.6 | 45 |
+| startup | vbg after the ramp and the toggle (V) | 0.9963 to 0.9979 | 0.9964 to 0.9975 | 0.9965 to 0.9989 | 0.95 to 1.05 |
+| supply | supply current at 27 C (uA) | 120.6 | | | 140 |
+| powerdown | power-down current at 85 C (nA) | | | 4611 | 500 |
+
+The trim testbench at tt gives the figures below.
+
+| Figure | Value | Limit |
+|---|---|---|
+| drift after trim, code 0111 | 16.2 ppm/C | 50 |
+| drift at the centre code | 21.1 ppm/C | reported |
+| output at 27 C, centre code | 0.9989 V | reported |
+| largest step between codes | 17.05 ppm/C | 20 |
+| lowest coefficient from the centre code | -132.0 ppm/C | -100 |
+| highest coefficient from the centre code | +107.8 ppm/C | +100 |
+
+The power-down row is missed by the start-up cell. With EN low the tail of its supply comparator is off, so the comparator output vo floats near 1.58 V at ff_hot and the inverter MVP, MVN that follows it conducts 4.5 uA. A pull-up of vo to VDDA while EN is low removes it.
+
+The supply current at tt divides as shown below, from the branch currents of the enabled operating point.
+
+| Block | Current (uA) |
+|---|---|
+| bgr_core, both branches and the output leg | 66.4 |
+| bgr_amp | 18.7 |
+| bias_gen, including the 1.25 uA and 2.5 uA it delivers | 5.8 |
+| ptat_trim | 3.2 |
+| core loop in all | 94.0 |
+| vref_buffer | 25.3 |
+| whole macro, supply testbench | 120.6 |
+
+## 8. Measured headroom
+
+The mirror and cascode devices were read from the operating point at the three low-supply cases below. The figure is the drain-source voltage less the saturation voltage of one unit, in V. Every device listed stays saturated.
+
+| Device | ss, 1.62 V, -40 C | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C |
+|---|---|---|---|
+| core mirror unit (MAM, MBM, MOM) | 0.097 | 0.138 | 0.147 |
+| core branch cascode (MAC, MBC) | 0.491 | 0.559 | 0.529 |
+| output leg cascode (MOC) | 0.360 | 0.236 | 0.203 |
+| trim mirror unit | 0.103 | 0.146 | 0.156 |
+| trim cascode | 0.355 | 0.229 | 0.197 |
+| amplifier tail (MT) | 0.267 | 0.116 | 0.126 |
+| amplifier folding source (M3, M4) | 0.339 | 0.325 | 0.427 |
+| amplifier cascode (M5, M6) | 0.357 | 0.260 | 0.110 |
+
+At ss, 1.62 V and -40 C a core mirror unit carries 0.176 uA with 1.23 V of source-gate voltage. Supply rejection with VDDA at 1.62 V and 85 C was 52.2 dB at tt and 44.2 dB at ff. At ff the core node vbg reads -52.1 dB and vflt -53.2 dB, so the last 9 dB are lost in vref_buffer.
