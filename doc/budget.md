@@ -76,7 +76,7 @@ The core loop was measured at tt, ss_cold and ff_hot with the trim mirror units 
 | supply | supply current at 27 C (uA) | 120.6 | | | 140 |
 | powerdown | power-down current at 85 C (nA) | | | 4611 | 500 |
 
-The noise figures move by up to 3.5 uVrms with the time step of the power-up transient that solves the operating point (see the note noise: Q1 and Q2 terms move with the operating point solution). With a 50 ns step they read 32.3 and 33.9 uVrms at tt, 31.8 and 33.5 at ss_cold, and 34.3 and 36.3 at ff_hot, so 36.3 uVrms at ff_hot and 85 C is the worst reading.
+The noise figures move by up to 3.7 uVrms with the time step of the power-up transient that solves the operating point (see the note noise: Q1 and Q2 terms move with the operating point solution). Solved by a plain op instead, they read 35.1 uVrms at tt and 85 C, 32.1 and 33.7 at ss_cold, and 35.1 and 36.6 at ff_hot, so 36.6 uVrms at ff_hot and 85 C is the worst reading.
 
 The trim testbench at tt gives the figures below.
 
