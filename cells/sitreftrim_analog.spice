@@ -43,9 +43,7 @@ xfilt     vdda vssa vbg vflt byp_a en_a                       rc_filter
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
-cw_vbp    vbp    vssa  60f
-cw_vbpc   vbpc   vssa  60f
-cw_vbg    vbg    vssa  40f
+* vbp, vbpc and vbg carry the drawn core's extracted capacitance instead.
 cw_vflt   vflt   vssa  40f
 cw_ibuf   ibuf   vssa  40f
 
