@@ -18,20 +18,35 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 
 .control
 * Both points come from a 300 us power-up transient (optran), which leaves
-* the open filter some 15 time constants to settle.
+* the open filter some 15 time constants to settle. Where the transient ends
+* on a false state of the filter's res_xhigh_po body, the point is solved
+* again by Newton iteration.
 optran 0 0 0 1u 300u 0
 
 * Bypass closed, as the trim bench solves its points
 op
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+  echo Note: power-up transient off its operating point, solved again by Newton iteration
+  optran 1 1 1 1u 300u 0
+  op
+  optran 0 0 0 1u 300u 0
+end
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: closed-bypass point off its operating point
   quit 1
 end
 let vref_closed = v(vref)
+set closed_plot = $curplot
 
 * Bypass open, as in use
 alter vbyp dc = 0
 op
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+  echo Note: power-up transient off its operating point, solved again by Newton iteration
+  optran 1 1 1 1u 300u 0
+  op
+  optran 0 0 0 1u 300u 0
+end
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: open-bypass point off its operating point
   quit 1
@@ -42,7 +57,7 @@ if v(xdut.xbody.byp_a) gt 0.1
 end
 let vref_open = v(vref)
 let filter_drop_uv = (v(xdut.xbody.vbg) - v(xdut.vflt)) * 1e6
-let shift_uv = abs(vref_open - op1.vref_closed) * 1e6
+let shift_uv = abs(vref_open - {$closed_plot}.vref_closed) * 1e6
 print shift_uv filter_drop_uv
 .endc
 .end

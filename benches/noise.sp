@@ -28,9 +28,16 @@ ifr    xdut.xbody.vbg xdut.vflt dc 0 ac 0
 * the start-up circuit acting, because gmin stepping can settle on a false
 * state of the bandgap, such as vbp at ground with vbg at 1.75 V. Its step
 * is 100 ns, because with 1 us the transient op of the first noise run
-* stalled at ss_cold and -40 C.
+* stalled at ss_cold and -40 C. Where the transient itself ends on a false
+* state of the filter's res_xhigh_po body, the point is solved again by
+* Newton iteration, and later analyses keep that method.
 optran 0 0 0 100n 300u 0
 op
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+  echo Note: power-up transient off its operating point, solved again by Newton iteration
+  optran 1 1 1 100n 300u 0
+  op
+end
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
@@ -45,26 +52,26 @@ alter vdda acmag = 0
 alter ifr acmag = 1
 ac lin 1 10 10
 let rfilt = mag(v(xdut.vflt) - v(xdut.xbody.vbg))
+set ac_plot = $curplot
 alter ifr acmag = 0
 alter vdda acmag = 1
 
 * The kit's res_xhigh_po is silent in .noise (the resistor_noise bench
 * holds it so), so the filter resistor's thermal noise is added here.
-let rval = ac1.rfilt
+let rval = {$ac_plot}.rfilt
 alter rfn = $&rval
 
 * Output noise, then without the added filter resistor noise. Each run
-* makes a spectrum plot and an integrated one (noise1 and noise2 first).
+* makes a spectrum plot and then an integrated one, which is left current.
 noise v(vref) vdda dec 20 10 100k 1
-setplot noise2
 let noise_uvrms = onoise_total*1e6
+set total_plot = $curplot
 print noise_uvrms
 alter rfn = 1e15
 noise v(vref) vdda dec 20 10 100k 1
-setplot noise4
 let noise_kit_uvrms = onoise_total*1e6
-let filter_resistor_uvrms = sqrt(noise2.noise_uvrms^2 - noise_kit_uvrms^2)
-let filter_kohm = ac1.rfilt/1e3
+let filter_resistor_uvrms = sqrt({$total_plot}.noise_uvrms^2 - noise_kit_uvrms^2)
+let filter_kohm = {$ac_plot}.rfilt/1e3
 print noise_kit_uvrms filter_resistor_uvrms filter_kohm
 .endc
 .end

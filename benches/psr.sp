@@ -13,9 +13,17 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
 * the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V.
+* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
+* transient itself ends on a false state of the filter's res_xhigh_po body
+* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the point
+* is solved again by Newton iteration, and later analyses keep that method.
 optran 0 0 0 1u 300u 0
 op
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+  echo Note: power-up transient off its operating point, solved again by Newton iteration
+  optran 1 1 1 1u 300u 0
+  op
+end
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
   echo Error: filter node off its operating point
   quit 1

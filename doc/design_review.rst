@@ -61,7 +61,7 @@ signoff/sitreftrim.toml.
      - An LSB leg of minimum width moves its PMOS threshold and grows the step
        to about 30 ppm/C.
      - minor
-     - Unit legs of one finger, W = 2.5 um and L = 9 um (22.5 um2).
+     - Unit legs of one finger, W = 2.5 um and L = 9.5 um (23.75 um2).
      - trim (trim_step, trim_step_mismatch)
    * - R7
      - A TRIM change after the bypass opens settles through 1 MOhm with READY
@@ -156,7 +156,9 @@ N1 to N7). The table below gives each case in the same form.
      - Noise 43.4 uVrms at ff_hot and -40 C, led by the flicker of Q1 and Q2,
        while the buffer drew 55 uA of 125 and settled in 0.14 us.
      - serious
-     - @C2@
+     - Q1 one unit and Q2 24 at about 24 uA a branch (R1 of 5/3 unit), mirror
+       legs of 96 units, amplifier tail of 12.5 uA, buffer cut to about 25 uA.
+       The worst reading is 36.6 uVrms at ff_hot and 85 C.
      - noise at every corner, -40 and 85 C
    * - C3
      - No noise figure at ss_cold and -40 C: the check of the kit resistor on
@@ -184,7 +186,9 @@ N1 to N7). The table below gives each case in the same form.
      - PSR 38.9 dB at ss_cold and 85 C, where the amplifier's folding node
        loses headroom.
      - serious
-     - @C6@
+     - The amplifier's 12.5 uA tail and 12-unit folding sources keep the
+       folding node out of triode. 54.5 dB at ss_cold and 85 C, 52.8 dB at
+       worst over the corners, 44.2 dB at ff, 1.62 V and 85 C.
      - psr at every corner, -40 and 85 C, and at the crossings
    * - C7
      - The supply detector compared vbg with 2/3 of VDDA from a PMOS stack,
@@ -233,7 +237,10 @@ N1 to N7). The table below gives each case in the same form.
        start-up legs, trim legs) grow with the unit current, and an LSB of
        0.28 uA gives a step of about 22 ppm/C.
      - minor
-     - @N4@
+     - Each copy was measured at tt and carries its intended current
+       (amplifier tail 12.2 uA, buffer bias 2.5 uA, cascode bias 1.0 uA).
+       Trim units go to L = 9.5 um, an LSB of 0.21 uA and a largest step of
+       17.1 ppm/C at tt.
      - trim (trim_step, trim_step_mismatch); supply
    * - N5
      - The listed noise terms sum to 42.1 uVrms against 43.4 measured, so
@@ -245,7 +252,9 @@ N1 to N7). The table below gives each case in the same form.
      - A PMOS of W 2.5 um and L 8 um at ss and -40 C needs 1.27 V of
        source-gate voltage at 0.31 uA, not 1.1 V.
      - minor
-     - @N6@
+     - Every mirror and cascode was read from the operating point at ss,
+       1.62 V, -40 and 85 C, and ff, 1.62 V, 85 C. All stay saturated, the
+       core mirror unit with 0.097 V to spare at ss_cold.
      - psr, core_loop and startup at ss_cold; the crossings
    * - N7
      - The load step was measured on one edge only.
