@@ -8,10 +8,10 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* VDDA powers up to 1.3 V, below the trip, ramps up to 1.8 V and back down at
+* VDDA powers up to 1.3 V, below the trip, ramps up to 1.98 V and back down at
 * 2.5 mV/us. The bypass stays closed, so VREF follows vbg through the buffer
 * alone and the headroom edge is not blurred by the filter.
-vdda   vdda   0      pwl(0 0 10u 1.3 60u 1.3 260u 1.8 310u 1.8 510u 1.3)
+vdda   vdda   0      pwl(0 0 10u 1.3 60u 1.3 332u 1.98 382u 1.98 654u 1.3)
 vccd   vccd   0      {vccd}
 ven    en_s   0      {vccd}
 vbyp   byp_s  0      {vccd}
@@ -20,23 +20,26 @@ vt1    t1_s   0      0
 vt2    t2_s   0      0
 vt3    t3_s   0      {vccd}
 
-* Ramp times, read by the detector measure
-.csparam t_low  = 60u
-.csparam t_top  = 260u
-.csparam t_fall = 310u
-.csparam t_end  = 510u
-.csparam ok_level = {vccd/2}
+* Ramp times and levels, read by the detector measure
+.csparam t_low      = 60u
+.csparam t_top      = 332u
+.csparam t_fall     = 382u
+.csparam t_end      = 654u
+.csparam slew       = 2500
+.csparam v_top      = 1.98
+.csparam vdd_level  = {vdd}
+.csparam ok_level   = {vccd/2}
 
 .control
 save v(vdda) v(vref) v(core_ok) v(xdut.vflt) v(xdut.xbody.vbg)
 * The run starts from every node at 0 V (uic). With VDDA at 0 the operating
 * point is ill-posed, and the filter resistor's voltage-coefficient model
 * lets Newton land on a state hundreds of volts off that never recovers.
-tran 50n 510u uic
+tran 50n 654u uic
 let vbg_top = -1
 let vflt_top = -1
-meas tran vbg_top avg v(xdut.xbody.vbg) from=290u to=310u
-meas tran vflt_top avg v(xdut.vflt) from=290u to=310u
+meas tran vbg_top avg v(xdut.xbody.vbg) from=362u to=382u
+meas tran vflt_top avg v(xdut.vflt) from=362u to=382u
 if vbg_top lt 0 or vflt_top lt 0 or abs(vflt_top - vbg_top) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
@@ -46,7 +49,8 @@ end
 * Sentinels stay at -1 when a measure fails, because a failed measure keeps
 * its old value. core_ok must be low on the low plateau, rise exactly once on
 * the way up and fall exactly once on the way down.
-if vecmax(time) lt t_end
+let t_last = t_end - 1n
+if vecmax(time) lt t_last
   echo Error: the run ends before the falling ramp does
   quit 1
 end
@@ -85,7 +89,9 @@ meas tran trip_rise_v find v(vdda) at=$&t_up
 meas tran trip_fall_v find v(vdda) at=$&t_down
 
 * Headroom edge: VDDA on the falling ramp where VREF first leaves its value
-* at 1.8 V by more than 0.5 mV
+* at the corner's supply by more than 1 mV, the error that READY may carry
+* (own row ready_holds, sequence bench). The value at the corner's supply is
+* the final value that the sequence bench judges READY against.
 let vref_top = -1
 let spread_top = -1
 meas tran vref_top avg v(vref) from=$&top_from to=$&t_fall
@@ -94,10 +100,21 @@ if vref_top lt 0 or spread_top lt 0 or spread_top gt 0.2e-3
   echo Error: VREF not settled at the top of the ramp
   quit 1
 end
-let vref_error = abs(v(vref) - vref_top)
+if vdd_level gt v_top or vdd_level lt 1.5
+  echo Error: the corner's supply lies outside the ramp
+  quit 1
+end
+let t_final = t_fall + (v_top - vdd_level)/slew
+let vref_final = -1
+meas tran vref_final find v(vref) at=$&t_final
+if vref_final lt 0
+  echo Error: no VREF value at the corner's supply
+  quit 1
+end
+let vref_error = abs(v(vref) - vref_final)
 let t_edge = -1
-meas tran t_edge when vref_error=0.5e-3 rise=1 td=$&t_fall
-if t_edge lt t_fall
+meas tran t_edge when vref_error=1e-3 rise=1 td=$&t_final
+if t_edge lt t_final
   echo Error: VREF kept its value down to the end of the ramp
   quit 1
 end

@@ -24,9 +24,12 @@ vtrim3  trim3_s 0     {vccd}
 
 * With VDDA at 0 the operating point is ill-posed, and the filter resistor's
 * voltage-coefficient model lets Newton land on a state hundreds of volts
-* off. The filter nodes are held at 0 V while the first point is solved.
+* off. The filter nodes and the detector's divider are held at 0 V while the
+* first point is solved.
 .ic v(xdut.xanalog.xbody.vbg)=0 v(xdut.xanalog.vflt)=0 v(xdut.xanalog.xbody.xfilt.rmid1)=0
 +   v(xdut.xanalog.xbody.xfilt.rmid2)=0 v(xdut.xanalog.xbody.xfilt.rmid3)=0
++   v(xdut.xanalog.xbody.xstart.dh)=0 v(xdut.xanalog.xbody.xstart.vdiv)=0
++   v(xdut.xanalog.xbody.xstart.dbot)=0
 
 .csparam vccd_level = {vccd}
 .csparam final_centre = {final_1000}

@@ -19,6 +19,12 @@ vtrim1  trim1_s 0     0
 vtrim2  trim2_s 0     0
 vtrim3  trim3_s 0     {vccd}
 
+* The supply divider of the detector is res_xhigh_po, whose voltage-coefficient
+* model can overflow while Newton searches for the first point. Its nodes are
+* held at VDDA, their power-down value, while that point is solved.
+.ic v(xdut.xanalog.xbody.xstart.dh)={vdd} v(xdut.xanalog.xbody.xstart.vdiv)={vdd}
++   v(xdut.xanalog.xbody.xstart.dbot)={vdd}
+
 .csparam vccd_level = {vccd}
 .csparam vfinal = {final_1000}
 

@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=su}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPS L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=su}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vbg}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vtf}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=s}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=vdda}
-T {weak, off once vbg is up} 420 -10 0 0 0.2 0.2 {}
+T {weak, off once vtf is up} 420 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNS L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=s}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vbg}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=vtf}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=vssa}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MNE L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
@@ -107,19 +107,25 @@ C {devices/lab_pin.sym} 1060 780 0 0 {name=l62 lab=enb}
 C {devices/lab_pin.sym} 1100 810 0 1 {name=l63 lab=vssa}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l64 lab=vssa}
 T {Supply divider, trips near vbg / 0.65} 0 960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MDE L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l300 lab=vdda}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l301 lab=enb}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l302 lab=dtop}
-C {devices/lab_pin.sym} 20 1040 0 1 {name=l303 lab=vdda}
-T {cuts the divider in power-down} -60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MDE L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l300 lab=dbot}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l301 lab=en}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l302 lab=vssa}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l303 lab=vssa}
+T {cuts the divider at its foot in power-down} -60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -360 1040 0 0 {name=MDP L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -340 1010 0 1 {name=l317 lab=vdda}
+C {devices/lab_pin.sym} -380 1040 0 0 {name=l318 lab=en}
+C {devices/lab_pin.sym} -340 1070 0 1 {name=l319 lab=dbot}
+C {devices/lab_pin.sym} -340 1040 0 1 {name=l320 lab=vdda}
+T {ties the foot to VDDA in power-down} -420 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 360 1040 0 0 {name=RH W=0.69 L=13 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 1010 0 1 {name=l304 lab=dtop}
+C {devices/lab_pin.sym} 360 1010 0 1 {name=l304 lab=vdda}
 C {devices/lab_pin.sym} 340 1040 0 0 {name=l305 lab=vssa}
 C {devices/lab_pin.sym} 360 1070 0 1 {name=l306 lab=dh}
 T {hysteresis, 0.26 of a unit} 300 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MDH L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 740 1010 0 1 {name=l307 lab=dtop}
+C {devices/lab_pin.sym} 740 1010 0 1 {name=l307 lab=vdda}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l308 lab=vob}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l309 lab=dh}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l310 lab=vdda}
@@ -132,9 +138,9 @@ T {7 units of L=50} 1020 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1440 1040 0 0 {name=RB W=0.69 L=650 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 1010 0 1 {name=l314 lab=vdiv}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
-C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=vssa}
+C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=dbot}
 T {13 units of L=50} 1380 1090 0 0 0.2 0.2 {}
-T {Supply comparator, vdiv against vbg} 0 1220 0 0 0.3 0.3 {}
+T {Supply comparator, vdiv against vtf} 0 1220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCM L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l83 lab=vdda}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l84 lab=vbp}
@@ -170,7 +176,7 @@ C {devices/lab_pin.sym} 1820 1330 0 1 {name=l105 lab=ct}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l106 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MC2 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l107 lab=vo}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l108 lab=vbg}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l108 lab=vtf}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l109 lab=ct}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l110 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=MCP1 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
@@ -266,3 +272,39 @@ C {devices/lab_pin.sym} 340 2340 0 0 {name=l180 lab=en}
 C {devices/lab_pin.sym} 380 2370 0 1 {name=l181 lab=vssa}
 C {devices/lab_pin.sym} 380 2340 0 1 {name=l182 lab=vssa}
 T {input pair and load at L=4 for offset} 1740 1350 0 0 0.2 0.2 {}
+T {Trim-free reference} 0 2520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MRM[9:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l200 lab=vdda}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l201 lab=vbp}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l202 lab=r_x}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l203 lab=vdda}
+T {10 core units, 2.5 uA, no trim legs} 60 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2640 0 0 {name=MRC[9:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 2610 0 1 {name=l204 lab=r_x}
+C {devices/lab_pin.sym} 340 2640 0 0 {name=l205 lab=vbpc}
+C {devices/lab_pin.sym} 380 2670 0 1 {name=l206 lab=vtf}
+C {devices/lab_pin.sym} 380 2640 0 1 {name=l207 lab=vdda}
+T {cascode, 10 units} 420 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 2640 0 0 {name=RRA W=0.35 L=204 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 2610 0 1 {name=l208 lab=vtf}
+C {devices/lab_pin.sym} 720 2670 0 1 {name=l209 lab=re}
+C {devices/lab_pin.sym} 700 2640 0 0 {name=l210 lab=vssa}
+T {Ra x 8, 204 kOhm} 760 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1080 2640 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2610 0 1 {name=l211 lab=re}
+C {devices/lab_pin.sym} 1060 2640 0 0 {name=l212 lab=vssa}
+C {devices/lab_pin.sym} 1100 2670 0 1 {name=l213 lab=vssa}
+T {1 unit, density of Q3} 1140 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 2640 0 0 {name=RRB W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 2610 0 1 {name=l214 lab=vtf}
+C {devices/lab_pin.sym} 1440 2670 0 1 {name=l215 lab=vssa}
+C {devices/lab_pin.sym} 1420 2640 0 0 {name=l216 lab=vssa}
+T {Rb x 8, sets vtf near 1.0 V} 1480 2630 0 0 0.2 0.2 {}
+T {The divider hangs from VDDA, is cut at its foot and tied to VDDA there in power-down,
+so every segment of res_xhigh_po sits at VDDA with EN low. A floating chain let the
+first operating point of a run with EN low wander to hundreds of volts.} 0 1160 0 0 0.2 0.2 {}
+T {A copy of the output branch at one eighth of its current, with no trim legs.
+The supply comparator reads it instead of vbg, which moves about 7 % over the trim codes.
+The injector is released from vtf as well, because vbg charges the 20 pF filter
+through the bypass and lags the core current by about a microsecond, by which time
+the injector has pulled vbp well past its final value and vbg overshoots.} 0 2760 0 0 0.2 0.2 {}
