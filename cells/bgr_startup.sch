@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1100 750 0 1 {name=l61 lab=k}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l62 lab=enb}
 C {devices/lab_pin.sym} 1100 810 0 1 {name=l63 lab=vssa}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l64 lab=vssa}
-T {Supply divider, trips near vbg / 0.65} 0 960 0 0 0.3 0.3 {}
+T {Supply divider, trips near vtf / 0.647} 0 960 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MDE L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l300 lab=dbot}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l301 lab=en}
@@ -130,11 +130,11 @@ C {devices/lab_pin.sym} 700 1040 0 0 {name=l308 lab=vob}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l309 lab=dh}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l310 lab=vdda}
 T {shorts RH once VDDA is good} 660 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1080 1040 0 0 {name=RT W=0.69 L=350 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1080 1040 0 0 {name=RT W=0.69 L=354 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 1010 0 1 {name=l311 lab=dh}
 C {devices/lab_pin.sym} 1060 1040 0 0 {name=l312 lab=vssa}
 C {devices/lab_pin.sym} 1080 1070 0 1 {name=l313 lab=vdiv}
-T {7 units of L=50} 1020 1090 0 0 0.2 0.2 {}
+T {7 units of L=50 and one of L=4} 1020 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1440 1040 0 0 {name=RB W=0.69 L=650 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 1010 0 1 {name=l314 lab=vdiv}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
