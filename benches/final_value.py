@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 VFLT_ERROR = 2e-3
 VBG_WINDOW = (0.9, 1.1)
+SETTLE_US = 400
 
 
 # ----------------------------------------------------------------------------
@@ -46,7 +47,7 @@ def final_deck(header, netlist, vccd, codes):
         "vdda   vdda   0      {vdd}",
         "vccd   vccd   0      {vccd}",
         "ven    en_s   0      {vccd}",
-        "vbyp   byp_s  0      0",
+        "vbyp   byp_s  0      dc 0 pwl(0 0 1 0)",
     ]
     lines += [f"vt{bit}    t{bit}_s   0      0" for bit in range(4)]
     lines += [
@@ -58,15 +59,34 @@ def final_deck(header, netlist, vccd, codes):
     ]
     for code in codes:
         name = f"final_{code:04b}"
+        settled = f"settled_{code:04b}"
         lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
         lines += [
             "op",
+            f"let {name} = v(vref)",
             f"if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
             f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]} or v(xdut.xbody.byp_a) gt 0.1",
-            f"  echo Error: code {code:04b} off its operating point",
-            "  quit 1",
+            "* The filter resistor's model can put the last Newton step of the",
+            "* transient op on a false state that a transient never leaves. The point",
+            "* is then settled by a transient whose first point is solved with the",
+            "* bypass closed, and whose bypass opens after 1 us.",
+            f"  alter @vbyp[pwl] = [ 0 {vccd} 1u {vccd} 1.01u 0 ]",
+            f"  tran 0.5u {SETTLE_US}u",
+            "  alter @vbyp[pwl] = [ 0 0 1 0 ]",
+            "  let vflt_end = -1",
+            "  let vbg_end = -1",
+            "  let vref_end = -1",
+            f"  meas tran vflt_end avg v(xdut.vflt) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  meas tran vbg_end avg v(xdut.xbody.vbg) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  meas tran vref_end avg v(vref) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}",
+            f"    echo Error: code {code:04b} off its operating point",
+            "    quit 1",
+            "  end",
+            f"  let {name} = vref_end",
+            f"  let {settled} = 1",
+            f"  print {settled}",
             "end",
-            f"let {name} = v(vref)",
             f"print {name}",
         ]
     lines += ["quit", ".endc", ".end"]

@@ -46,7 +46,10 @@ def test_final_deck_sets_each_code():
     assert text.startswith("* ")
     assert "alter vt3 dc = 1.62" in text and "alter vt0 dc = 1.62" in text
     assert text.index("let final_1000") < text.index("let final_1001")
-    assert "vbyp   byp_s  0      0" in text
+    # The bypass is open for every op, and closed only at the start of a
+    # settling transient.
+    assert "vbyp   byp_s  0      dc 0 pwl(0 0 1 0)" in text
+    assert "alter @vbyp[pwl] = [ 0 1.62 1u 1.62 1.01u 0 ]" in text
 
 
 def test_transient_deck_keeps_title_first():

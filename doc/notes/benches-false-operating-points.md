@@ -10,6 +10,8 @@ The AC, noise and load-step benches take every operating point from a 300 us pow
 
 One mismatch sample of 30 (sample 28, code 1110, 45 C) still lands on vflt at 1.98 V by all three routes, and stays on the pending list.
 
+The final values of the wakeup and sequence benches come from the same kind of op with the bypass open. At ff_hot the point at code 1001 landed on vflt at 1.93 V, with the inner filter nodes at -339 V and 672 V, and a transient started from it stayed there. Such a point is now settled by a 400 us transient whose first point is solved with the bypass closed and whose bypass opens after 1 us, and its last 10 us give the final value. At code 1000, where the op is sound, the two routes agree within 1 uV.
+
 ## 3. Run that showed it
 
-noise at tt and -40 C, trim at tt, and startup at tt and -40 C.
+noise at tt and -40 C, trim at tt, startup at tt and -40 C, and sequence at ff_hot.
