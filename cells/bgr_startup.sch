@@ -141,18 +141,18 @@ C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
 C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=dbot}
 T {13 units of L=50} 1380 1090 0 0 0.2 0.2 {}
 T {Supply comparator, vdiv against vtf} 0 1220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCM L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCM[3:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l83 lab=vdda}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l84 lab=vbp}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l85 lab=c_x}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l86 lab=vdda}
-T {1 unit} 60 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1300 0 0 {name=MCC L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {4 units, 1 uA for a short delay on a fast dip} 60 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1300 0 0 {name=MCC[3:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 1270 0 1 {name=l87 lab=c_x}
 C {devices/lab_pin.sym} 340 1300 0 0 {name=l88 lab=vbpc}
 C {devices/lab_pin.sym} 380 1330 0 1 {name=l89 lab=cd}
 C {devices/lab_pin.sym} 380 1300 0 1 {name=l90 lab=vdda}
-T {cascode, 1 unit} 420 1290 0 0 0.2 0.2 {}
+T {cascode, 4 units} 420 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=MCD L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 1270 0 1 {name=l91 lab=cd}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l92 lab=cd}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1100 1270 0 1 {name=l95 lab=ct}
 C {devices/lab_pin.sym} 1060 1300 0 0 {name=l96 lab=cd}
 C {devices/lab_pin.sym} 1100 1330 0 1 {name=l97 lab=vssa}
 C {devices/lab_pin.sym} 1100 1300 0 1 {name=l98 lab=vssa}
-T {tail, 0.25 uA} 1140 1290 0 0 0.2 0.2 {}
+T {tail, 1 uA} 1140 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1300 0 0 {name=MCE L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 1270 0 1 {name=l99 lab=cd}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l100 lab=enb}
