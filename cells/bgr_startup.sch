@@ -140,6 +140,10 @@ C {devices/lab_pin.sym} 1440 1010 0 1 {name=l314 lab=vdiv}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
 C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=dbot}
 T {13 units of L=50} 1380 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1040 0 0 {name=CT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1010 0 1 {name=l321 lab=dh}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l322 lab=vdiv}
+T {0.3 pF, speeds up the tap} 1740 1090 0 0 0.2 0.2 {}
 T {Supply comparator, vdiv against vtf} 0 1220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MCM[3:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l83 lab=vdda}
@@ -300,9 +304,11 @@ C {devices/lab_pin.sym} 1440 2610 0 1 {name=l214 lab=vtf}
 C {devices/lab_pin.sym} 1440 2670 0 1 {name=l215 lab=vssa}
 C {devices/lab_pin.sym} 1420 2640 0 0 {name=l216 lab=vssa}
 T {Rb x 8, sets vtf near 1.0 V} 1480 2630 0 0 0.2 0.2 {}
+T {CT across RT makes vdiv follow a fast VDDA fall with the comparator gate and wiring
+as the lower capacitor. Without it the tap lagged a 0.39 V/us dip by about 15 mV.} 2200 1110 0 0 0.2 0.2 {}
 T {The divider hangs from VDDA, is cut at its foot and tied to VDDA there in power-down,
 so every segment of res_xhigh_po sits at VDDA with EN low. A floating chain let the
-first operating point of a run with EN low wander to hundreds of volts.} 0 1160 0 0 0.2 0.2 {}
+first operating point of a run with EN low wander to hundreds of volts.} 2200 1010 0 0 0.2 0.2 {}
 T {A copy of the output branch at one eighth of its current, with no trim legs.
 The supply comparator reads it instead of vbg, which moves about 7 % over the trim codes.
 The injector is released from vtf as well, because vbg charges the 20 pF filter
