@@ -12,9 +12,11 @@ The comparator reads vtf, a copy of the output branch at one eighth of its curre
 
 | Corner | Rising trip (V) | Falling trip (V) | Edge (V) | Edge margin (mV) |
 |---|---|---|---|---|
-| tt | 1.573 | 1.560 | 1.431 | 128.5 |
-| ss_cold | 1.564 | 1.554 | 1.401 | 153.6 |
-| ff_hot | 1.590 | 1.575 | 1.540 | 35.1 |
+| tt | 1.573 | 1.560 | 1.431 | 128.8 |
+| ss_cold | 1.564 | 1.555 | 1.401 | 153.8 |
+| ff_hot | 1.590 | 1.575 | 1.540 | 35.4 |
+
+In five mismatch samples at tt the rising trip lies between 1.566 and 1.579 V and the edge margin between 123.8 and 140.9 mV.
 
 The bench now ramps to 1.98 V and takes the edge where VREF first leaves its value at the corner's supply by 1 mV. The divider tap was raised by 0.4 % (RT from L=350 to L=354) to centre the trips between the edge and the rising limit at ff_hot, where the window is narrowest.
 
