@@ -23,9 +23,17 @@ iprobe 0      vinn   dc 0 ac 0
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
 * the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V.
+* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
+* transient itself ends on a false state of the filter's res_xhigh_po body
+* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the point
+* is solved again by Newton iteration, and later analyses keep that method.
 optran 0 0 0 1u 300u 0
 op
+if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
+  echo Note: power-up transient off its operating point, solved again by Newton iteration
+  optran 1 1 1 1u 300u 0
+  op
+end
 if abs(v(vflt) - v(xbody.vbg)) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
@@ -38,12 +46,13 @@ end
 ac dec 40 1 1g
 let vfwd1 = v(vinn)
 let ifwd1 = i(vprobe)
+set fwd_plot = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 1 1g
 let vfwd2 = v(vinn)
 let ifwd2 = i(vprobe)
-let loop = -1/(1 - 1/(2*(ac1.ifwd1*vfwd2 - ac1.vfwd1*ifwd2) + ac1.vfwd1 + ifwd2))
+let loop = -1/(1 - 1/(2*({$fwd_plot}.ifwd1*vfwd2 - {$fwd_plot}.vfwd1*ifwd2) + {$fwd_plot}.vfwd1 + ifwd2))
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
 * The shunt run must move the probed node, and the loop must be negative

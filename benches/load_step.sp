@@ -19,13 +19,25 @@ iload  vref   0      pwl(0 0 10u 0 10.01u 20u 20u 20u 20.01u 0)
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
 * the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V.
+* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
+* transient itself ends on a false state of the filter's res_xhigh_po body
+* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the run is
+* repeated from a Newton operating point.
 optran 0 0 0 1u 300u 0
 tran 2n 30u 0 5n
 let vbg_end = -1
 let vflt_end = -1
 meas tran vbg_end find v(xdut.xbody.vbg) at=29.9u
 meas tran vflt_end find v(xdut.vflt) at=29.9u
+if vbg_end lt 0.9 or vbg_end gt 1.1 or abs(vflt_end - vbg_end) gt 2e-3
+  echo Note: power-up transient off its operating point, run again from a Newton operating point
+  optran 1 1 1 1u 300u 0
+  tran 2n 30u 0 5n
+  let vbg_end = -1
+  let vflt_end = -1
+  meas tran vbg_end find v(xdut.xbody.vbg) at=29.9u
+  meas tran vflt_end find v(xdut.vflt) at=29.9u
+end
 if vbg_end lt 0 or vflt_end lt 0 or abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1

@@ -203,6 +203,12 @@ C {devices/lab_pin.sym} 1460 1530 0 1 {name=l123 lab=vob}
 C {devices/lab_pin.sym} 1420 1560 0 0 {name=l124 lab=vo}
 C {devices/lab_pin.sym} 1460 1590 0 1 {name=l125 lab=vssa}
 C {devices/lab_pin.sym} 1460 1560 0 1 {name=l126 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1560 0 0 {name=MVU L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1530 0 1 {name=l400 lab=vdda}
+C {devices/lab_pin.sym} 1780 1560 0 0 {name=l401 lab=en}
+C {devices/lab_pin.sym} 1820 1590 0 1 {name=l402 lab=vo}
+C {devices/lab_pin.sym} 1820 1560 0 1 {name=l403 lab=vdda}
+T {holds vo high in power-down, where the tail is off} 1860 1550 0 0 0.2 0.2 {}
 T {core_ok, NOR of k, qb, vob and enb} 0 1740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MO1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l127 lab=vdda}

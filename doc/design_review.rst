@@ -180,7 +180,9 @@ N1 to N7). The table below gives each case in the same form.
    * - C5
      - VREF moved 5.1 mV between 1.62 and 1.98 V at ff_hot.
      - serious
-     - @C5@
+     - The buffer's mirror (M11, M12) widened so that its left cascode stays
+       saturated at 1.62 V and 85 C. VREF moves 0.68 mV at tt, 0.80 mV at
+       ss_cold and 0.67 mV at ff_hot over 1.62 to 1.98 V.
      - line (own row line_regulation) at every corner
    * - C6
      - PSR 38.9 dB at ss_cold and 85 C, where the amplifier's folding node
@@ -195,7 +197,10 @@ N1 to N7). The table below gives each case in the same form.
        80 mV of margin at ss_cold and 1.62 V, and core_ok chattered at
        start-up.
      - serious
-     - @C7@
+     - The comparator reads a divider of res_xhigh_po from VDDA against
+       vtf, a trim-free copy of the output branch, with switched hysteresis.
+       Trips rise at 1.56 to 1.59 V and fall at 1.56 to 1.58 V over the
+       corners, above the edge where VREF leaves its value by 1 mV.
      - detector (own rows detector_below_supply, detector_above_edge, each
        also over 30 samples)
    * - C8
@@ -206,7 +211,9 @@ N1 to N7). The table below gives each case in the same form.
    * - C9
      - VREF reached 1.50 V at start-up, half again its final value.
      - minor
-     - @C9@
+     - The injector is released from vtf, which does not carry the
+       filter capacitor, instead of from vbg. The overshoot is 0.015 mV at
+       worst.
      - wakeup (own row wakeup_overshoot)
    * - C10
      - The nets between the analog part and the sequencer carried no wire
@@ -219,13 +226,16 @@ N1 to N7). The table below gives each case in the same form.
      - A buffer cut to 26 uA oscillates at ss_cold with a 20 uA load unless
        its compensation changes.
      - serious
-     - @N1@
+     - The buffer keeps its compensation at about 25 uA. The worst phase
+       margin is 58.1 degrees at ff_hot, and load_step settles within
+       0.31 us.
      - buffer_loop at every corner, 0 and 20 uA; load_step
    * - N2
      - A detector trip of vbg over k follows the trim code, since vbg spans
        0.960 to 1.035 V over the codes.
      - serious
-     - @N2@
+     - The comparator's reference vtf carries no trim leg. At ff_hot code
+       1111 moved the trips by 4 mV against code 1000.
      - detector
    * - N3
      - The PSR miss had no named fix in the revised budget.
