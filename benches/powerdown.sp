@@ -8,17 +8,23 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-vdda   vdda   0      {vdd}
-vccd   vccd   0      {vccd}
+* The supplies and logic inputs rise together over 2 us with EN held low, as
+* the macro powers up disabled.
+vdda   vdda   0      pwl(0 0 2u {vdd})
+vccd   vccd   0      pwl(0 0 2u {vccd})
 ven    en_s   0      0
-vbyp   byp_s  0      {vccd}
-vt0    t0_s   0      {vccd}
-vt1    t1_s   0      {vccd}
-vt2    t2_s   0      {vccd}
-vt3    t3_s   0      {vccd}
+vbyp   byp_s  0      pwl(0 0 2u {vccd})
+vt0    t0_s   0      pwl(0 0 2u {vccd})
+vt1    t1_s   0      pwl(0 0 2u {vccd})
+vt2    t2_s   0      pwl(0 0 2u {vccd})
+vt3    t3_s   0      pwl(0 0 2u {vccd})
 
 .control
-tran 10n 20u
+* The run starts from every node at 0 V (uic). A Newton operating point with
+* EN low can settle with the supply divider of bgr_startup, which MDP ties to
+* VDDA, thousands of volts off its rail, where the body coefficient of
+* res_xhigh_po makes its resistance negative.
+tran 10n 20u uic
 meas tran ipd_avg avg i(vdda) from=15u to=20u
 meas tran vref_pd max v(vref) from=15u to=20u
 meas tran vflt_pd max v(xdut.vflt) from=15u to=20u

@@ -89,7 +89,7 @@ The trim testbench at tt gives the figures below.
 | lowest coefficient from the centre code | -132.0 ppm/C | -100 |
 | highest coefficient from the centre code | +107.8 ppm/C | +100 |
 
-The power-down row is missed by the start-up cell. With EN low the tail of its supply comparator is off, so the comparator output vo floats near 1.58 V at ff_hot and the inverter MVP, MVN that follows it conducts 4.5 uA. A pull-up of vo to VDDA while EN is low removes it.
+The power-down figure above is that of the start-up cell before its fix. With EN low the tail of its supply comparator was off, so the comparator output vo floated near 1.58 V at ff_hot and the inverter MVP, MVN that follows it conducted 4.5 uA. A PMOS, MVU, now pulls vo to VDDA while EN is low (note bgr_startup: supply comparator output in power-down), and the power-down current at ff_hot and 85 C fell to 150 nA in the powerdown testbench.
 
 The supply current at tt divides as shown below, from the branch currents of the enabled operating point.
 
@@ -119,3 +119,19 @@ The mirror and cascode devices were read from the operating point at the three l
 | amplifier cascode (M5, M6) | 0.357 | 0.260 | 0.110 |
 
 At ss, 1.62 V and -40 C a core mirror unit carries 0.176 uA with 1.23 V of source-gate voltage. Supply rejection with VDDA at 1.62 V and 85 C was 52.2 dB at tt and 44.2 dB at ff. At ff the core node vbg reads -52.1 dB and vflt -53.2 dB, so the last 9 dB are lost in vref_buffer.
+
+## 9. Trim temperature grid
+
+The trim testbench solves the output at every code on a temperature grid from -40 to 85 C. CI runs it on a 12.5 C grid (11 temperatures, the configuration's trim_step); `make trim-fine` runs it on a 5 C grid (26 temperatures). Both were run at tt without mismatch samples, on one thread, on the circuit of commit f2a5dd3:
+
+| Figure | 12.5 C grid | 5 C grid |
+|---|---|---|
+| trimmed code | 0111 | 0111 |
+| drift after trim (ppm/C) | 16.19 | 16.27 |
+| drift at the centre code (ppm/C) | 21.07 | 21.08 |
+| largest step between codes (ppm/C) | 17.055 | 17.060 |
+| lowest coefficient from the centre code (ppm/C) | -132.07 | -132.11 |
+| highest coefficient from the centre code (ppm/C) | +107.85 | +107.87 |
+| wall time | 2 min 15 s | 5 min 45 s |
+
+The coarse grid reads the drift 0.08 ppm/C low, against limits of 50 ppm/C for the drift and 20 ppm/C for the step. The runs were `signoff sim signoff/sitreftrim.toml trim --corner tt --samples 0 -j 1` and `make trim-fine CORNER=tt`.
