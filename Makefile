@@ -6,6 +6,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CONFIG   := signoff/sitreftrim.toml
 CORNER   ?= tt
+SAMPLES  ?= 0
 
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -83,7 +84,7 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 main: all
 	signoff sim $(CONFIG) wakeup --corner tt

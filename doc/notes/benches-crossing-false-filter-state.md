@@ -6,7 +6,7 @@ At two crossings of the specification's ranges, ff transistors with high resisto
 
 ## 2. Fix
 
-psr, core_loop, leakage and noise check the point that the transient gives, as before. A point with the filter node off vbg or vbg outside 0.9 to 1.1 V is solved again by Newton iteration with gmin and source stepping, and the later analyses of the run keep that method. The run still stops when the second point fails the same check. Plot names change when the second operating point is solved, so the benches refer to earlier results by the plot that held them ($curplot) instead of by number. At both crossings psr, core_loop and leakage then gave their figures (crossings table in the crossings document). At the three corners the transient's point passes the check and the figures are unchanged.
+psr, core_loop, leakage, noise, load_step, buffer_loop and line check the point that the transient gives, as before. A point with the filter node off vbg or vbg outside 0.9 to 1.1 V is solved again by Newton iteration with gmin and source stepping, and the later analyses of the run keep that method. The run still stops when the second point fails the same check. Plot names change when the second operating point is solved, so the benches refer to earlier results by the plot that held them ($curplot) instead of by number. At both crossings psr, core_loop, leakage and load_step then gave their figures (sitreftrim at the crossings of the specification's ranges, section 2). At the three corners the transient's point passes the check and the figures are unchanged.
 
 ## 3. Run that showed it
 
