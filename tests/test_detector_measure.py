@@ -6,35 +6,19 @@
 # with known trips and edge, and run in ngspice.
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+from spliced import CASES, measure_block, run_deck
+
 FIGURES = "trip_rise_v trip_fall_v edge_v edge_margin_mv hysteresis_mv"
 
 
-def measure_block():
-    text = (ROOT / "benches" / "detector.sp").read_text()
-    match = re.search(r"\* detector measure begin\n(.*?)\* detector measure end\n", text, re.S)
-    assert match, "detector.sp has no detector measure block"
-    return match.group(1)
-
-
 def run_detector(tmp_path, circuit, stop="654u"):
-    assert shutil.which("ngspice"), "ngspice is needed to test the detector measure"
-    deck = tmp_path / "detector.sp"
-    deck.write_text(circuit + f"\n.control\ntran 10n {stop} 0 50n\n" + measure_block()
+    return run_deck(tmp_path, "detector.sp",
+                    circuit + f"\n.control\ntran 10n {stop} 0 50n\n"
+                    + measure_block("detector.sp", "detector")
                     + f"print {FIGURES}\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    values = {}
-    for name, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
-        values[name] = float(number)
-    return result, values
 
 
 def case(rise=160, fall=562, supply="1.8"):

@@ -5,36 +5,18 @@
 # benches/load_step.sp is spliced into a piecewise-linear output whose
 # settling after each edge is known, and run in ngspice.
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+from spliced import CASES, measure_block, run_deck
+
 FIGURES = "settle_us settle_on_us settle_off_us dip_mv peak_mv"
 
 
-def measure_block():
-    text = (ROOT / "benches" / "load_step.sp").read_text()
-    match = re.search(r"\* settle measure begin\n(.*?)\* settle measure end\n", text, re.S)
-    assert match, "load_step.sp has no settle measure block"
-    return match.group(1)
-
-
 def run_settle(tmp_path, circuit, stop="30u"):
-    assert shutil.which("ngspice"), "ngspice is needed to test the settling measure"
-    deck = tmp_path / "settle.sp"
-    deck.write_text(circuit + f"\n.control\ntran 1n {stop} 0 2n\n" + measure_block()
+    return run_deck(tmp_path, "settle.sp",
+                    circuit + f"\n.control\ntran 1n {stop} 0 2n\n"
+                    + measure_block("load_step.sp", "settle")
                     + f"print {FIGURES}\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    values = {}
-    for name, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
-        values[name] = float(number)
-    return result, values
 
 
 def case(on_end="10.4u", off_end="20.8u", on_level="0.995", off_level="1.004"):

@@ -5,39 +5,19 @@
 # benches/core_loop.sp is spliced into a circuit whose loop gain is known in
 # closed form, and run in ngspice.
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def measure_block(bench):
-    text = (ROOT / "benches" / bench).read_text()
-    match = re.search(r"\* loop measure begin\n(.*?)\* loop measure end\n", text, re.S)
-    assert match, f"{bench} has no loop measure block"
-    return match.group(1)
+from spliced import CASES, measure_block, run_deck
 
 
 def run_loop(tmp_path, circuit, bench="core_loop.sp", node="vbp"):
-    assert shutil.which("ngspice"), "ngspice is needed to test the loop measure"
-    block = measure_block(bench)
+    block = measure_block(bench, "loop")
     if bench != "core_loop.sp":
         block = block.replace("v(vinn)", f"v({node})")
-    deck = tmp_path / "loop.sp"
-    deck.write_text(circuit + "\n.control\n" + block
+    return run_deck(tmp_path, "loop.sp",
+                    circuit + "\n.control\n" + block
                     + "print dc_gain_db unity_hz phase_margin_deg\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    values = {}
-    for name, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
-        values[name] = float(number)
-    return result, values
 
 
 def known_loop(freq):

@@ -4,36 +4,17 @@
 # The measure between "* overshoot measure begin" and "* overshoot measure
 # end" in benches/wakeup.sp is spliced into an output with a known peak.
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def measure_block():
-    text = (ROOT / "benches" / "wakeup.sp").read_text()
-    match = re.search(r"\* overshoot measure begin\n(.*?)\* overshoot measure end\n", text, re.S)
-    assert match, "wakeup.sp has no overshoot measure block"
-    return match.group(1)
+from spliced import CASES, measure_block, run_deck
 
 
 def run_overshoot(tmp_path, circuit, final="from=18u to=20u"):
-    assert shutil.which("ngspice"), "ngspice is needed to test the overshoot measure"
-    deck = tmp_path / "peak.sp"
-    deck.write_text(circuit + "\n.control\ntran 5n 20u 0 20n\nlet vfinal = -1\n"
-                    + f"meas tran vfinal avg v(vref) {final}\n" + measure_block()
+    return run_deck(tmp_path, "peak.sp",
+                    circuit + "\n.control\ntran 5n 20u 0 20n\nlet vfinal = -1\n"
+                    + f"meas tran vfinal avg v(vref) {final}\n"
+                    + measure_block("wakeup.sp", "overshoot")
                     + "print overshoot_mv\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    values = {}
-    for name, number in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
-        values[name] = float(number)
-    return result, values
 
 
 def case(peak="1.03"):
