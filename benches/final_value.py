@@ -3,7 +3,8 @@
 # final_value.py: settled output, then the macro's transient
 # ----------------------------------------------------------------------------
 """Command bench. Solves the analog part alone with the bypass open at each code given, from a
-power-up transient, and checks every point. Then runs the transient deck of the whole macro with
+power-up transient, and checks every point. A point that fails the check is solved again by Newton
+iteration with gmin and source stepping, and if it still fails, settled by a transient. Then runs the transient deck of the whole macro with
 those outputs as the parameters final_CODE (final_1000 for the centre code), and prints the
 figures that it prints.
 
@@ -61,31 +62,39 @@ def final_deck(header, netlist, vccd, codes):
         name = f"final_{code:04b}"
         settled = f"settled_{code:04b}"
         lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
+        off = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
+               f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]} or v(xdut.xbody.byp_a) gt 0.1")
         lines += [
             "op",
             f"let {name} = v(vref)",
-            f"if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
-            f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]} or v(xdut.xbody.byp_a) gt 0.1",
+            f"if {off}",
             "* The filter resistor's model can put the last Newton step of the",
             "* transient op on a false state that a transient never leaves. The point",
-            "* is then settled by a transient whose first point is solved with the",
-            "* bypass closed, and whose bypass opens after 1 us.",
-            f"  alter @vbyp[pwl] = [ 0 {vccd} 1u {vccd} 1.01u 0 ]",
-            f"  tran 0.5u {SETTLE_US}u",
-            "  alter @vbyp[pwl] = [ 0 0 1 0 ]",
-            "  let vflt_end = -1",
-            "  let vbg_end = -1",
-            "  let vref_end = -1",
-            f"  meas tran vflt_end avg v(xdut.vflt) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"  meas tran vbg_end avg v(xdut.xbody.vbg) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"  meas tran vref_end avg v(vref) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"  if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}",
-            f"    echo Error: code {code:04b} off its operating point",
-            "    quit 1",
+            "* is solved again by Newton iteration with gmin and source stepping,",
+            "* which the later codes keep.",
+            "  optran 1 1 1 1u 300u 0",
+            "  op",
+            f"  let {name} = v(vref)",
+            f"  if {off}",
+            "* Still false: the point is settled by a transient whose first point is",
+            "* solved with the bypass closed, and whose bypass opens after 1 us.",
+            f"    alter @vbyp[pwl] = [ 0 {vccd} 1u {vccd} 1.01u 0 ]",
+            f"    tran 0.5u {SETTLE_US}u",
+            "    alter @vbyp[pwl] = [ 0 0 1 0 ]",
+            "    let vflt_end = -1",
+            "    let vbg_end = -1",
+            "    let vref_end = -1",
+            f"    meas tran vflt_end avg v(xdut.vflt) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"    meas tran vbg_end avg v(xdut.xbody.vbg) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"    meas tran vref_end avg v(vref) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"    if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}",
+            f"      echo Error: code {code:04b} off its operating point",
+            "      quit 1",
+            "    end",
+            f"    let {name} = vref_end",
+            f"    let {settled} = 1",
+            f"    print {settled}",
             "  end",
-            f"  let {name} = vref_end",
-            f"  let {settled} = 1",
-            f"  print {settled}",
             "end",
             f"print {name}",
         ]

@@ -14,7 +14,7 @@ The table below gives each attempt with the dip figure of the sequence bench.
 | 2 | 0.2 pF supply feed-forward (C5) into the buffer's output-side cascode source, comparator tail from 0.25 to 1 uA | 0.95 | 1.34 |
 | 3 | 0.3 pF capacitor (CT) across the upper divider resistor, so the tap follows a fast fall without the 15 mV lag of the res_xhigh_po chain | 0.95 | 1.12 |
 
-At ff_hot after the second attempt the comparator flipped about 20 ns after the tap crossed vtf, but the tap lagged VDDA by about 15 mV, which the third attempt removes. The error comes from vflt, which falls about 0.8 mV/us while VDDA falls. Of that, 0.23 mV/us is vbg's 3.5 mV dip (the core's own rejection) reaching vflt through the filter. The rest is the gate-drain capacitance of the buffer's input device M1 (about 26 fF), whose drain (foldb) follows VDDA down, against the 17.8 pF of the filter node. The buffer's own offset adds 0.3 mV as VDDA passes 1.55 V. A further cut needs the input pair's drain to hold still while VDDA falls, or a faster fall of READY than a level detector gives, and neither was tried. The best figure is 1.12 mV at ff_hot. At tt the dip gives 0.98 mV and at ss_cold 0.95 mV, where the error is the buffer's first excursion before the trip and the third attempt changes nothing.
+At ff_hot after the second attempt the comparator flipped about 20 ns after the tap crossed vtf, but the tap lagged VDDA by about 15 mV, which the third attempt removes. The error comes from vflt, which falls about 0.8 mV/us while VDDA falls. Of that, 0.23 mV/us is vbg's 3.5 mV dip (the core's own rejection) reaching vflt through the filter. The rest is the gate-drain capacitance of the buffer's input device M1 (about 26 fF), whose drain (foldb) follows VDDA down, against the 17.8 pF of the filter node. The buffer's own offset adds 0.3 mV as VDDA passes 1.55 V. A further cut needs the input pair's drain to hold still while VDDA falls, or a faster fall of READY than a level detector gives, and neither was tried. The best figure is 1.12 mV at ff_hot. At tt the dip gives 0.98 mV and at ss_cold 0.95 mV, where the error is the buffer's first excursion before the trip and the third attempt changes nothing. With the core simulated from its extracted layout, the same testbench after the third attempt gives 0.994 mV at tt, 0.953 mV at ss_cold and 1.085 mV at ff_hot (note sequence: false operating point of the final value at ff_hot), so the best figure is 1.085 mV at ff_hot.
 
 ## 3. Run that showed it
 
