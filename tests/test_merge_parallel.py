@@ -63,6 +63,34 @@ def test_spice_numbers():
 
 
 # ----------------------------------------------------------------------------
+# Capacitor order
+# ----------------------------------------------------------------------------
+
+CAPACITORS = ["C0 vb va 2f", "R0 va vb 10k", "C1 out va 0.5f $ **FLOATING", "C2 va vb 1f"]
+
+
+def test_capacitors_sorted_by_nodes_and_value():
+    lines = merge_parallel.sort_capacitors(CAPACITORS)
+    assert lines == ["C0 out va 0.5f $ **FLOATING", "R0 va vb 10k", "C1 va vb 1f", "C2 va vb 2f"]
+
+
+def test_capacitor_order_does_not_change_the_netlist():
+    reordered = [CAPACITORS[3].replace("C2", "C0"), CAPACITORS[1], CAPACITORS[2],
+                 CAPACITORS[0].replace("C0", "C2")]
+    assert merge_parallel.sort_capacitors(reordered) == merge_parallel.sort_capacitors(CAPACITORS)
+
+
+def test_capacitor_values_compare_as_numbers():
+    lines = merge_parallel.sort_capacitors(["C0 a b 0.3p", "C1 a b 20f"])
+    assert lines == ["C0 a b 20f", "C1 a b 0.3p"]
+
+
+def test_garbled_capacitor_value_fails():
+    with pytest.raises(ValueError):
+        merge_parallel.sort_capacitors(["C0 a b 2q"])
+
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
