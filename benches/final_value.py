@@ -3,8 +3,8 @@
 # final_value.py: settled output, then the macro's transient
 # ----------------------------------------------------------------------------
 """Command bench. Solves the analog part alone with the bypass open at each code given, from a
-power-up transient, and checks every point. A point that fails the check is solved again by Newton
-iteration with gmin and source stepping, and if it still fails, settled by a transient. Then runs the transient deck of the whole macro with
+power-up transient, and checks every point. A point that fails the check is settled instead by a
+power-up transient from 0 V. Then runs the transient deck of the whole macro with
 those outputs as the parameters final_CODE (final_1000 for the centre code), and prints the
 figures that it prints.
 
@@ -23,6 +23,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 VFLT_ERROR = 2e-3
 VBG_WINDOW = (0.9, 1.1)
 SETTLE_US = 400
+RAMP_US = 10
+BYPASS_US = 60
 
 
 # ----------------------------------------------------------------------------
@@ -36,7 +38,7 @@ def parse_code(text):
     return int(text, 2)
 
 
-def final_deck(header, netlist, vccd, codes):
+def final_deck(header, netlist, vdd, vccd, codes):
     lines = [
         "* sitreftrim settled output with the bypass open",
         f'.include "{header}"',
@@ -45,7 +47,7 @@ def final_deck(header, netlist, vccd, codes):
         ".include include/pins.inc",
         "",
         "xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog",
-        "vdda   vdda   0      {vdd}",
+        "vdda   vdda   0      dc {vdd} pwl(0 {vdd} 1 {vdd})",
         "vccd   vccd   0      {vccd}",
         "ven    en_s   0      {vccd}",
         "vbyp   byp_s  0      dc 0 pwl(0 0 1 0)",
@@ -69,32 +71,28 @@ def final_deck(header, netlist, vccd, codes):
             f"let {name} = v(vref)",
             f"if {off}",
             "* The filter resistor's model can put the last Newton step of the",
-            "* transient op on a false state that a transient never leaves. The point",
-            "* is solved again by Newton iteration with gmin and source stepping,",
-            "* which the later codes keep.",
-            "  optran 1 1 1 1u 300u 0",
-            "  op",
-            f"  let {name} = v(vref)",
-            f"  if {off}",
-            "* Still false: the point is settled by a transient whose first point is",
-            "* solved with the bypass closed, and whose bypass opens after 1 us.",
-            f"    alter @vbyp[pwl] = [ 0 {vccd} 1u {vccd} 1.01u 0 ]",
-            f"    tran 0.5u {SETTLE_US}u",
-            "    alter @vbyp[pwl] = [ 0 0 1 0 ]",
-            "    let vflt_end = -1",
-            "    let vbg_end = -1",
-            "    let vref_end = -1",
-            f"    meas tran vflt_end avg v(xdut.vflt) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"    meas tran vbg_end avg v(xdut.xbody.vbg) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"    meas tran vref_end avg v(vref) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"    if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}",
-            f"      echo Error: code {code:04b} off its operating point",
-            "      quit 1",
-            "    end",
-            f"    let {name} = vref_end",
-            f"    let {settled} = 1",
-            f"    print {settled}",
+            "* transient op on a false state that a transient never leaves, and a",
+            "* Newton point solved from that state can land on another. The point is",
+            "* then settled by a power-up transient from every node at 0 V (uic),",
+            f"* with VDDA rising over {RAMP_US} us and the bypass closed until {BYPASS_US} us.",
+            f"  alter @vdda[pwl] = [ 0 0 {RAMP_US}u {vdd} ]",
+            f"  alter @vbyp[pwl] = [ 0 {vccd} {BYPASS_US}u {vccd} {BYPASS_US + 0.01}u 0 ]",
+            f"  tran 0.5u {SETTLE_US}u uic",
+            f"  alter @vdda[pwl] = [ 0 {vdd} 1 {vdd} ]",
+            "  alter @vbyp[pwl] = [ 0 0 1 0 ]",
+            "  let vflt_end = -1",
+            "  let vbg_end = -1",
+            "  let vref_end = -1",
+            f"  meas tran vflt_end avg v(xdut.vflt) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  meas tran vbg_end avg v(xdut.xbody.vbg) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  meas tran vref_end avg v(vref) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}",
+            f"    echo Error: code {code:04b} off its operating point",
+            "    quit 1",
             "  end",
+            f"  let {name} = vref_end",
+            f"  let {settled} = 1",
+            f"  print {settled}",
             "end",
             f"print {name}",
         ]
@@ -178,10 +176,10 @@ def main(argv):
     codes = [parse_code(word) for word in argv[1:]]
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vccd = float(os.environ["SIGNOFF_VCCD"])
+    vdd, vccd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCCD"])
 
     stage(folder)
-    finals = finals_from(run(folder, "final.sp", final_deck(header, netlist, vccd, codes)), codes)
+    finals = finals_from(run(folder, "final.sp", final_deck(header, netlist, vdd, vccd, codes)), codes)
     for code, value in sorted(finals.items()):
         print(f"final_{code:04b} = {value:.9g}")
     output = run(folder, Path(argv[0]).name, transient_deck(body, header, netlist, finals))

@@ -190,7 +190,9 @@ N1 to N7). The table below gives each case in the same form.
      - serious
      - The amplifier's 12.5 uA tail and 12-unit folding sources keep the
        folding node out of triode. 54.5 dB at ss_cold and 85 C, 52.8 dB at
-       worst over the corners, 44.2 dB at ff, 1.62 V and 85 C.
+       worst over the corners. At ff, 1.62 V and 85 C it was 44.2 dB before
+       the buffer's mirror was widened (C5) and 52.5 dB after it (sitreftrim
+       at the crossings of the specification's ranges, section 2).
      - psr at every corner, -40 and 85 C, and at the crossings
    * - C7
      - The supply detector compared vbg with 2/3 of VDDA from a PMOS stack,
@@ -200,7 +202,10 @@ N1 to N7). The table below gives each case in the same form.
      - The comparator reads a divider of res_xhigh_po from VDDA against
        vtf, a trim-free copy of the output branch, with switched hysteresis.
        Trips rise at 1.56 to 1.59 V and fall at 1.56 to 1.58 V over the
-       corners, above the edge where VREF leaves its value by 1 mV.
+       corners, above the edge where VREF leaves its value by 1 mV. At
+       ss_cold with VDDA at 1.98 V, a crossing that CI does not run, 11 of
+       30 mismatch samples fall below that edge; the case is listed in
+       sitreftrim at the crossings of the specification's ranges, section 4.
      - detector (own rows detector_below_supply, detector_above_edge, each
        also over 30 samples)
    * - C8

@@ -42,14 +42,17 @@ def test_finals_in_either_order():
 
 
 def test_final_deck_sets_each_code():
-    text = bench.final_deck("h.spice", "n.spice", 1.62, [8, 9])
+    text = bench.final_deck("h.spice", "n.spice", 1.98, 1.62, [8, 9])
     assert text.startswith("* ")
     assert "alter vt3 dc = 1.62" in text and "alter vt0 dc = 1.62" in text
     assert text.index("let final_1000") < text.index("let final_1001")
     # The bypass is open for every op, and closed only at the start of a
-    # settling transient.
+    # settling transient, which powers VDDA up from 0 V and then restores it.
     assert "vbyp   byp_s  0      dc 0 pwl(0 0 1 0)" in text
-    assert "alter @vbyp[pwl] = [ 0 1.62 1u 1.62 1.01u 0 ]" in text
+    assert "alter @vbyp[pwl] = [ 0 1.62 60u 1.62 60.01u 0 ]" in text
+    assert "alter @vdda[pwl] = [ 0 0 10u 1.98 ]" in text
+    assert "alter @vdda[pwl] = [ 0 1.98 1 1.98 ]" in text
+    assert text.index("[ 0 0 10u 1.98 ]") < text.index("400u uic") < text.index("[ 0 1.98 1 1.98 ]")
 
 
 def test_transient_deck_keeps_title_first():

@@ -118,7 +118,7 @@ The mirror and cascode devices were read from the operating point at the three l
 | amplifier folding source (M3, M4) | 0.339 | 0.325 | 0.427 |
 | amplifier cascode (M5, M6) | 0.357 | 0.260 | 0.110 |
 
-At ss, 1.62 V and -40 C a core mirror unit carries 0.176 uA with 1.23 V of source-gate voltage. Supply rejection with VDDA at 1.62 V and 85 C was 52.2 dB at tt and 44.2 dB at ff. At ff the core node vbg reads -52.1 dB and vflt -53.2 dB, so the last 9 dB are lost in vref_buffer.
+At ss, 1.62 V and -40 C a core mirror unit carries 0.176 uA with 1.23 V of source-gate voltage. Supply rejection with VDDA at 1.62 V and 85 C was 52.2 dB at tt and 44.2 dB at ff. At ff the core node vbg reads -52.1 dB and vflt -53.2 dB, so the last 9 dB are lost in vref_buffer. After the buffer's mirror M11, M12 was widened so that its left cascode stays saturated at 1.62 V, the psr testbench at ff_hot with VDDA at 1.62 V gave 52.5 dB at 85 C (sitreftrim at the crossings of the specification's ranges, section 2).
 
 ## 9. Trim temperature grid
 
