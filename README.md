@@ -35,48 +35,67 @@ EN must be low while VCCD powers up.
 
 ## 2. Results
 
-The table below is spec/table.md of the CI run of commit 8a4ff9d on 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, 40 minutes on 8 cores). Every figure comes from the schematic netlists with estimated wire loads, at the tt, ss_cold and ff_hot corners and at -40 and 85 C where a row asks for both. No layout is extracted yet. The run ended SIGNOFF OPEN, so it is not signed off. Every row that failed stands in signoff/pending with its reason, which CI prints.
+The tables below are spec/table.md of the two configurations in the CI run of commit 435c0c5 on 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, 17 min 54 s on 8 cores). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt. In every row bgr_core is simulated from its extracted layout (Magic's flat extraction with parallel units merged, build/extracted/bgr_core_merged.spice); the other cells are simulated from their schematic netlists with estimated wire loads, which is why the status column says "on the schematic".
+
+signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Every row that failed stands in signoff/pending with its reason, which CI prints: ready_holds, missed at ff_hot by 0.085 mV after three recorded attempts, and the rows of the model and of the sequencer's own bench and flow, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Drift after trim, box method, -40 to 85 C | at most 50 | 25.482 | ppm/C | ss_cold | 18.819 | 25.482 | met on the schematic |
-| Drift after trim in each mismatch sample | at most 50 |  | ppm/C |  |  |  | not measured |
-| Drift after trim, stretch target | at most 25 | 25.482 | ppm/C | ss_cold | 18.819 | 25.482 | missed on the schematic (stretch) |
-| Drift at the centre code, reported | no limit | 40.313 | ppm/C | tt | 38.743 | 46.765 | measured on the schematic (stretch) |
-| Output at 27 C and the centre code, reported | no limit | 0.99409 | V | tt | 0.99375 | 0.99417 | measured on the schematic (stretch) |
-| Largest change of temperature coefficient between adjacent codes | at most 20 | 17.817 | ppm/C | ff_hot | 17.733 | 17.817 | met on the schematic |
-| Largest trim step in each mismatch sample | at most 20 |  | ppm/C |  |  |  | not measured |
-| Lowest temperature coefficient reached, relative to the centre code | at most -100 | -137.16 | ppm/C | ss_cold | -137.78 | -137.16 | met on the schematic |
-| Highest temperature coefficient reached, relative to the centre code | at least 100 | 111.62 | ppm/C | ss_cold | 111.62 | 112.11 | met on the schematic |
-| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 |  | uV |  |  |  | not measured |
-| Output noise, stretch target | at most 20 |  | uV |  |  |  | not measured (stretch) |
-| Supply rejection at 10 kHz | at least 40 | 38.923 | dB | ss_cold temp=85 | 38.923 | 51.793 | missed on the schematic |
-| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.1425 | us | ss_cold temp=-40 | 0.086977 | 0.1425 | met on the schematic |
-| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | 6.306 | us | ss_cold | 4.0123 | 6.306 | met on the schematic |
-| Analog supply current, enabled, load current excluded | at most 140 | 126.66 | uA | tt | 126.66 | 126.66 | met on the schematic |
-| Analog supply current in power-down, output held low | at most 500 | 168.18 | nA | ff_hot | 168.18 | 168.18 | met on the schematic |
-| Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | 0.99409 | V | tt | 0.99409 | 0.99409 | met on the schematic |
-| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | 0.98962 | V | ff_hot | 0.98962 | 0.99415 | met on the schematic |
-| Distance of the output from its final value when ready rises | at most 1 | 0.026883 | mV | tt | 0.0051395 | 0.026883 | met on the schematic |
-| Phase margin of the bandgap core loop | at least 45 | 63.37 | deg | ss_cold temp=85 | 63.37 | 69.023 | met on the schematic |
-| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | 52.486 | deg | ff_hot iload=0 temp=85 | 52.486 | 76.485 | met on the schematic |
-| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.98918 | V | ss_cold temp=85 | 0.98918 | 0.99418 | met on the schematic |
-| Start-up injector current once the core is up | at most 100 | 0.0045969 | nA | ff_hot temp=85 | 0.00065993 | 0.0045969 | met on the schematic |
+| Drift after trim, box method, -40 to 85 C | at most 50 | 19.125 | ppm/C | ss_cold | 15.246 | 19.125 | met on the schematic |
+| Drift after trim in each mismatch sample | at most 50 | 18.487 | ppm/C | tt sample 10 | 14.531 | 18.487 | met on the schematic |
+| Drift after trim, stretch target | at most 25 | 19.125 | ppm/C | ss_cold | 15.246 | 19.125 | met on the schematic (stretch) |
+| Drift at the centre code, reported | no limit | 21.073 | ppm/C | tt | 19.548 | 24.051 | measured on the schematic (stretch) |
+| Output at 27 C and the centre code, reported | no limit | 0.99894 | V | tt | 0.99879 | 0.99945 | measured on the schematic (stretch) |
+| Largest change of temperature coefficient between adjacent codes | at most 20 | 17.101 | ppm/C | ff_hot | 17.015 | 17.101 | met on the schematic |
+| Largest trim step in each mismatch sample | at most 20 | 17.184 | ppm/C | tt sample 3 | 16.987 | 17.184 | met on the schematic |
+| Lowest temperature coefficient reached, relative to the centre code | at most -100 | -131.78 | ppm/C | ss_cold | -132.42 | -131.78 | met on the schematic |
+| Highest temperature coefficient reached, relative to the centre code | at least 100 | 107.62 | ppm/C | ss_cold | 107.62 | 108.11 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 | 35.9 | uV | ff_hot temp=85 | 31.731 | 35.9 | met on the schematic |
+| Output noise, stretch target | at most 20 | 35.9 | uV | ff_hot temp=85 | 31.731 | 35.9 | missed on the schematic (stretch) |
+| Supply rejection at 10 kHz | at least 40 | 53.737 | dB | ff_hot temp=-40 | 53.737 | 55.813 | met on the schematic |
+| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.3025 | us | ss_cold temp=-40 | 0.1775 | 0.3025 | met on the schematic |
+| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | 10.021 | us | ss_cold | 7.3612 | 10.021 | met on the schematic |
+| Analog supply current, enabled, load current excluded | at most 140 | 124.59 | uA | tt | 124.59 | 124.59 | met on the schematic |
+| Analog supply current in power-down, output held low | at most 500 | 158.76 | nA | ff_hot | 158.76 | 158.76 | met on the schematic |
+| Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | 0.99894 | V | tt | 0.99894 | 0.99894 | met on the schematic |
+| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | 0.99633 | V | ss_cold | 0.99633 | 0.99894 | met on the schematic |
+| Distance of the output from its final value when ready rises | at most 1 | 0.029901 | mV | ss_cold | 0.018988 | 0.029901 | met on the schematic |
+| Phase margin of the bandgap core loop | at least 45 | 70.191 | deg | ss_cold temp=85 | 70.191 | 73.147 | met on the schematic |
+| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | 58.082 | deg | ff_hot iload=0 temp=85 | 58.082 | 90.268 | met on the schematic |
+| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99635 | V | tt temp=-40 | 0.99635 | 0.99891 | met on the schematic |
+| Start-up injector current once the core is up | at most 100 | 0.0045845 | nA | ff_hot temp=85 | 0.00065784 | 0.0045845 | met on the schematic |
 | Model against transistors after trim, output over temperature | at most 1.5 |  | mV |  |  |  | not measured |
 | Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
 | DRC and routing violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | 4.3819 | mV | ff_hot | 0.68482 | 4.3819 | missed on the schematic |
+| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | 1.0848 | mV | ff_hot | 0.95319 | 1.0848 | missed on the schematic |
+| Output shift from filter leakage, bypass open against closed | at most 100 | 7.9203 | uV | ff_hot | 7.9203 | 7.9203 | met on the schematic |
+| res_xhigh_po noise density in .noise over a linear resistor's | at most 0.5 | 0.00073593 |  | tt | 0.00070118 | 0.00073593 | met |
+| res_high_po noise density in .noise over a linear resistor's | at least 0.5 | 1 |  | tt | 1 | 1 | met |
+| VDDA at which core_ok rises on a slow ramp | at most 1.61 | 1.5898 | V | ff_hot | 1.5639 | 1.5898 | met on the schematic |
+| Rising trip of core_ok in each mismatch sample | at most 1.61 | 1.5847 | V | tt sample 21 | 1.556 | 1.5847 | met on the schematic |
+| Falling trip of core_ok above the VDDA where VREF leaves its value at the corner's supply by 1 mV | at least 0 | 37.237 | mV | ff_hot | 37.237 | 153.26 | met on the schematic |
+| Falling trip above the headroom edge in each mismatch sample | at least 0 | 111.55 | mV | tt sample 27 | 111.55 | 144.35 | met on the schematic |
+| Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | 0.79645 | mV | ss_cold | 0.66872 | 0.79645 | met on the schematic |
+| Peak of VREF above its final value after EN | at most 50 | 0.014472 | mV | ff_hot | 0 | 0.014472 | met on the schematic |
 
-Rows of the model and of the sequencer's own bench and flow are not measured because those parts are not built yet. The noise, supply rejection and READY rows are missed at some corners, and two of the 30 mismatch samples of the trim bench give no value.
+signoff/bgr_core.toml, the drawn core alone, ended SIGNOFF PASS: lock, drc, lvs, pex, its one row and its planted layout fault (one Q2 emitter left unconnected, caught by lvs), with an area of 45098 um2.
 
-The trim bench's output at every code over temperature, at tt, is shown below. At tt the search picks code 1010.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Core output with the extracted core, after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99635 | V | tt temp=-40 | 0.99635 | 0.99891 | met |
+
+The trim bench's output at every code over temperature at tt, from the same run, is shown below. At tt the search picks code 0111.
 
 ![VREF against temperature at every trim code, tt](doc/figures/trim_curves_tt.png)
 
-The plot is made by tools/plot_trim.py from the curves.csv that the trim bench writes in its run folder.
+The plot is made by tools/plot_trim.py from the curves.csv that the trim bench writes in its run folder. The layout of bgr_core, drawn by layout/bgr_core.tcl and shown by tools/plot_layout.py, is below.
+
+![Layout of bgr_core](doc/figures/bgr_core_layout.png)
+
+The crossings of the specification's ranges that CI does not run (ss transistors with low resistors and capacitors, ff with high ones, ss_cold at 1.98 V, ff_hot at 1.62 V) are recorded in the document sitreftrim at the crossings of the specification's ranges, under doc/. Every row held there except the edge margin of the supply detector at ss_cold and 1.98 V in 11 of 30 mismatch samples, which is listed there.
 
 ## 3. Layout of the project
 
@@ -86,13 +105,15 @@ The plot is made by tools/plot_trim.py from the curves.csv that the trim bench w
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one for each figure's prefix, and the trim command bench |
 | sitreftrim/ | the trim search and box-method drift in Python |
+| layout/ | Magic Tcl scripts that draw bgr_core and extract it |
+| tools/ | the merge of the extracted core's parallel units, and the plot scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the project's own measurements, with their cases |
-| doc/ | design review table and notes on design failures |
+| tests/ | pytest tests of the project's own measurements, with their cases and planted faults |
+| doc/ | design review table, budget, crossings of the ranges, notes on design failures, figures |
 
 ## 4. Use
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Python 3 with pytest, numpy and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice 45 with its d_cosim code model, xschem, Magic, Icarus Verilog, Python 3 with pytest, numpy and matplotlib, the klayout Python module for the layout figure ($PYTHON_EXE on this machine), and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
 
 The whole macro at typical (the wakeup bench, with the sequencer acting) runs with
 
@@ -102,4 +123,4 @@ and the tests, then `signoff run` on every configuration in signoff/, with
 
     make test
 
-`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what is missing and runs `make test`, which is what CI runs.
+`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner without mismatch samples (SAMPLES=30 adds them), and `make trim-fine CORNER=tt` runs the trim bench on a 5 C grid instead of CI's 12.5 C grid. `.ci/run` installs what is missing and runs `make test`, which is what CI runs.
