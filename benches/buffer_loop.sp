@@ -34,7 +34,7 @@ if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt
   optran 1 1 1 1u 300u 0
   op
 end
-if abs(v(vflt) - v(xbody.vbg)) gt 2e-3
+if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1
 end

@@ -28,7 +28,7 @@ if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or 
   optran 1 1 1 1u 300u 0
   op
 end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point at 1.62 V
   quit 1
 end
@@ -50,7 +50,7 @@ if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or 
   optran 1 1 1 1u 300u 0
   op
 end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point at 1.98 V
   quit 1
 end

@@ -38,7 +38,7 @@ if vbg_end lt 0.9 or vbg_end gt 1.1 or abs(vflt_end - vbg_end) gt 2e-3
   meas tran vbg_end find v(xdut.xbody.vbg) at=29.9u
   meas tran vflt_end find v(xdut.vflt) at=29.9u
 end
-if vbg_end lt 0 or vflt_end lt 0 or abs(vflt_end - vbg_end) gt 2e-3
+if vbg_end lt 0.9 or vbg_end gt 1.1 or abs(vflt_end - vbg_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end

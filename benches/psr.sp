@@ -24,7 +24,7 @@ if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or 
   optran 1 1 1 1u 300u 0
   op
 end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1
 end
