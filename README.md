@@ -35,7 +35,7 @@ EN must be low while VCCD powers up.
 
 ## 2. Results
 
-The tables below are spec/table.md of the two configurations in the CI run of commit 435c0c5 on 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, 17 min 54 s on 8 cores). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt. In every row bgr_core is simulated from its extracted layout (Magic's flat extraction with parallel units merged, build/extracted/bgr_core_merged.spice); the other cells are simulated from their schematic netlists with estimated wire loads, which is why the status column says "on the schematic".
+The tables below are spec/table.md of the two configurations in the CI run of commit 723ac6c on 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, 17 min 33 s on 8 cores). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt. In every row bgr_core is simulated from its extracted layout (Magic's flat extraction with parallel units merged, build/extracted/bgr_core_merged.spice); the other cells are simulated from their schematic netlists with estimated wire loads, which is why the status column says "on the schematic".
 
 signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Every row that failed stands in signoff/pending with its reason, which CI prints: ready_holds, missed at ff_hot by 0.085 mV after three recorded attempts, and the rows of the model and of the sequencer's own bench and flow, which are not built yet.
 
