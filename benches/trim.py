@@ -27,6 +27,9 @@ BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.x
              f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}")
 SETTLE = "300u"
 
+# Nodes written at every point, vflt and vbg first for the check
+PROBES = {"vref": "v(vref)", "vflt": "v(xdut.vflt)", "vbg": "v(xdut.xbody.vbg)"}
+
 
 def temperatures(step):
     """Temperatures from -40 to 85 C at step, both ends included. Raises ValueError otherwise."""
@@ -37,7 +40,7 @@ def temperatures(step):
     return [low + index * step for index in range(round(count) + 1)]
 
 
-def deck(header, netlist, vccd, temps):
+def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES):
     lines = [
         "* sitreftrim trim sweep",
         f'.include "{header}"',
@@ -75,7 +78,7 @@ def deck(header, netlist, vccd, temps):
         "set wr_singlescale",
     ]
     temp_list = " ".join(f"{temp:g}" for temp in temps)
-    for code in trim.CODES:
+    for code in codes:
         lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
         lines += [
             f"foreach temp_c {temp_list}",
@@ -91,22 +94,20 @@ def deck(header, netlist, vccd, temps):
             f"    echo settle {code} $temp_c",
             f"    tran 1u {SETTLE} uic",
             "    let last = length(time) - 1",
-            "    let p_vref = v(vref)[last]",
-            "    let p_vflt = v(xdut.vflt)[last]",
-            "    let p_vbg = v(xdut.xbody.vbg)[last]",
-            "  else",
-            "    let p_vref = v(vref)",
-            "    let p_vflt = v(xdut.vflt)",
-            "    let p_vbg = v(xdut.xbody.vbg)",
+        ]
+        lines += [f"    let p_{name} = {node}[last]" for name, node in probes.items()]
+        lines += ["  else"]
+        lines += [f"    let p_{name} = {node}" for name, node in probes.items()]
+        lines += [
             "  end",
             "  set source = $curplot",
             "  setplot new",
             f"  let code = {code}",
             "  let temp_now = $temp_c",
-            "  let vref_now = {$source}.p_vref",
-            "  let vflt_now = {$source}.p_vflt",
-            "  let vbg_now = {$source}.p_vbg",
-            "  wrdata points.dat code temp_now vref_now vflt_now vbg_now",
+        ]
+        lines += [f"  let {name}_now = {{$source}}.p_{name}" for name in probes]
+        lines += [
+            "  wrdata points.dat code temp_now " + " ".join(f"{name}_now" for name in probes),
             "  destroy all",
             "end",
         ]
@@ -114,17 +115,19 @@ def deck(header, netlist, vccd, temps):
     return "\n".join(lines) + "\n"
 
 
-def read_points(text, temps):
-    """(code, temp, vref, vflt, vbg) rows from wrdata lines, each led by its plot's scale.
+def read_points(text, temps, codes=trim.CODES, probes=PROBES):
+    """(code, temp, value, ...) rows from wrdata lines, each led by its plot's scale, with one
+    value for each of probes in its order.
 
-    Every code must appear at every temperature of temps exactly once."""
+    Every code of codes must appear at every temperature of temps exactly once."""
+    columns = 3 + len(probes)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 6:
-            raise ValueError(f"line {number}: {len(words)} columns, not 6")
+        if len(words) != columns:
+            raise ValueError(f"line {number}: {len(words)} columns, not {columns}")
         try:
             values = [float(word) for word in words][1:]
         except ValueError:
@@ -134,9 +137,9 @@ def read_points(text, temps):
             raise ValueError(f"line {number}: {values[0]} is not a trim code")
         rows.append((code, *values[1:]))
     seen = sorted((code, temp) for code, temp, *_ in rows)
-    wanted = sorted((code, temp) for code in trim.CODES for temp in temps)
+    wanted = sorted((code, temp) for code in codes for temp in temps)
     if seen != wanted:
-        raise ValueError(f"{len(rows)} points, not one for each of 16 codes at {len(temps)} temperatures")
+        raise ValueError(f"{len(rows)} points, not one for each of {len(codes)} codes at {len(temps)} temperatures")
     return rows
 
 

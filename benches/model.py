@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py: model fit from block runs, against the transistors
+# ----------------------------------------------------------------------------
+"""Command bench. Fits the model of sitreftrim.model at the corner from three ngspice runs, lets
+the model pick the trim code, and holds the model's output over temperature at that code against
+the transistors'.
+
+1. The core loop at the centre code, bypass closed, on the trim bench's temperature grid.
+2. One emitter unit of pnp_05v5 at the current density of Q1, Q2 and Q3, one res_high_po unit,
+   and the ptat_trim cell at the loop's bias from run 1, at the same temperatures.
+3. The core loop at the model's code.
+"""
+
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sitreftrim import model, trim  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+sweep = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sweep)
+
+STEP = 12.5
+SEARCH_STEP = 1.0
+PROBES = {
+    "vref": "v(vref)",
+    "vflt": "v(xdut.vflt)",
+    "vbg": "v(xdut.xbody.vbg)",
+    "va": "v(xdut.va)",
+    "vb": "v(xdut.vb)",
+    "vbp": "v(xdut.vbp)",
+    "vbpc": "v(xdut.xbody.vbpc)",
+}
+
+# Unit currents at 27 C near the operating point: Q1 carries I, each Q2 unit I / 24, each Q3
+# unit I3 / 8. They scale with absolute temperature, as I does, and are stepped around it.
+UNIT_CURRENT = {"q1": 24e-6, "q2": 1e-6, "q3": 1.5e-6}
+SCALES = (0.7, 0.85, 1.0, 1.2, 1.4)
+RESISTOR_CURRENT = 10e-6
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"ngspice failed on {name}.sp with exit code {done.returncode}; see {name}.log")
+    errors = [line for line in done.stdout.splitlines() + done.stderr.splitlines() if line.startswith("Error")]
+    if errors:
+        sys.exit(f"{name}.sp: {errors[0]}")
+    return done.stdout
+
+
+def loop_points(folder, name, header, netlist, vccd, temps, code):
+    """{probe: array over temps} of the whole analog part at one code, bypass closed."""
+    (folder / "points.dat").unlink(missing_ok=True)
+    run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES))
+    rows = sweep.read_points((folder / "points.dat").read_text(), temps, codes=[code], probes=PROBES)
+    (folder / "points.dat").rename(folder / f"{name}.dat")
+    rows.sort(key=lambda row: row[1])
+    columns = dict(zip(["code", "temp", *PROBES], np.array(rows, dtype=float).T))
+    bad = (np.abs(columns["vflt"] - columns["vbg"]) > sweep.VFLT_ERROR) | (columns["vbg"] < sweep.VBG_WINDOW[0]) \
+        | (columns["vbg"] > sweep.VBG_WINDOW[1])
+    if bad.any():
+        sys.exit(f"{name}: filter node off its operating point at {columns['temp'][bad][0]:g} C")
+    return columns
+
+
+def blocks_deck(header, netlist, vdd, temps, bias):
+    lines = [
+        "* sitreftrim model blocks: pnp and resistor units, trim legs",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* One emitter unit for each of Q1, Q2 and Q3, base and collector grounded",
+    ]
+    for name in UNIT_CURRENT:
+        lines += [f"x{name}   0 0 e_{name} {PNP}", f"i{name}   0 e_{name} dc {UNIT_CURRENT[name]}"]
+    lines += [
+        "",
+        "* One resistor unit of R1, Ra and Rb",
+        "xru    ru 0 0 sky130_fd_pr__res_high_po w=1 l=5.3",
+        f"iru    0 ru dc {RESISTOR_CURRENT}",
+        "",
+        "* Trim legs at the loop's bias, vbg held, LSB leg steered in",
+        "xlegs  vdda 0 vbp vbpc vbg t0 t1 t2 t3 ptat_trim",
+        f"vdda   vdda 0 {vdd}",
+        "vbp    vbp 0 dc 0",
+        "vbpc   vbpc 0 dc 0",
+        "vbg    vbg 0 dc 0",
+        f"vt0    t0 0 dc {vdd}",
+        "vt1    t1 0 dc 0",
+        "vt2    t2 0 dc 0",
+        "vt3    t3 0 dc 0",
+        "",
+        ".control",
+        "set appendwrite",
+        "set wr_singlescale",
+    ]
+    for index, temp in enumerate(temps):
+        absolute = (temp + model.KELVIN) / (model.ROOM_C + model.KELVIN)
+        lines += [
+            f"option temp = {temp:g}",
+            f"alter vbp dc = {bias['vbp'][index]:.9g}",
+            f"alter vbpc dc = {bias['vbpc'][index]:.9g}",
+            f"alter vbg dc = {bias['vbg'][index]:.9g}",
+            "alter vt0 dc = 0",
+            "op",
+            "let dump = i(vbg)",
+            "set dump_plot = $curplot",
+            f"alter vt0 dc = {vdd}",
+        ]
+        for scale in SCALES:
+            lines += [f"alter i{name} dc = {UNIT_CURRENT[name] * absolute * scale:.6e}" for name in UNIT_CURRENT]
+            lines += [
+                "op",
+                "let leg = i(vbg) - {$dump_plot}.dump",
+                f"let ohms = v(ru) / {RESISTOR_CURRENT}",
+            ]
+            lines += [
+                "set source = $curplot",
+                "setplot new",
+                f"let temp_now = {temp:g}",
+                f"let scale_now = {scale:g}",
+            ]
+            lines += [f"let i_{name} = {UNIT_CURRENT[name] * absolute * scale:.6e}" for name in UNIT_CURRENT]
+            lines += [f"let veb_{name} = {{$source}}.v(e_{name})" for name in UNIT_CURRENT]
+            lines += [
+                "let ohms_now = {$source}.ohms",
+                "let leg_now = {$source}.leg",
+                "wrdata blocks.dat temp_now scale_now i_q1 veb_q1 i_q2 veb_q2 i_q3 veb_q3 ohms_now leg_now",
+            ]
+        lines += ["destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_blocks(text, temps):
+    """Columns of the blocks run: temp, scale, i_q1, veb_q1, i_q2, veb_q2, i_q3, veb_q3, ohms, leg."""
+    names = ["temp", "scale", "i_q1", "veb_q1", "i_q2", "veb_q2", "i_q3", "veb_q3", "ohms", "leg"]
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names) + 1:
+            raise ValueError(f"line {number}: {len(words)} columns, not {len(names) + 1}")
+        try:
+            rows.append([float(word) for word in words[1:]])
+        except ValueError:
+            raise ValueError(f"line {number}: not a number in {line.strip()!r}") from None
+    seen = sorted((row[0], row[1]) for row in rows)
+    if seen != sorted((temp, scale) for temp in temps for scale in SCALES):
+        raise ValueError(f"{len(rows)} block points, not {len(SCALES)} at each of {len(temps)} temperatures")
+    return dict(zip(names, np.array(rows).T))
+
+
+# ----------------------------------------------------------------------------
+# Fit and comparison
+# ----------------------------------------------------------------------------
+
+def fit(loop, blocks):
+    devices = {name: (blocks[f"i_{name}"], blocks[f"veb_{name}"], blocks["temp"]) for name in UNIT_CURRENT}
+    # Every scale gives the same resistance and leg current, so the middle one is taken
+    middle = blocks["scale"] == 1.0
+    resistor = (blocks["temp"][middle], blocks["ohms"][middle])
+    legs = (blocks["temp"][middle], blocks["leg"][middle])
+    return model.fit_reference(devices, resistor,
+                               (loop["temp"], loop["va"], loop["vb"], loop["vbg"], loop["vref"]), legs)
+
+
+def residual_uv(diode, current, veb, temp):
+    return 1e6 * float(np.max(np.abs(diode.veb(current, temp) - veb)))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vccd = float(os.environ["SIGNOFF_VCCD"])
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    temps = sweep.temperatures(STEP)
+
+    # Core loop at the centre code, then the blocks at its bias
+    centre = loop_points(folder, "loop_centre", header, netlist, vccd, temps, trim.CENTRE)
+    bias = {name: centre[name] for name in ("vbp", "vbpc", "vbg")}
+    (folder / "blocks.dat").unlink(missing_ok=True)
+    run(folder, "blocks", blocks_deck(header, netlist, vdd, temps, bias))
+    blocks = read_blocks((folder / "blocks.dat").read_text(), temps)
+    reference = fit(centre, blocks)
+
+    # The model's trim search on a fine grid, then the transistors at its code
+    fine = np.arange(sweep.TEMP_RANGE[0], sweep.TEMP_RANGE[1] + SEARCH_STEP / 2, SEARCH_STEP)
+    curves = reference.curves(fine)
+    code = trim.search(curves)
+    trimmed = loop_points(folder, "loop_trimmed", header, netlist, vccd, temps, code)
+
+    model_trimmed = reference.vref(code, trimmed["temp"])
+    model_centre = reference.vref(trim.CENTRE, centre["temp"])
+    transistor = trim.Curve(trimmed["temp"], trimmed["vref"])
+
+    parameters = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "sample": os.environ.get("SIGNOFF_SEED", ""),
+        "model": model.to_dict(reference),
+        "loop_error_v": model.loop_error_v(reference, centre["temp"], centre["vref"]),
+        "code": code,
+        "temps": [float(temp) for temp in temps],
+        "transistor_centre": [float(volts) for volts in centre["vref"]],
+        "transistor_trimmed": [float(volts) for volts in trimmed["vref"]],
+    }
+    (folder / "model.json").write_text(json.dumps(parameters, indent=1))
+
+    figures = {
+        "error_mv": model.agreement_mv(model_trimmed, trimmed["vref"]),
+        "error_centre_mv": model.agreement_mv(model_centre, centre["vref"]),
+        "code": code,
+        "drift_ppm": curves[code].drift_ppm(),
+        "transistor_drift_ppm": transistor.drift_ppm(),
+        "offset_mv": 1e3 * reference.offset(model.ROOM_C),
+        "buffer_offset_mv": 1e3 * reference.buffer(model.ROOM_C),
+        "mirror_ratio": reference.mirror(model.ROOM_C),
+        "lsb_ratio": reference.lsb(model.ROOM_C),
+        "loop_error_uv": 1e6 * parameters["loop_error_v"],
+    }
+    for name in UNIT_CURRENT:
+        diode = getattr(reference, name)
+        figures[f"{name}_fit_uv"] = residual_uv(diode, blocks[f"i_{name}"], blocks[f"veb_{name}"], blocks["temp"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
