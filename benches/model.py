@@ -10,6 +10,8 @@ the transistors'.
 2. One emitter unit of pnp_05v5 at the current density of Q1, Q2 and Q3, one res_high_po unit,
    and the ptat_trim cell at the loop's bias from run 1, at the same temperatures.
 3. The core loop at the model's code.
+4. The noise bench's deck at the corner's own temperature, whose device densities give each
+   block's fitted noise contribution.
 """
 
 import importlib.util
@@ -24,7 +26,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sitreftrim import model, trim  # noqa: E402
+from sitreftrim import model, noise, trim  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
 sweep = importlib.util.module_from_spec(_spec)
@@ -170,6 +172,32 @@ def read_blocks(text, temps):
     return dict(zip(names, np.array(rows).T))
 
 
+def noise_deck(header, netlist):
+    """The noise bench's deck, with the cells and models of this run, stopped after its first
+    .noise run once the spectra are written."""
+    lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    anchor = 0
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f'.include "{(ROOT / "benches" / line.split()[1]).resolve()}"'
+        out.append(line)
+        if line.strip() == "print noise_uvrms":
+            out += ["setplot noise1", "set filetype=ascii", "write model_noise.raw", "quit"]
+            anchor += 1
+    if anchor != 1:
+        raise ValueError("the noise deck has no single 'print noise_uvrms' line to stop after")
+    return "\n".join(out) + "\n"
+
+
+def transistor_noise(stdout):
+    """noise_uvrms as the noise deck prints it."""
+    found = [line for line in stdout.splitlines() if line.split("=")[0].strip() == "noise_uvrms"]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} noise_uvrms lines in the noise run, not one")
+    return float(found[0].split("=")[1])
+
+
 # ----------------------------------------------------------------------------
 # Fit and comparison
 # ----------------------------------------------------------------------------
@@ -210,6 +238,14 @@ def main():
     code = trim.search(curves)
     trimmed = loop_points(folder, "loop_trimmed", header, netlist, vccd, temps, code)
 
+    # Noise at the corner's temperature, centre code, filter active
+    (folder / "model_noise.raw").unlink(missing_ok=True)
+    stdout = run(folder, "noise", noise_deck(header, netlist))
+    names, values = noise.read_raw((folder / "model_noise.raw").read_text())
+    freq, power = noise.block_densities(names, values)
+    noise_model = noise.fit_noise(freq, power, float(os.environ["SIGNOFF_TEMP"]))
+    noise_transistor = transistor_noise(stdout)
+
     model_trimmed = reference.vref(code, trimmed["temp"])
     model_centre = reference.vref(trim.CENTRE, centre["temp"])
     transistor = trim.Curve(trimmed["temp"], trimmed["vref"])
@@ -223,6 +259,11 @@ def main():
         "temps": [float(temp) for temp in temps],
         "transistor_centre": [float(volts) for volts in centre["vref"]],
         "transistor_trimmed": [float(volts) for volts in trimmed["vref"]],
+        "noise": {"corner_hz": noise_model.corner_hz, "filter_ohm": noise_model.filter_ohm,
+                  "terms": {name: vars(term) for name, term in noise_model.terms.items()},
+                  "transistor_uvrms": noise_transistor,
+                  "frequency": [float(f) for f in freq],
+                  "transistor_density": [float(d) for d in np.sqrt(sum(power.values()))]},
     }
     (folder / "model.json").write_text(json.dumps(parameters, indent=1))
 
@@ -237,7 +278,13 @@ def main():
         "mirror_ratio": reference.mirror(model.ROOM_C),
         "lsb_ratio": reference.lsb(model.ROOM_C),
         "loop_error_uv": 1e6 * parameters["loop_error_v"],
+        "noise_uvrms": 1e6 * noise_model.rms(),
+        "noise_transistor_uvrms": noise_transistor,
+        "noise_error_pct": 100 * (1e6 * noise_model.rms() / noise_transistor - 1),
+        "filter_corner_hz": noise_model.corner_hz,
     }
+    for name, volts in noise_model.budget().items():
+        figures[f"noise_{name.replace(' ', '_').replace('-', '_')}_uvrms"] = 1e6 * volts
     for name in UNIT_CURRENT:
         diode = getattr(reference, name)
         figures[f"{name}_fit_uv"] = residual_uv(diode, blocks[f"i_{name}"], blocks[f"veb_{name}"], blocks["temp"])

@@ -9,7 +9,7 @@ PTAT loop, with the amplifier holding va - vb at its offset Vos:
 
 Output branch, with the mirror and the trim legs feeding vbg:
 
-    Iout = (m_out + code m_lsb) I
+    Iout = (m_out + code m_lsb) I            (binary legs: code = sum of bit k times 2^k)
     Iout = vbg / Rb + I3,    vbg = I3 Ra + VEB3(I3 / 8)
     VREF = vbg + Vbuf
 
@@ -20,7 +20,7 @@ temperature, fitted from the core loop and the trim legs at the centre code.
 """
 
 import math
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 
@@ -177,8 +177,8 @@ class Reference:
     mirror: Quadratic          # m_out, output leg over one core branch
     lsb: Quadratic             # m_lsb, one trim unit over one core branch
     buffer: Quadratic          # Vbuf, VREF - vbg with the bypass closed
+    legs: tuple = (1.0, 2.0, 4.0, 8.0)   # weight of each trim bit in LSB units
     q2_units: int = Q2_UNITS
-    extra: dict = field(default_factory=dict, compare=False)
 
     def ptat_current(self, temp_c):
         """I from VEB1(I) - VEB2(I/24) - I R1 = Vos."""
@@ -192,8 +192,14 @@ class Reference:
 
         return bisect(loop, np.full(temp_c.shape, 1e-9), np.full(temp_c.shape, 1e-3))
 
+    def weight(self, code):
+        """Trim current of a code in LSB units: code itself for exactly binary legs."""
+        if code not in trim.CODES:
+            raise ValueError(f"code {code} is outside 0 to 15")
+        return sum(weight for bit, weight in enumerate(self.legs) if code >> bit & 1)
+
     def output_current(self, code, temp_c):
-        return (self.mirror(temp_c) + code * self.lsb(temp_c)) * self.ptat_current(temp_c)
+        return (self.mirror(temp_c) + self.weight(code) * self.lsb(temp_c)) * self.ptat_current(temp_c)
 
     def branch_current(self, vbg, temp_c):
         """I3 through Ra and Q3 at a given vbg: vbg = I3 Ra + VEB3(I3 / 8)."""

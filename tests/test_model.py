@@ -198,3 +198,11 @@ def test_agreement_is_the_largest_distance_either_way():
 def test_agreement_refuses_bad_input(other):
     with pytest.raises(ValueError):
         model.agreement_mv(np.ones(3) if other.size else np.array([]), other)
+
+
+def test_trim_weight_follows_the_legs():
+    assert [reference().weight(code) for code in (0, 1, 7, 8, 15)] == [0, 1, 7, 8, 15]
+    heavy = reference(legs=(1.0, 2.0, 4.0, 9.0))
+    assert heavy.weight(8) == 9.0 and heavy.weight(7) == 7.0
+    with pytest.raises(ValueError):
+        reference().weight(16)

@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_records.py: long trim and mismatch records from the model
+# ----------------------------------------------------------------------------
+"""Runs the model where the transistors take too long: every code on a 1 C grid at each
+corner (trim), and hundreds of mismatch samples drawn from the spread of the terms that the
+model bench fitted in its own mismatch samples (mismatch). Reads the model.json files that
+the model bench leaves in its run folders, and writes a Markdown record.
+
+    python3 tools/model_records.py trim RUN_FOLDER OUT.md --label "..."
+    python3 tools/model_records.py mismatch RUN_FOLDER OUT.md --label "..." --count 500 --seed 1
+"""
+
+import argparse
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sitreftrim import model, trim  # noqa: E402
+
+GRID = np.arange(-40.0, 85.5, 1.0)
+DRIFT_LIMIT = 50.0
+STEP_LIMIT = 20.0
+SPAN_LIMIT = 100.0
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_fits(folder):
+    """[(corner, sample, Reference, loop_error_v)] from every model.json under folder."""
+    fits = []
+    for path in sorted(Path(folder).rglob("model.json")):
+        try:
+            data = json.loads(path.read_text())
+            fits.append((data["corner"], data["sample"], model.from_dict(data["model"]), float(data["loop_error_v"])))
+        except (ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"{path}: not a model bench record ({error})") from None
+    if not fits:
+        raise ValueError(f"no model.json under {folder}")
+    return fits
+
+
+# ----------------------------------------------------------------------------
+# Figures of one model
+# ----------------------------------------------------------------------------
+
+def summary(reference):
+    curves = reference.curves(GRID)
+    figures = trim.figures(curves)
+    figures["curves"] = curves
+    return figures
+
+
+def trim_record(fits, label):
+    lines = [f"# Model trim record", "", f"Run: {label}.", "",
+             "Every code was solved by the model on a 1 C grid from -40 to 85 C at each corner, from the",
+             "parameters that the model bench fitted there. Figures are from the model, not the transistors.", ""]
+    for corner, _, reference, _ in fits:
+        result = summary(reference)
+        curves = result["curves"]
+        centre = curves[trim.CENTRE].tempco_ppm()
+        lines += [f"## {corner}", "",
+                  f"The search picks code {result['code']:04b} with a drift of {result['drift_ppm']:.2f} ppm/C. "
+                  f"The largest step between codes is {result['step_max_ppm']:.2f} ppm/C and the coefficients "
+                  f"span {result['span_low_ppm']:+.1f} to {result['span_high_ppm']:+.1f} ppm/C about the centre code.", "",
+                  "The table lists each code.", "",
+                  "| Code | VREF at 27 C (V) | Coefficient (ppm/C) | From centre (ppm/C) | Drift (ppm/C) |",
+                  "|---|---|---|---|---|"]
+        for code, curve in curves.items():
+            lines.append(f"| {code:04b} | {curve.at(27.0):.5f} | {curve.tempco_ppm():+.2f} | "
+                         f"{curve.tempco_ppm() - centre:+.2f} | {curve.drift_ppm():.2f} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+
+def spreads(fits):
+    """Mean and standard deviation of each mismatch term over the fitted samples."""
+    if len(fits) < 5:
+        raise ValueError(f"{len(fits)} fitted samples; the spread needs at least 5")
+    terms = {
+        "loop_offset_v": [ref.offset.c0 + error for _, _, ref, error in fits],
+        "buffer_v": [ref.buffer.c0 for _, _, ref, _ in fits],
+        "mirror": [ref.mirror.c0 for _, _, ref, _ in fits],
+        "lsb": [ref.lsb.c0 for _, _, ref, _ in fits],
+    }
+    return {name: (float(np.mean(values)), float(np.std(values, ddof=1))) for name, values in terms.items()}
+
+
+def draw(nominal, spread, generator):
+    """One mismatch sample of the nominal model: each term shifted by a normal draw of its spread,
+    and each trim leg of k units by the unit's relative spread over the square root of k."""
+    def shifted(term, name):
+        return replace(term, c0=term.c0 + generator.normal(0.0, spread[name][1]))
+
+    unit_sigma = spread["lsb"][1] / spread["lsb"][0]
+    legs = tuple(weight * (1 + generator.normal(0.0, unit_sigma / np.sqrt(weight))) for weight in nominal.legs)
+    return replace(nominal, offset=shifted(nominal.offset, "loop_offset_v"), buffer=shifted(nominal.buffer, "buffer_v"),
+                   mirror=shifted(nominal.mirror, "mirror"), legs=legs)
+
+
+def mismatch_record(fits, nominal, count, seed, label):
+    spread = spreads(fits)
+    generator = np.random.default_rng(seed)
+    results = [summary(draw(nominal, spread, generator)) for _ in range(count)]
+    drift = np.array([result["drift_ppm"] for result in results])
+    step = np.array([result["step_max_ppm"] for result in results])
+    low = np.array([result["span_low_ppm"] for result in results])
+    high = np.array([result["span_high_ppm"] for result in results])
+    untrimmed = np.array([result["drift_untrimmed_ppm"] for result in results])
+    vref = np.array([result["vref_untrimmed_v"] for result in results])
+
+    def row(name, values, limit, fails):
+        return (f"| {name} | {np.mean(values):.2f} | {np.std(values):.2f} | {np.min(values):.2f} | "
+                f"{np.max(values):.2f} | {limit} | {int(np.sum(fails))} |")
+
+    lines = ["# Model mismatch record", "", f"Run: {label}.", "",
+             f"{len(fits)} mismatch samples of the model bench gave the spread of each fitted term below. "
+             f"{count} samples were then drawn from those spreads with seed {seed}, each searched on a 1 C grid "
+             "from -40 to 85 C. Figures are from the model, not the transistors.", "",
+             "The fitted terms at 27 C are listed below.", "",
+             "| Term | Mean | Standard deviation |", "|---|---|---|"]
+    units = {"loop_offset_v": ("uV", 1e6), "buffer_v": ("uV", 1e6), "mirror": ("", 1), "lsb": ("", 1)}
+    for name, (mean, sigma) in spread.items():
+        unit, scale = units[name]
+        lines.append(f"| {name.replace('_v', '')} {unit} | {mean * scale:.6g} | {sigma * scale:.4g} |")
+    lines += ["", "The drawn samples give the figures below. The last column counts the samples that miss the limit.", "",
+              "| Figure | Mean | Standard deviation | Least | Most | Limit | Misses |", "|---|---|---|---|---|---|---|",
+              row("drift after trim (ppm/C)", drift, f"at most {DRIFT_LIMIT:g}", drift > DRIFT_LIMIT),
+              row("largest trim step (ppm/C)", step, f"at most {STEP_LIMIT:g}", step > STEP_LIMIT),
+              row("lowest coefficient from centre (ppm/C)", low, f"at most -{SPAN_LIMIT:g}", low > -SPAN_LIMIT),
+              row("highest coefficient from centre (ppm/C)", high, f"at least {SPAN_LIMIT:g}", high < SPAN_LIMIT),
+              row("drift at the centre code (ppm/C)", untrimmed, "reported", np.zeros(count)),
+              row("VREF at 27 C, centre code (V)", vref, "reported", np.zeros(count)), ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("record", choices=["trim", "mismatch"])
+    parser.add_argument("folder", help="folder holding the model bench's run folders")
+    parser.add_argument("output", help="Markdown file to write")
+    parser.add_argument("--label", required=True, help="the run, as the record names it")
+    parser.add_argument("--nominal", help="folder of the nominal tt model bench run (mismatch record)")
+    parser.add_argument("--count", type=int, default=500)
+    parser.add_argument("--seed", type=int, default=1)
+    arguments = parser.parse_args()
+    fits = read_fits(arguments.folder)
+    if arguments.record == "trim":
+        text = trim_record(fits, arguments.label)
+    else:
+        if not arguments.nominal:
+            parser.error("the mismatch record needs --nominal")
+        nominal = [ref for corner, _, ref, _ in read_fits(arguments.nominal) if corner == "tt"]
+        if len(nominal) != 1:
+            raise SystemExit(f"{arguments.nominal}: needs exactly one tt fit, found {len(nominal)}")
+        text = mismatch_record(fits, nominal[0], arguments.count, arguments.seed, arguments.label)
+    Path(arguments.output).write_text(text)
+
+
+if __name__ == "__main__":
+    main()
