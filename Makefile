@@ -14,7 +14,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCKTS  := $(CELLS:%=build/subckt/%.spice)
 
-.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine signoff clean
+.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine model-trim model-mismatch signoff clean
 
 all: netlists subckt layout rtl
 
@@ -92,6 +92,21 @@ main: all
 # The trim bench on the 5 C grid, at one corner without mismatch samples
 trim-fine: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 -D trim_step=5 --out build/trim-fine
+
+# ----------------------------------------------------------------------------
+# Model records, too long for CI
+# ----------------------------------------------------------------------------
+# Each names the commit it ran on; a tree with changes adds "-dirty".
+RUN_LABEL = make $@ on commit $(shell git describe --always --dirty)
+
+model-trim: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model-corners
+	$(PYTHON) tools/model_records.py trim build/model-corners/spec/model doc/records/model-trim.md --label "$(RUN_LABEL)"
+
+model-mismatch: all
+	signoff sim records/model_samples.toml model --corner tt --samples 30 --out build/model-samples
+	$(PYTHON) tools/model_records.py mismatch build/model-samples/spec/model doc/records/model-mismatch.md \
+	    --label "$(RUN_LABEL)" --count 500 --seed 1
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -9,6 +9,8 @@ the model bench leaves in its run folders, and writes a Markdown record.
 
     python3 tools/model_records.py trim RUN_FOLDER OUT.md --label "..."
     python3 tools/model_records.py mismatch RUN_FOLDER OUT.md --label "..." --count 500 --seed 1
+
+The mismatch run folder holds the nominal fit (tt) beside its samples (tt_sample_N).
 """
 
 import argparse
@@ -35,17 +37,27 @@ SPAN_LIMIT = 100.0
 # ----------------------------------------------------------------------------
 
 def read_fits(folder):
-    """[(corner, sample, Reference, loop_error_v)] from every model.json under folder."""
+    """[(run, Reference, loop_error_v)] from every model.json under folder, run being the name of
+    its run folder (tt, ss_cold, tt_sample_3, ...)."""
     fits = []
     for path in sorted(Path(folder).rglob("model.json")):
         try:
             data = json.loads(path.read_text())
-            fits.append((data["corner"], data["sample"], model.from_dict(data["model"]), float(data["loop_error_v"])))
+            fits.append((path.parent.name, model.from_dict(data["model"]), float(data["loop_error_v"])))
         except (ValueError, KeyError, TypeError) as error:
             raise ValueError(f"{path}: not a model bench record ({error})") from None
     if not fits:
         raise ValueError(f"no model.json under {folder}")
     return fits
+
+
+def split_samples(fits):
+    """(nominal fit, sample fits) of a mismatch run: one run folder without '_sample_' and the rest."""
+    nominal = [fit for fit in fits if "_sample_" not in fit[0]]
+    samples = [fit for fit in fits if "_sample_" in fit[0]]
+    if len(nominal) != 1:
+        raise ValueError(f"a mismatch run needs exactly one nominal fit, not {len(nominal)}")
+    return nominal[0], samples
 
 
 # ----------------------------------------------------------------------------
@@ -63,7 +75,8 @@ def trim_record(fits, label):
     lines = [f"# Model trim record", "", f"Run: {label}.", "",
              "Every code was solved by the model on a 1 C grid from -40 to 85 C at each corner, from the",
              "parameters that the model bench fitted there. Figures are from the model, not the transistors.", ""]
-    for corner, _, reference, _ in fits:
+    order = {"tt": 0, "ss_cold": 1, "ff_hot": 2}
+    for corner, reference, _ in sorted(fits, key=lambda fit: (order.get(fit[0], 3), fit[0])):
         result = summary(reference)
         curves = result["curves"]
         centre = curves[trim.CENTRE].tempco_ppm()
@@ -90,10 +103,10 @@ def spreads(fits):
     if len(fits) < 5:
         raise ValueError(f"{len(fits)} fitted samples; the spread needs at least 5")
     terms = {
-        "loop_offset_v": [ref.offset.c0 + error for _, _, ref, error in fits],
-        "buffer_v": [ref.buffer.c0 for _, _, ref, _ in fits],
-        "mirror": [ref.mirror.c0 for _, _, ref, _ in fits],
-        "lsb": [ref.lsb.c0 for _, _, ref, _ in fits],
+        "loop_offset_v": [ref.offset.c0 + error for _, ref, error in fits],
+        "buffer_v": [ref.buffer.c0 for _, ref, _ in fits],
+        "mirror": [ref.mirror.c0 for _, ref, _ in fits],
+        "lsb": [ref.lsb.c0 for _, ref, _ in fits],
     }
     return {name: (float(np.mean(values)), float(np.std(values, ddof=1))) for name, values in terms.items()}
 
@@ -152,7 +165,6 @@ def main():
     parser.add_argument("folder", help="folder holding the model bench's run folders")
     parser.add_argument("output", help="Markdown file to write")
     parser.add_argument("--label", required=True, help="the run, as the record names it")
-    parser.add_argument("--nominal", help="folder of the nominal tt model bench run (mismatch record)")
     parser.add_argument("--count", type=int, default=500)
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
@@ -160,12 +172,8 @@ def main():
     if arguments.record == "trim":
         text = trim_record(fits, arguments.label)
     else:
-        if not arguments.nominal:
-            parser.error("the mismatch record needs --nominal")
-        nominal = [ref for corner, _, ref, _ in read_fits(arguments.nominal) if corner == "tt"]
-        if len(nominal) != 1:
-            raise SystemExit(f"{arguments.nominal}: needs exactly one tt fit, found {len(nominal)}")
-        text = mismatch_record(fits, nominal[0], arguments.count, arguments.seed, arguments.label)
+        nominal, samples = split_samples(fits)
+        text = mismatch_record(samples, nominal[1], arguments.count, arguments.seed, arguments.label)
     Path(arguments.output).write_text(text)
 
 
