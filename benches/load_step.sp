@@ -83,5 +83,25 @@ let dip_mv = (vecmin(v(vref) + 10*(1 - in_on)) - v_on) * 1e3
 let peak_mv = (vecmax(v(vref) - 10*(1 - in_off)) - v_off) * 1e3
 * settle measure end
 print settle_us settle_on_us settle_off_us dip_mv peak_mv
+
+* VREF around each load edge for the datasheet, on a 5 ns grid from 0.5 us
+* before the edge to 2.5 us after it
+set tran_plot = $curplot
+setplot new
+set off_plot = $curplot
+let time_off = t_off + vector(601)*5n - 0.5u
+setscale time_off
+let vref_off = interpolate({$tran_plot}.v(vref))
+setplot new
+let time_on = t_on + vector(601)*5n - 0.5u
+setscale time_on
+let vref_on = interpolate({$tran_plot}.v(vref))
+let vref_off = {$off_plot}.vref_off
+let edge_time = time_on - t_on
+setscale edge_time
+unset appendwrite
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt vref_on vref_off
 .endc
 .end

@@ -66,6 +66,10 @@ alter rfn = $&rval
 noise v(vref) vdda dec 20 10 100k 1
 let noise_uvrms = onoise_total*1e6
 set total_plot = $curplot
+* The spectrum plot is made just before the integrated one
+setplot previous
+set spectrum_plot = $curplot
+setplot $total_plot
 print noise_uvrms
 alter rfn = 1e15
 noise v(vref) vdda dec 20 10 100k 1
@@ -73,5 +77,12 @@ let noise_kit_uvrms = onoise_total*1e6
 let filter_resistor_uvrms = sqrt({$total_plot}.noise_uvrms^2 - noise_kit_uvrms^2)
 let filter_kohm = {$ac_plot}.rfilt/1e3
 print noise_kit_uvrms filter_resistor_uvrms filter_kohm
+
+* Output noise density, filter resistor included, for the datasheet
+setplot $spectrum_plot
+unset appendwrite
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

@@ -32,9 +32,16 @@ if v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: core off its operating point
   quit 1
 end
-ac dec 20 1k 100k
+ac dec 20 10 10meg
 meas ac gain_10k find vdb(vref) at=10k
 let psr_10k_db = -gain_10k
 print psr_10k_db
+
+* Supply rejection over frequency for the datasheet
+let psr_db = -vdb(vref)
+unset appendwrite
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt psr_db
 .endc
 .end

@@ -83,5 +83,23 @@ if overshoot_mv lt 0
 end
 * overshoot measure end
 print vref_v settle_us ready_error_mv ready_us bypass_cycles overshoot_mv
+
+* Wake-up waveforms for the datasheet, on a 50 ns grid from 1 us before EN.
+* final_value.py runs this deck in the run folder's benches folder, so the
+* file is written one level up.
+set tran_plot = $curplot
+setplot new
+let time_abs = vector(781)*50n + 1u
+setscale time_abs
+let vref = interpolate({$tran_plot}.v(vref))
+let vflt = interpolate({$tran_plot}.v(xdut.xanalog.vflt))
+let bypass = interpolate({$tran_plot}.v(xdut.byp))
+let ready = interpolate({$tran_plot}.v(ready))
+let time_from_en = time_abs - 2u
+setscale time_from_en
+unset appendwrite
+set wr_singlescale
+set wr_vecnames
+wrdata ../wakeup.txt vref vflt bypass ready
 .endc
 .end
