@@ -14,7 +14,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCKTS  := $(CELLS:%=build/subckt/%.spice)
 
-.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine model-trim model-mismatch signoff clean
+.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine model-trim model-mismatch datasheet signoff clean
 
 all: netlists subckt layout rtl
 
@@ -107,6 +107,13 @@ model-mismatch: all
 	signoff sim records/model_samples.toml model --corner tt --samples 30 --out build/model-samples
 	$(PYTHON) tools/model_records.py mismatch build/model-samples/spec/model doc/records/model-mismatch.md \
 	    --label "$(RUN_LABEL)" --count 500 --seed 1
+
+# Datasheet figures and table from the last sign-off run, named by LABEL
+LABEL ?= commit $(shell git describe --always --dirty)
+
+datasheet:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/sitreftrim/spec "$(LABEL)"
+	$(PYTHON) tools/datasheet_tables.py $(CONFIG) build/signoff/sitreftrim/spec/values.csv > build/characteristics.md
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
