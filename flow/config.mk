@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# config.mk: ORFS settings of the sequencer on sky130hd
+# ----------------------------------------------------------------------------
+
+SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Design
+
+export DESIGN_NAME        = sequencer
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(SEQUENCER_ROOT)/rtl/sequencer.sv
+export SDC_FILE           = $(SEQUENCER_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Corners
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and placement
+
+# The met4 and met5 straps of the platform grid sit 27 um apart, so the core
+# is kept well above that in both directions even though the logic needs
+# much less.
+export DIE_AREA       = 0 0 70 70
+export CORE_AREA      = 10 10 60 60
+export PLACE_DENSITY  = 0.50
+
+# Repair
+
+export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.10
+export TNS_END_PERCENT    = 100
