@@ -20,9 +20,8 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
 
-# The met4 and met5 straps of the platform grid sit 27 um apart, so the core
-# is kept well above that in both directions even though the logic needs
-# much less.
+# The met4 and met5 straps of the platform grid sit 27 um apart. A 50 um
+# core holds two of each and puts the cells at about 50 % utilisation.
 export DIE_AREA       = 0 0 70 70
 export CORE_AREA      = 10 10 60 60
 export PLACE_DENSITY  = 0.50
