@@ -14,7 +14,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCKTS  := $(CELLS:%=build/subckt/%.spice)
 
-.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine model-trim model-mismatch datasheet signoff clean
+.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine model-trim model-mismatch datasheet sequencer sequencer-flow signoff clean
 
 all: netlists subckt layout rtl
 
@@ -88,6 +88,13 @@ bench: all
 
 main: all
 	signoff sim $(CONFIG) wakeup --corner tt
+
+# The sequencer's own bench and reset test, and its OpenROAD flow
+sequencer:
+	signoff sim $(CONFIG) sequencer --corner tt --samples 0
+
+sequencer-flow:
+	signoff sim $(CONFIG) flow --corner tt --samples 0
 
 # The trim bench on the 5 C grid, at one corner without mismatch samples
 trim-fine: all
