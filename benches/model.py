@@ -56,26 +56,30 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(folder, name, text):
+def run(folder, name, text, strict=True):
+    """ngspice's output of one deck. Any error line stops the bench, except in a loop sweep
+    (strict false), where an error inside a failed gmin step is counted and every point is
+    checked after it, as in the trim bench."""
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         sys.exit(f"ngspice failed on {name}.sp with exit code {done.returncode}; see {name}.log")
     errors = [line for line in done.stdout.splitlines() + done.stderr.splitlines() if line.startswith("Error")]
-    if errors:
+    if errors and strict:
         sys.exit(f"{name}.sp: {errors[0]}")
-    return done.stdout
+    return done.stdout, len(errors)
 
 
 def loop_points(folder, name, header, netlist, vccd, temps, code):
     """{probe: array over temps} of the whole analog part at one code, bypass closed."""
     (folder / "points.dat").unlink(missing_ok=True)
-    run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES))
+    _, errors = run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES), strict=False)
     rows = sweep.read_points((folder / "points.dat").read_text(), temps, codes=[code], probes=PROBES)
     (folder / "points.dat").rename(folder / f"{name}.dat")
     rows.sort(key=lambda row: row[1])
     columns = dict(zip(["code", "temp", *PROBES], np.array(rows, dtype=float).T))
+    columns["newton_errors"] = errors
     bad = (np.abs(columns["vflt"] - columns["vbg"]) > sweep.VFLT_ERROR) | (columns["vbg"] < sweep.VBG_WINDOW[0]) \
         | (columns["vbg"] > sweep.VBG_WINDOW[1])
     if bad.any():
@@ -240,7 +244,7 @@ def main():
 
     # Noise at the corner's temperature, centre code, filter active
     (folder / "model_noise.raw").unlink(missing_ok=True)
-    stdout = run(folder, "noise", noise_deck(header, netlist))
+    stdout, _ = run(folder, "noise", noise_deck(header, netlist))
     names, values = noise.read_raw((folder / "model_noise.raw").read_text())
     freq, power = noise.block_densities(names, values)
     noise_model = noise.fit_noise(freq, power, float(os.environ["SIGNOFF_TEMP"]))
@@ -278,6 +282,7 @@ def main():
         "mirror_ratio": reference.mirror(model.ROOM_C),
         "lsb_ratio": reference.lsb(model.ROOM_C),
         "loop_error_uv": 1e6 * parameters["loop_error_v"],
+        "loop_newton_errors": centre["newton_errors"] + trimmed["newton_errors"],
         "noise_uvrms": 1e6 * noise_model.rms(),
         "noise_transistor_uvrms": noise_transistor,
         "noise_error_pct": 100 * (1e6 * noise_model.rms() / noise_transistor - 1),

@@ -81,3 +81,10 @@ def test_reading_refuses_a_damaged_record(tmp_path):
         records.read_fits(tmp_path)
     with pytest.raises(ValueError):
         records.read_fits(tmp_path / "empty")
+
+
+def test_failed_runs_are_named(tmp_path):
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_2").mkdir()
+    (tmp_path / "tt_sample_2" / "model.json").write_text("{}")
+    assert records.runs_without_fit(tmp_path) == ["tt_sample_1"]

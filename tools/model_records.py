@@ -51,6 +51,11 @@ def read_fits(folder):
     return fits
 
 
+def runs_without_fit(folder):
+    """Run folders under folder where the model bench left no model.json: failed runs."""
+    return sorted(path.name for path in Path(folder).iterdir() if path.is_dir() and not (path / "model.json").exists())
+
+
 def split_samples(fits):
     """(nominal fit, sample fits) of a mismatch run: one run folder without '_sample_' and the rest."""
     nominal = [fit for fit in fits if "_sample_" not in fit[0]]
@@ -123,7 +128,7 @@ def draw(nominal, spread, generator):
                    mirror=shifted(nominal.mirror, "mirror"), legs=legs)
 
 
-def mismatch_record(fits, nominal, count, seed, label):
+def mismatch_record(fits, nominal, count, seed, label, failed=()):
     spread = spreads(fits)
     generator = np.random.default_rng(seed)
     results = [summary(draw(nominal, spread, generator)) for _ in range(count)]
@@ -134,20 +139,26 @@ def mismatch_record(fits, nominal, count, seed, label):
     untrimmed = np.array([result["drift_untrimmed_ppm"] for result in results])
     vref = np.array([result["vref_untrimmed_v"] for result in results])
 
-    def row(name, values, limit, fails):
-        return (f"| {name} | {np.mean(values):.2f} | {np.std(values):.2f} | {np.min(values):.2f} | "
-                f"{np.max(values):.2f} | {limit} | {int(np.sum(fails))} |")
+    def row(name, values, limit, fails, digits=2):
+        numbers = " | ".join(f"{value:.{digits}f}" for value in
+                             (np.mean(values), np.std(values), np.min(values), np.max(values)))
+        return f"| {name} | {numbers} | {limit} | {int(np.sum(fails))} |"
 
     lines = ["# Model mismatch record", "", f"Run: {label}.", "",
              f"{len(fits)} mismatch samples of the model bench gave the spread of each fitted term below. "
              f"{count} samples were then drawn from those spreads with seed {seed}, each searched on a 1 C grid "
              "from -40 to 85 C. Figures are from the model, not the transistors.", "",
+             *([f"The model bench gave no fit in {len(failed)} run folders ({', '.join(failed)}), whose samples "
+                "are left out; their logs name the cause.", ""] if failed else []),
+             "The terms are drawn as independent normal values, so correlations between them are not kept. "
              "The fitted terms at 27 C are listed below.", "",
              "| Term | Mean | Standard deviation |", "|---|---|---|"]
-    units = {"loop_offset_v": ("uV", 1e6), "buffer_v": ("uV", 1e6), "mirror": ("", 1), "lsb": ("", 1)}
+    labels = {"loop_offset_v": ("PTAT loop offset, Vos and the pnp and resistor mismatch (uV)", 1e6),
+              "buffer_v": ("buffer offset (uV)", 1e6), "mirror": ("output mirror ratio m_out", 1),
+              "lsb": ("LSB ratio m_lsb", 1)}
     for name, (mean, sigma) in spread.items():
-        unit, scale = units[name]
-        lines.append(f"| {name.replace('_v', '')} {unit} | {mean * scale:.6g} | {sigma * scale:.4g} |")
+        label, scale = labels[name]
+        lines.append(f"| {label} | {mean * scale:.6g} | {sigma * scale:.4g} |")
     lines += ["", "The drawn samples give the figures below. The last column counts the samples that miss the limit.", "",
               "| Figure | Mean | Standard deviation | Least | Most | Limit | Misses |", "|---|---|---|---|---|---|---|",
               row("drift after trim (ppm/C)", drift, f"at most {DRIFT_LIMIT:g}", drift > DRIFT_LIMIT),
@@ -155,7 +166,7 @@ def mismatch_record(fits, nominal, count, seed, label):
               row("lowest coefficient from centre (ppm/C)", low, f"at most -{SPAN_LIMIT:g}", low > -SPAN_LIMIT),
               row("highest coefficient from centre (ppm/C)", high, f"at least {SPAN_LIMIT:g}", high < SPAN_LIMIT),
               row("drift at the centre code (ppm/C)", untrimmed, "reported", np.zeros(count)),
-              row("VREF at 27 C, centre code (V)", vref, "reported", np.zeros(count)), ""]
+              row("VREF at 27 C, centre code (V)", vref, "reported", np.zeros(count), digits=4), ""]
     return "\n".join(lines)
 
 
@@ -173,7 +184,8 @@ def main():
         text = trim_record(fits, arguments.label)
     else:
         nominal, samples = split_samples(fits)
-        text = mismatch_record(samples, nominal[1], arguments.count, arguments.seed, arguments.label)
+        text = mismatch_record(samples, nominal[1], arguments.count, arguments.seed, arguments.label,
+                               runs_without_fit(arguments.folder))
     Path(arguments.output).write_text(text)
 
 
