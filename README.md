@@ -103,17 +103,20 @@ The crossings of the specification's ranges that CI does not run (ss transistors
 |---|---|
 | cells/ | leaf cells as xschem schematics, and the hand-written SPICE above them |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one for each figure's prefix, and the trim command bench |
-| sitreftrim/ | the trim search and box-method drift in Python |
+| tb/ | the sequencer's self-checking testbench and its reset test |
+| flow/ | the sequencer's OpenROAD flow script, constraints and report reader |
+| benches/ | ngspice decks, one for each figure's prefix, and the trim, model and sequencer command benches |
+| sitreftrim/ | the model of the output and its noise, the trim search and the production trim, in Python |
 | layout/ | Magic Tcl scripts that draw bgr_core and extract it |
-| tools/ | the merge of the extracted core's parallel units, and the plot scripts |
+| tools/ | the merge of the extracted core's parallel units, the model records, and the datasheet scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| records/ | the configuration that runs the model bench over mismatch samples for the records |
 | tests/ | pytest tests of the project's own measurements, with their cases and planted faults |
-| doc/ | design review table, budget, crossings of the ranges, notes on design failures, figures |
+| doc/ | datasheet, design review table, budget, crossings of the ranges, model records, notes on design failures, figures |
 
 ## 4. Use
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice 45 with its d_cosim code model, xschem, Magic, Icarus Verilog, Python 3 with pytest, numpy and matplotlib, the klayout Python module for the layout figure ($PYTHON_EXE on this machine), and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice 45 with its d_cosim code model, xschem, Magic, Icarus Verilog, OpenROAD, OpenSTA and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with pytest, numpy and matplotlib, the klayout Python module for the layout figure ($PYTHON_EXE on this machine), and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
 
 The whole macro at typical (the wakeup bench, with the sequencer acting) runs with
 
@@ -123,4 +126,6 @@ and the tests, then `signoff run` on every configuration in signoff/, with
 
     make test
 
-`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner without mismatch samples (SAMPLES=30 adds them), and `make trim-fine CORNER=tt` runs the trim bench on a 5 C grid instead of CI's 12.5 C grid. `.ci/run` installs what is missing and runs `make test`, which is what CI runs.
+`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner without mismatch samples (SAMPLES=30 adds them), and `make trim-fine CORNER=tt` runs the trim bench on a 5 C grid instead of CI's 12.5 C grid. `make sequencer` runs the sequencer's own testbench and reset test, and `make sequencer-flow` its OpenROAD flow (OpenROAD-flow-scripts under $FLOW_HOME, platform sky130hd). `.ci/run` installs what is missing and runs `make test`, which is what CI runs.
+
+The model's long records run outside CI. `make model-trim` solves every code on a 1 C grid at each corner from the model bench's fits, and `make model-mismatch` fits the model in 30 mismatch samples and draws 500 samples from the spread of its terms. Each writes its record under doc/records/, named by the commit it ran on. `make datasheet LABEL="..."` redraws the datasheet's figures and its table of characteristics from the last `signoff run`.
