@@ -3,7 +3,9 @@
 # trim.py: output over temperature at every trim code
 # ----------------------------------------------------------------------------
 """Command bench. Runs all 16 codes from -40 to 85 C in one ngspice run, so every code
-sees the same mismatch sample, and prints the trim search's figures.
+sees the same mismatch sample, and prints the trim search's figures. The same run solves
+the centre code at the production trim's test temperatures that the grid lacks, and the
+bench prints the code and drift of the production trim beside those of the search.
 
 --step sets the temperature step in C. CI runs 12.5 C; 5 C is the fine grid of the
 trim-fine make target."""
@@ -74,50 +76,67 @@ def deck(header, netlist, vccd, temps):
         "set appendwrite",
         "set wr_singlescale",
     ]
-    temp_list = " ".join(f"{temp:g}" for temp in temps)
     for code in trim.CODES:
-        lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
-        lines += [
-            f"foreach temp_c {temp_list}",
-            "  option temp = $temp_c",
-            "  op",
-            f"  if {BAD_POINT}",
-            f"    echo retry {code} $temp_c",
-            "    option gminsteps = 0",
-            "    op",
-            "    option gminsteps = 10",
-            "  end",
-            f"  if {BAD_POINT}",
-            f"    echo settle {code} $temp_c",
-            f"    tran 1u {SETTLE} uic",
-            "    let last = length(time) - 1",
-            "    let p_vref = v(vref)[last]",
-            "    let p_vflt = v(xdut.vflt)[last]",
-            "    let p_vbg = v(xdut.xbody.vbg)[last]",
-            "  else",
-            "    let p_vref = v(vref)",
-            "    let p_vflt = v(xdut.vflt)",
-            "    let p_vbg = v(xdut.xbody.vbg)",
-            "  end",
-            "  set source = $curplot",
-            "  setplot new",
-            f"  let code = {code}",
-            "  let temp_now = $temp_c",
-            "  let vref_now = {$source}.p_vref",
-            "  let vflt_now = {$source}.p_vflt",
-            "  let vbg_now = {$source}.p_vbg",
-            "  wrdata points.dat code temp_now vref_now vflt_now vbg_now",
-            "  destroy all",
-            "end",
-        ]
+        lines += sweep(code, vccd, temps, "points")
+    lines += sweep(trim.CENTRE, vccd, extra_temps(temps), "tester")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_points(text, temps):
+def extra_temps(temps):
+    """Test temperatures of the production trim that the grid lacks."""
+    return [temp for temp in trim.TEST_TEMPS if temp not in temps]
+
+
+def sweep(code, vccd, temps, name):
+    """Control lines that solve one code at each of temps and append the points to name.dat.
+
+    Retries are echoed under the name, so those of the grid can be counted apart."""
+    if not temps:
+        return []
+    lines = [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
+    temp_list = " ".join(f"{temp:g}" for temp in temps)
+    label = "" if name == "points" else f"{name}_"
+    lines += [
+        f"foreach temp_c {temp_list}",
+        "  option temp = $temp_c",
+        "  op",
+        f"  if {BAD_POINT}",
+        f"    echo {label}retry {code} $temp_c",
+        "    option gminsteps = 0",
+        "    op",
+        "    option gminsteps = 10",
+        "  end",
+        f"  if {BAD_POINT}",
+        f"    echo {label}settle {code} $temp_c",
+        f"    tran 1u {SETTLE} uic",
+        "    let last = length(time) - 1",
+        "    let p_vref = v(vref)[last]",
+        "    let p_vflt = v(xdut.vflt)[last]",
+        "    let p_vbg = v(xdut.xbody.vbg)[last]",
+        "  else",
+        "    let p_vref = v(vref)",
+        "    let p_vflt = v(xdut.vflt)",
+        "    let p_vbg = v(xdut.xbody.vbg)",
+        "  end",
+        "  set source = $curplot",
+        "  setplot new",
+        f"  let code = {code}",
+        "  let temp_now = $temp_c",
+        "  let vref_now = {$source}.p_vref",
+        "  let vflt_now = {$source}.p_vflt",
+        "  let vbg_now = {$source}.p_vbg",
+        f"  wrdata {name}.dat code temp_now vref_now vflt_now vbg_now",
+        "  destroy all",
+        "end",
+    ]
+    return lines
+
+
+def read_points(text, temps, codes=trim.CODES):
     """(code, temp, vref, vflt, vbg) rows from wrdata lines, each led by its plot's scale.
 
-    Every code must appear at every temperature of temps exactly once."""
+    Every one of codes must appear at every temperature of temps exactly once."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -130,13 +149,13 @@ def read_points(text, temps):
         except ValueError:
             raise ValueError(f"line {number}: not a number in {line.strip()!r}") from None
         code = int(round(values[0]))
-        if code != values[0] or code not in trim.CODES:
-            raise ValueError(f"line {number}: {values[0]} is not a trim code")
+        if code != values[0] or code not in codes:
+            raise ValueError(f"line {number}: {values[0]} is not a trim code of this file")
         rows.append((code, *values[1:]))
     seen = sorted((code, temp) for code, temp, *_ in rows)
-    wanted = sorted((code, temp) for code in trim.CODES for temp in temps)
+    wanted = sorted((code, temp) for code in codes for temp in temps)
     if seen != wanted:
-        raise ValueError(f"{len(rows)} points, not one for each of 16 codes at {len(temps)} temperatures")
+        raise ValueError(f"{len(rows)} points, not one for each of {len(codes)} codes at {len(temps)} temperatures")
     return rows
 
 
@@ -146,8 +165,9 @@ def main():
     temps = temperatures(parser.parse_args().step)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
-    # wrdata appends, so a file left by an earlier run must go
-    (folder / "points.dat").unlink(missing_ok=True)
+    # wrdata appends, so files left by an earlier run must go
+    for name in ("points.dat", "tester.dat"):
+        (folder / name).unlink(missing_ok=True)
 
     # Same compatibility mode as the deck benches, and one thread a run
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -161,14 +181,25 @@ def main():
     print(f"op_retries = {sum(line.startswith('retry ') for line in lines)}")
     print(f"op_settled = {sum(line.startswith('settle ') for line in lines)}")
 
-    records = []
-    for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text(), temps):
+    points = read_points((folder / "points.dat").read_text(), temps)
+    extra = extra_temps(temps)
+    if extra:
+        points_extra = read_points((folder / "tester.dat").read_text(), extra, (trim.CENTRE,))
+    else:
+        points_extra = []
+    for code, temp, vref, vflt, vbg in points + points_extra:
         if abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]:
             sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
-        records.append((code, temp, vref))
-    result = trim.figures(trim.curves_from_rows(records))
+    records = [(code, temp, vref) for code, temp, vref, _, _ in points]
+    curves = trim.curves_from_rows(records)
+    result = trim.figures(curves)
     with open(folder / "curves.csv", "w") as handle:
         handle.write("code,temp_c,vref_v\n" + "".join(f"{c},{t:g},{v:.9g}\n" for c, t, v in records))
+
+    # production trim from the centre code at the test temperatures
+    readings = {temp: vref for code, temp, vref, _, _ in points + points_extra
+                if code == trim.CENTRE and temp in trim.TEST_TEMPS}
+    result.update(trim.tester_figures(curves, readings))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

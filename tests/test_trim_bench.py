@@ -126,3 +126,45 @@ def test_empty():
 def test_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read((tmp_path / "points.dat").read_text())
+
+
+# ----------------------------------------------------------------------------
+# Production trim points
+# ----------------------------------------------------------------------------
+
+def centre_line(code, temp, volts=1.0):
+    return f" {volts:.8e}  {code:.8e}  {temp:.8e}  {volts:.8e}  {volts:.8e}  {volts:.8e} "
+
+
+def test_ci_grid_adds_room_at_the_centre_code():
+    temps = bench.temperatures(bench.CI_STEP)
+    assert bench.extra_temps(temps) == [25.0]
+    text = bench.deck("header.spice", "netlist.spice", 1.8, temps)
+    assert text.count("foreach temp_c") == 17
+    assert text.count("wrdata points.dat") == 16
+    assert text.count("wrdata tester.dat") == 1
+    last = text[text.rindex("alter vt0"):]
+    assert "alter vt0 dc = 0\nalter vt1 dc = 0\nalter vt2 dc = 0\nalter vt3 dc = 1.8\nforeach temp_c 25\n" in last
+    assert "echo tester_retry 8 $temp_c" in last
+
+
+def test_fine_grid_holds_both_test_temperatures():
+    assert bench.extra_temps(FINE) == []
+    text = bench.deck("header.spice", "netlist.spice", 1.8, FINE)
+    assert text.count("foreach temp_c") == 16
+    assert "tester" not in text
+
+
+def test_reads_tester_points():
+    rows = bench.read_points(centre_line(8, 25.0, 0.9991), [25.0], (8,))
+    assert rows == [(8, 25.0, 0.9991, 0.9991, 0.9991)]
+
+
+def test_tester_point_at_another_code():
+    with pytest.raises(ValueError, match="not a trim code"):
+        bench.read_points(centre_line(7, 25.0), [25.0], (8,))
+
+
+def test_tester_point_missing():
+    with pytest.raises(ValueError, match="0 points"):
+        bench.read_points("", [25.0], (8,))
