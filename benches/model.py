@@ -74,7 +74,7 @@ def run(folder, name, text, strict=True):
 def loop_points(folder, name, header, netlist, vccd, temps, code):
     """{probe: array over temps} of the whole analog part at one code, bypass closed."""
     (folder / "points.dat").unlink(missing_ok=True)
-    _, errors = run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES), strict=False)
+    _, errors = run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES, tester=False), strict=False)
     rows = sweep.read_points((folder / "points.dat").read_text(), temps, codes=[code], probes=PROBES)
     (folder / "points.dat").rename(folder / f"{name}.dat")
     rows.sort(key=lambda row: row[1])

@@ -3,7 +3,9 @@
 # trim.py: output over temperature at every trim code
 # ----------------------------------------------------------------------------
 """Command bench. Runs all 16 codes from -40 to 85 C in one ngspice run, so every code
-sees the same mismatch sample, and prints the trim search's figures.
+sees the same mismatch sample, and prints the trim search's figures. The same run solves
+the centre code at the production trim's test temperatures that the grid lacks, and the
+bench prints the code and drift of the production trim beside those of the search.
 
 --step sets the temperature step in C. CI runs 12.5 C; 5 C is the fine grid of the
 trim-fine make target."""
@@ -27,7 +29,7 @@ BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.x
              f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}")
 SETTLE = "300u"
 
-# Nodes written at every point, vflt and vbg first for the check
+# Nodes written at every point, vflt and vbg among them for the check
 PROBES = {"vref": "v(vref)", "vflt": "v(xdut.vflt)", "vbg": "v(xdut.xbody.vbg)"}
 
 
@@ -40,7 +42,7 @@ def temperatures(step):
     return [low + index * step for index in range(round(count) + 1)]
 
 
-def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES):
+def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES, tester=True):
     lines = [
         "* sitreftrim trim sweep",
         f'.include "{header}"',
@@ -77,49 +79,68 @@ def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES):
         "set appendwrite",
         "set wr_singlescale",
     ]
-    temp_list = " ".join(f"{temp:g}" for temp in temps)
     for code in codes:
-        lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
-        lines += [
-            f"foreach temp_c {temp_list}",
-            "  option temp = $temp_c",
-            "  op",
-            f"  if {BAD_POINT}",
-            f"    echo retry {code} $temp_c",
-            "    option gminsteps = 0",
-            "    op",
-            "    option gminsteps = 10",
-            "  end",
-            f"  if {BAD_POINT}",
-            f"    echo settle {code} $temp_c",
-            f"    tran 1u {SETTLE} uic",
-            "    let last = length(time) - 1",
-        ]
-        lines += [f"    let p_{name} = {node}[last]" for name, node in probes.items()]
-        lines += ["  else"]
-        lines += [f"    let p_{name} = {node}" for name, node in probes.items()]
-        lines += [
-            "  end",
-            "  set source = $curplot",
-            "  setplot new",
-            f"  let code = {code}",
-            "  let temp_now = $temp_c",
-        ]
-        lines += [f"  let {name}_now = {{$source}}.p_{name}" for name in probes]
-        lines += [
-            "  wrdata points.dat code temp_now " + " ".join(f"{name}_now" for name in probes),
-            "  destroy all",
-            "end",
-        ]
+        lines += sweep(code, vccd, temps, "points", probes)
+    if tester:
+        lines += sweep(trim.CENTRE, vccd, extra_temps(temps), "tester", probes)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def extra_temps(temps):
+    """Test temperatures of the production trim that the grid lacks."""
+    return [temp for temp in trim.TEST_TEMPS if temp not in temps]
+
+
+def sweep(code, vccd, temps, name, probes=PROBES):
+    """Control lines that solve one code at each of temps and append the probes' values at each
+    point to name.dat.
+
+    Retries are echoed under the name, so those of the grid can be counted apart."""
+    if not temps:
+        return []
+    lines = [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
+    temp_list = " ".join(f"{temp:g}" for temp in temps)
+    label = "" if name == "points" else f"{name}_"
+    lines += [
+        f"foreach temp_c {temp_list}",
+        "  option temp = $temp_c",
+        "  op",
+        f"  if {BAD_POINT}",
+        f"    echo {label}retry {code} $temp_c",
+        "    option gminsteps = 0",
+        "    op",
+        "    option gminsteps = 10",
+        "  end",
+        f"  if {BAD_POINT}",
+        f"    echo {label}settle {code} $temp_c",
+        f"    tran 1u {SETTLE} uic",
+        "    let last = length(time) - 1",
+    ]
+    lines += [f"    let p_{probe} = {node}[last]" for probe, node in probes.items()]
+    lines += ["  else"]
+    lines += [f"    let p_{probe} = {node}" for probe, node in probes.items()]
+    lines += [
+        "  end",
+        "  set source = $curplot",
+        "  setplot new",
+        f"  let code = {code}",
+        "  let temp_now = $temp_c",
+    ]
+    lines += [f"  let {probe}_now = {{$source}}.p_{probe}" for probe in probes]
+    lines += [
+        f"  wrdata {name}.dat code temp_now " + " ".join(f"{probe}_now" for probe in probes),
+        "  destroy all",
+        "end",
+    ]
+    return lines
+
+
 def read_points(text, temps, codes=trim.CODES, probes=PROBES):
     """(code, temp, value, ...) rows from wrdata lines, each led by its plot's scale, with one
-    value for each of probes in its order.
+    value for each of probes in its order (vref, vflt, vbg by default).
 
-    Every code of codes must appear at every temperature of temps exactly once."""
+    Every one of codes must appear at every temperature of temps exactly once."""
     columns = 3 + len(probes)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -133,8 +154,8 @@ def read_points(text, temps, codes=trim.CODES, probes=PROBES):
         except ValueError:
             raise ValueError(f"line {number}: not a number in {line.strip()!r}") from None
         code = int(round(values[0]))
-        if code != values[0] or code not in trim.CODES:
-            raise ValueError(f"line {number}: {values[0]} is not a trim code")
+        if code != values[0] or code not in codes:
+            raise ValueError(f"line {number}: {values[0]} is not a trim code of this file")
         rows.append((code, *values[1:]))
     seen = sorted((code, temp) for code, temp, *_ in rows)
     wanted = sorted((code, temp) for code in codes for temp in temps)
@@ -149,8 +170,9 @@ def main():
     temps = temperatures(parser.parse_args().step)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
-    # wrdata appends, so a file left by an earlier run must go
-    (folder / "points.dat").unlink(missing_ok=True)
+    # wrdata appends, so files left by an earlier run must go
+    for name in ("points.dat", "tester.dat"):
+        (folder / name).unlink(missing_ok=True)
 
     # Same compatibility mode as the deck benches, and one thread a run
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -164,14 +186,25 @@ def main():
     print(f"op_retries = {sum(line.startswith('retry ') for line in lines)}")
     print(f"op_settled = {sum(line.startswith('settle ') for line in lines)}")
 
-    records = []
-    for code, temp, vref, vflt, vbg in read_points((folder / "points.dat").read_text(), temps):
+    points = read_points((folder / "points.dat").read_text(), temps)
+    extra = extra_temps(temps)
+    if extra:
+        points_extra = read_points((folder / "tester.dat").read_text(), extra, (trim.CENTRE,))
+    else:
+        points_extra = []
+    for code, temp, vref, vflt, vbg in points + points_extra:
         if abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]:
             sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
-        records.append((code, temp, vref))
-    result = trim.figures(trim.curves_from_rows(records))
+    records = [(code, temp, vref) for code, temp, vref, _, _ in points]
+    curves = trim.curves_from_rows(records)
+    result = trim.figures(curves)
     with open(folder / "curves.csv", "w") as handle:
         handle.write("code,temp_c,vref_v\n" + "".join(f"{c},{t:g},{v:.9g}\n" for c, t, v in records))
+
+    # production trim from the centre code at the test temperatures
+    readings = {temp: vref for code, temp, vref, _, _ in points + points_extra
+                if code == trim.CENTRE and temp in trim.TEST_TEMPS}
+    result.update(trim.tester_figures(curves, readings))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
