@@ -70,8 +70,12 @@ def split_samples(fits):
 # ----------------------------------------------------------------------------
 
 def summary(reference):
+    """The trim search's figures, and the production trim's from the centre code at its two test
+    temperatures."""
     curves = reference.curves(GRID)
     figures = trim.figures(curves)
+    readings = dict(zip(trim.TEST_TEMPS, reference.vref(trim.CENTRE, np.array(trim.TEST_TEMPS))))
+    figures.update(trim.tester_figures(curves, {temp: float(volts) for temp, volts in readings.items()}))
     figures["curves"] = curves
     return figures
 
@@ -86,7 +90,9 @@ def trim_record(fits, label):
         curves = result["curves"]
         centre = curves[trim.CENTRE].tempco_ppm()
         lines += [f"## {corner}", "",
-                  f"The search picks code {result['code']:04b} with a drift of {result['drift_ppm']:.2f} ppm/C. "
+                  f"The search picks code {result['code']:04b} with a drift of {result['drift_ppm']:.2f} ppm/C, and "
+                  f"the production trim picks code {result['tester_code']:04b} with a drift of "
+                  f"{result['tester_drift_ppm']:.2f} ppm/C. "
                   f"The largest step between codes is {result['step_max_ppm']:.2f} ppm/C and the coefficients "
                   f"span {result['span_low_ppm']:+.1f} to {result['span_high_ppm']:+.1f} ppm/C about the centre code.", "",
                   "The table lists each code.", "",
@@ -133,6 +139,8 @@ def mismatch_record(fits, nominal, count, seed, label, failed=()):
     generator = np.random.default_rng(seed)
     results = [summary(draw(nominal, spread, generator)) for _ in range(count)]
     drift = np.array([result["drift_ppm"] for result in results])
+    tester = np.array([result["tester_drift_ppm"] for result in results])
+    moved = np.array([result["tester_code"] != result["code"] for result in results])
     step = np.array([result["step_max_ppm"] for result in results])
     low = np.array([result["span_low_ppm"] for result in results])
     high = np.array([result["span_high_ppm"] for result in results])
@@ -162,11 +170,13 @@ def mismatch_record(fits, nominal, count, seed, label, failed=()):
     lines += ["", "The drawn samples give the figures below. The last column counts the samples that miss the limit.", "",
               "| Figure | Mean | Standard deviation | Least | Most | Limit | Misses |", "|---|---|---|---|---|---|---|",
               row("drift after trim (ppm/C)", drift, f"at most {DRIFT_LIMIT:g}", drift > DRIFT_LIMIT),
+              row("drift after the production trim (ppm/C)", tester, f"at most {DRIFT_LIMIT:g}", tester > DRIFT_LIMIT),
               row("largest trim step (ppm/C)", step, f"at most {STEP_LIMIT:g}", step > STEP_LIMIT),
               row("lowest coefficient from centre (ppm/C)", low, f"at most -{SPAN_LIMIT:g}", low > -SPAN_LIMIT),
               row("highest coefficient from centre (ppm/C)", high, f"at least {SPAN_LIMIT:g}", high < SPAN_LIMIT),
               row("drift at the centre code (ppm/C)", untrimmed, "reported", np.zeros(count)),
-              row("VREF at 27 C, centre code (V)", vref, "reported", np.zeros(count), digits=4), ""]
+              row("VREF at 27 C, centre code (V)", vref, "reported", np.zeros(count), digits=4), "",
+              f"The production trim chose another code than the search in {int(moved.sum())} of {count} samples.", ""]
     return "\n".join(lines)
 
 
