@@ -9,6 +9,7 @@ the transistors'.
 1. The core loop at the centre code, bypass closed, on the trim bench's temperature grid.
 2. One emitter unit of pnp_05v5 at the current density of Q1, Q2 and Q3, one res_high_po unit,
    and the ptat_trim cell at the loop's bias from run 1, at the same temperatures.
+   The loop offset is then fitted to the loop's mean output at the centre code.
 3. The core loop at the model's code.
 4. The noise bench's deck at the corner's own temperature, whose device densities give each
    block's fitted noise contribution.
@@ -19,6 +20,7 @@ import json
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -234,7 +236,12 @@ def main():
     (folder / "blocks.dat").unlink(missing_ok=True)
     run(folder, "blocks", blocks_deck(header, netlist, vdd, temps, bias))
     blocks = read_blocks((folder / "blocks.dat").read_text(), temps)
-    reference = fit(centre, blocks)
+    measured = fit(centre, blocks)
+
+    # The unit fits cannot see the mismatch between Q1, Q2 and R1 inside the loop, so the loop
+    # offset is set to bring the model's mean output at the centre code onto the loop's.
+    loop_error = model.loop_error_v(measured, centre["temp"], centre["vref"])
+    reference = replace(measured, offset=replace(measured.offset, c0=measured.offset.c0 + loop_error))
 
     # The model's trim search on a fine grid, then the transistors at its code
     fine = np.arange(sweep.TEMP_RANGE[0], sweep.TEMP_RANGE[1] + SEARCH_STEP / 2, SEARCH_STEP)
@@ -258,7 +265,7 @@ def main():
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "sample": os.environ.get("SIGNOFF_SEED", ""),
         "model": model.to_dict(reference),
-        "loop_error_v": model.loop_error_v(reference, centre["temp"], centre["vref"]),
+        "loop_error_v": loop_error,
         "code": code,
         "temps": [float(temp) for temp in temps],
         "transistor_centre": [float(volts) for volts in centre["vref"]],
@@ -277,7 +284,7 @@ def main():
         "code": code,
         "drift_ppm": curves[code].drift_ppm(),
         "transistor_drift_ppm": transistor.drift_ppm(),
-        "offset_mv": 1e3 * reference.offset(model.ROOM_C),
+        "offset_mv": 1e3 * measured.offset(model.ROOM_C),
         "buffer_offset_mv": 1e3 * reference.buffer(model.ROOM_C),
         "mirror_ratio": reference.mirror(model.ROOM_C),
         "lsb_ratio": reference.lsb(model.ROOM_C),

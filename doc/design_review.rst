@@ -78,8 +78,9 @@ signoff/sitreftrim.toml.
    * - R9
      - A model that holds VEB3 fixed errs by 2.1 mV at code 15.
      - minor
-     - The model solves Q3 by its diode law.
-     - model_agreement (model not built yet, listed in signoff/pending)
+     - The model solves Q3 by its diode law, fitted on one emitter unit at
+       Q3's current density.
+     - model (model_agreement) at every corner
    * - R10
      - Curvature from -40 to 85 C is 13 to 19 ppm/C, so drift after trim can
        reach about 27 ppm/C.
@@ -127,8 +128,9 @@ The table below gives them in the same form.
        resets on EN low, so the bypass is closed in reset without a clock. The
        wakeup bench stops with an error if the bypass opens early, and prints
        the cycles counted (bypass_cycles).
-     - wakeup at every corner; the sequencer's own bench is not built yet
-       (listed in signoff/pending)
+     - wakeup at every corner; sequencer (sequencer_bench checks the bypass
+       through reset and for N1 cycles after EN and core_ok, and
+       sequencer_reset holds every output known in reset)
 
 3. Review of the first circuit
 ==============================

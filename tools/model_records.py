@@ -38,7 +38,7 @@ SPAN_LIMIT = 100.0
 
 def read_fits(folder):
     """[(run, Reference, loop_error_v)] from every model.json under folder, run being the name of
-    its run folder (tt, ss_cold, tt_sample_3, ...)."""
+    its run folder (tt, ss_cold, tt_sample_3, ...). The stored offset already holds the loop error."""
     fits = []
     for path in sorted(Path(folder).rglob("model.json")):
         try:
@@ -114,7 +114,7 @@ def spreads(fits):
     if len(fits) < 5:
         raise ValueError(f"{len(fits)} fitted samples; the spread needs at least 5")
     terms = {
-        "loop_offset_v": [ref.offset.c0 + error for _, ref, error in fits],
+        "loop_offset_v": [ref.offset.c0 for _, ref, _ in fits],
         "buffer_v": [ref.buffer.c0 for _, ref, _ in fits],
         "mirror": [ref.mirror.c0 for _, ref, _ in fits],
         "lsb": [ref.lsb.c0 for _, ref, _ in fits],
