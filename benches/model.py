@@ -9,7 +9,7 @@ the transistors'.
 1. The core loop at the centre code, bypass closed, on the trim bench's temperature grid.
 2. One emitter unit of pnp_05v5 at the current density of Q1, Q2 and Q3, one res_high_po unit,
    and the ptat_trim cell at the loop's bias from run 1, at the same temperatures.
-   The loop offset is then fitted to the loop's mean output at the centre code.
+   The loop offset's level and slope are then fitted to the loop's output at the centre code.
 3. The core loop at the model's code.
 4. The noise bench's deck at the corner's own temperature, whose device densities give each
    block's fitted noise contribution.
@@ -20,7 +20,6 @@ import json
 import os
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -239,9 +238,9 @@ def main():
     measured = fit(centre, blocks)
 
     # The unit fits cannot see the mismatch between Q1, Q2 and R1 inside the loop, so the loop
-    # offset is set to bring the model's mean output at the centre code onto the loop's.
-    loop_error = model.loop_error_v(measured, centre["temp"], centre["vref"])
-    reference = replace(measured, offset=replace(measured.offset, c0=measured.offset.c0 + loop_error))
+    # offset's level and slope are set to bring the model's output at the centre code onto the
+    # loop's.
+    reference, (loop_level, loop_slope) = model.calibrate_loop(measured, centre["temp"], centre["vref"])
 
     # The model's trim search on a fine grid, then the transistors at its code
     fine = np.arange(sweep.TEMP_RANGE[0], sweep.TEMP_RANGE[1] + SEARCH_STEP / 2, SEARCH_STEP)
@@ -265,7 +264,8 @@ def main():
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "sample": os.environ.get("SIGNOFF_SEED", ""),
         "model": model.to_dict(reference),
-        "loop_error_v": loop_error,
+        "loop_error_v": loop_level,
+        "loop_error_v_per_c": loop_slope,
         "code": code,
         "temps": [float(temp) for temp in temps],
         "transistor_centre": [float(volts) for volts in centre["vref"]],
@@ -288,7 +288,8 @@ def main():
         "buffer_offset_mv": 1e3 * reference.buffer(model.ROOM_C),
         "mirror_ratio": reference.mirror(model.ROOM_C),
         "lsb_ratio": reference.lsb(model.ROOM_C),
-        "loop_error_uv": 1e6 * parameters["loop_error_v"],
+        "loop_error_uv": 1e6 * loop_level,
+        "loop_error_uv_per_c": 1e6 * loop_slope,
         "loop_newton_errors": centre["newton_errors"] + trimmed["newton_errors"],
         "noise_uvrms": 1e6 * noise_model.rms(),
         "noise_transistor_uvrms": noise_transistor,

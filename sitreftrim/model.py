@@ -16,7 +16,9 @@ Output branch, with the mirror and the trim legs feeding vbg:
 Each VEB is the diode law of one emitter unit at that device's own current density, with its
 saturation current, ideality, EG and XTI fitted from a simulation of the kit's unit. R1, Ra and
 Rb are whole numbers of one resistor unit. Vos, Vbuf, m_out and m_lsb are quadratics in
-temperature, fitted from the core loop and the trim legs at the centre code.
+temperature, fitted from the core loop and the trim legs at the centre code. The level and slope
+of Vos are then fitted to the core loop's output at the centre code, which holds the loop's own
+pnp and resistor mismatch.
 """
 
 import math
@@ -277,16 +279,25 @@ def agreement_mv(model_volts, transistor_volts):
     return 1e3 * float(np.max(np.abs(model_volts - transistor_volts)))
 
 
-def loop_error_v(reference, temps, volts, code=trim.CENTRE):
-    """The extra offset in the PTAT loop that brings the model's mean output at a code onto the
-    transistors'. Without mismatch it is the model's own error; with it, it holds the pnp and
-    resistor mismatch of the loop that the unit fits cannot see."""
+def calibrate_loop(reference, temps, volts, code=trim.CENTRE):
+    """(Reference, (dc0, dc1)): the level and slope added to the loop offset Vos that bring the
+    model's output at a code onto the transistors' by least squares. Without mismatch they are
+    the model's own error; with it, they hold the pnp and resistor mismatch of the loop that the
+    unit fits cannot see, which acts as a constant and a PTAT offset."""
     temps, volts = np.asarray(temps, dtype=float), np.asarray(volts, dtype=float)
+    if temps.shape != volts.shape or np.unique(temps).size < 3 or not np.all(np.isfinite(volts)):
+        raise ValueError("the loop calibration needs finite outputs at three or more temperatures")
+
+    def shifted(level, slope):
+        offset = replace(reference.offset, c0=reference.offset.c0 + level, c1=reference.offset.c1 + slope)
+        return replace(reference, offset=offset)
+
+    base = reference.vref(code, temps) - volts
     probe = 1e-3
-    base = np.mean(reference.vref(code, temps) - volts)
-    shifted = replace(reference, offset=replace(reference.offset, c0=reference.offset.c0 + probe))
-    slope = (np.mean(shifted.vref(code, temps) - volts) - base) / probe
-    return -base / slope
+    columns = [(shifted(probe, 0).vref(code, temps) - volts - base) / probe,
+               (shifted(0, probe / 100).vref(code, temps) - volts - base) / (probe / 100)]
+    (level, slope), *_ = np.linalg.lstsq(np.column_stack(columns), -base, rcond=None)
+    return shifted(level, slope), (float(level), float(slope))
 
 
 # ----------------------------------------------------------------------------

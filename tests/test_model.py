@@ -167,10 +167,18 @@ def test_fit_refuses_unequal_temperatures():
         model.fit_reference(currents, (TEMPS, UNIT(TEMPS)), loop, (TEMPS[:-1], np.ones(TEMPS.size - 1)))
 
 
-def test_loop_error_finds_a_planted_offset():
-    truth = reference(offset=model.Quadratic(0.5e-3))
+def test_loop_calibration_finds_a_planted_level_and_slope():
+    truth = reference(offset=model.Quadratic(0.5e-3, -2e-6))
     volts = truth.vref(trim.CENTRE, TEMPS)
-    assert model.loop_error_v(reference(), TEMPS, volts) == pytest.approx(0.5e-3, rel=0.01)
+    calibrated, (level, slope) = model.calibrate_loop(reference(), TEMPS, volts)
+    assert level == pytest.approx(0.5e-3, rel=0.01)
+    assert slope == pytest.approx(-2e-6, rel=0.02)
+    assert model.agreement_mv(calibrated.vref(5, TEMPS), truth.vref(5, TEMPS)) < 0.01
+
+
+def test_loop_calibration_refuses_two_temperatures():
+    with pytest.raises(ValueError):
+        model.calibrate_loop(reference(), TEMPS[:2], np.ones(2))
 
 
 def test_stored_model_round_trip_and_damage():

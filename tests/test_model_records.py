@@ -43,13 +43,13 @@ def test_spread_needs_five_samples():
 
 
 def test_a_draw_without_spread_is_the_nominal_model():
-    spread = {"loop_offset_v": (0, 0), "buffer_v": (0, 0), "mirror": (0.75, 0), "lsb": (0.009, 0)}
+    spread = {"loop_offset_v": (0, 0), "loop_slope_v": (0, 0), "buffer_v": (0, 0), "mirror": (0.75, 0), "lsb": (0.009, 0)}
     drawn = records.draw(NOMINAL, spread, np.random.default_rng(1))
     assert drawn.vref(7, 27.0) == pytest.approx(NOMINAL.vref(7, 27.0), abs=1e-15)
 
 
 def test_a_loop_offset_draw_moves_the_output_its_way():
-    spread = {"loop_offset_v": (0, 1e-3), "buffer_v": (0, 0), "mirror": (0.75, 0), "lsb": (0.009, 0)}
+    spread = {"loop_offset_v": (0, 1e-3), "loop_slope_v": (0, 0), "buffer_v": (0, 0), "mirror": (0.75, 0), "lsb": (0.009, 0)}
     generator = np.random.default_rng(3)
     signs = set()
     for _ in range(6):

@@ -115,6 +115,7 @@ def spreads(fits):
         raise ValueError(f"{len(fits)} fitted samples; the spread needs at least 5")
     terms = {
         "loop_offset_v": [ref.offset.c0 for _, ref, _ in fits],
+        "loop_slope_v": [ref.offset.c1 for _, ref, _ in fits],
         "buffer_v": [ref.buffer.c0 for _, ref, _ in fits],
         "mirror": [ref.mirror.c0 for _, ref, _ in fits],
         "lsb": [ref.lsb.c0 for _, ref, _ in fits],
@@ -124,13 +125,16 @@ def spreads(fits):
 
 def draw(nominal, spread, generator):
     """One mismatch sample of the nominal model: each term shifted by a normal draw of its spread,
-    and each trim leg of k units by the unit's relative spread over the square root of k."""
+    and each trim leg of k units by the unit's relative spread over the square root of k. The
+    loop offset's level and slope are drawn apart."""
     def shifted(term, name):
         return replace(term, c0=term.c0 + generator.normal(0.0, spread[name][1]))
 
     unit_sigma = spread["lsb"][1] / spread["lsb"][0]
     legs = tuple(weight * (1 + generator.normal(0.0, unit_sigma / np.sqrt(weight))) for weight in nominal.legs)
-    return replace(nominal, offset=shifted(nominal.offset, "loop_offset_v"), buffer=shifted(nominal.buffer, "buffer_v"),
+    offset = replace(shifted(nominal.offset, "loop_offset_v"),
+                     c1=nominal.offset.c1 + generator.normal(0.0, spread["loop_slope_v"][1]))
+    return replace(nominal, offset=offset, buffer=shifted(nominal.buffer, "buffer_v"),
                    mirror=shifted(nominal.mirror, "mirror"), legs=legs)
 
 
@@ -162,6 +166,7 @@ def mismatch_record(fits, nominal, count, seed, label, failed=()):
              "The fitted terms at 27 C are listed below.", "",
              "| Term | Mean | Standard deviation |", "|---|---|---|"]
     labels = {"loop_offset_v": ("PTAT loop offset, Vos and the pnp and resistor mismatch (uV)", 1e6),
+              "loop_slope_v": ("slope of the PTAT loop offset (uV/C)", 1e6),
               "buffer_v": ("buffer offset (uV)", 1e6), "mirror": ("output mirror ratio m_out", 1),
               "lsb": ("LSB ratio m_lsb", 1)}
     for name, (mean, sigma) in spread.items():
