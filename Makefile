@@ -120,7 +120,8 @@ LABEL ?= commit $(shell git describe --always --dirty)
 
 datasheet:
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sitreftrim/spec "$(LABEL)"
-	$(PYTHON) tools/datasheet_tables.py $(CONFIG) build/signoff/sitreftrim/spec/values.csv > build/characteristics.md
+	$(PYTHON) tools/datasheet_tables.py rows $(CONFIG) build/signoff/sitreftrim/spec/values.csv > build/characteristics.md
+	$(PYTHON) tools/datasheet_tables.py model build/signoff/sitreftrim/spec/model > build/model_tables.md
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

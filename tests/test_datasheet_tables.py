@@ -55,3 +55,47 @@ def test_a_missing_header_fails(tmp_path):
     path.write_text("noise,tt,1,uV,schematic\n")
     with pytest.raises(ValueError):
         tables.read_values(path)
+
+
+# ----------------------------------------------------------------------------
+# Model tables
+# ----------------------------------------------------------------------------
+
+def model_runs(tmp_path, corners=tables.CORNERS):
+    import json
+    import numpy as np
+    from sitreftrim import model
+    diode = model.Diode(1e-17, 1.0, 1.12, 5.0)
+    reference = model.Reference(q1=diode, q2=diode, q3=diode, unit=model.Resistor(2100.0, -1e-4, 1e-6),
+                                offset=model.Quadratic(0.0), mirror=model.Quadratic(0.75),
+                                lsb=model.Quadratic(0.009), buffer=model.Quadratic(0.0))
+    temps = np.arange(-40.0, 85.1, 12.5)
+    terms = {"core pnp": {"white": 1e-16, "flicker": 0.0, "filtered": False},
+             "buffer": {"white": 0.0, "flicker": 1e-12, "filtered": False}}
+    for corner in corners:
+        folder = tmp_path / corner
+        folder.mkdir()
+        data = {"model": model.to_dict(reference), "code": 7, "temps": list(temps),
+                "transistor_trimmed": list(reference.vref(7, temps) + 1e-3),
+                "noise": {"corner_hz": 1e4, "filter_ohm": 1e6, "terms": terms, "transistor_uvrms": 1.0}}
+        (folder / "model.json").write_text(json.dumps(data))
+    return tmp_path
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    text = tables.model_table(tables.read_model_runs(model_runs(tmp_path)))
+    rows = {line.split(" | ")[0].lstrip("| "): line.split(" | ")[1:] for line in text.splitlines()[2:]}
+    assert rows["code picked by the model"] == ["0111", "0111", "0111 |"]
+    assert rows["largest distance from the transistors at that code (mV)"][0] == "1.000"
+
+
+def test_noise_table_gives_each_block_in_uv(tmp_path):
+    text = tables.noise_table(tables.read_model_runs(model_runs(tmp_path)))
+    pnp = next(line for line in text.splitlines() if line.startswith("| core pnp"))
+    # sqrt(1e-16 V^2/Hz x (100 kHz - 10 Hz)) = 3.2 uV
+    assert pnp.split(" | ")[1] == "3.2"
+
+
+def test_model_tables_need_every_corner(tmp_path):
+    with pytest.raises(ValueError):
+        tables.read_model_runs(model_runs(tmp_path, corners=("tt", "ss_cold")))

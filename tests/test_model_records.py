@@ -42,23 +42,39 @@ def test_spread_needs_five_samples():
         records.spreads(fits([1e-3, 2e-3]))
 
 
+def spread_of(sigma_offset=0.0):
+    covariance = np.zeros((len(records.DRAWN), len(records.DRAWN)))
+    covariance[0, 0] = sigma_offset ** 2
+    return {"lsb": (0.009, 0.0), "covariance": covariance}
+
+
 def test_a_draw_without_spread_is_the_nominal_model():
-    spread = {"loop_offset_v": (0, 0), "loop_slope_v": (0, 0), "buffer_v": (0, 0), "mirror": (0.75, 0), "lsb": (0.009, 0)}
-    drawn = records.draw(NOMINAL, spread, np.random.default_rng(1))
+    drawn = records.draw(NOMINAL, spread_of(), np.random.default_rng(1))
     assert drawn.vref(7, 27.0) == pytest.approx(NOMINAL.vref(7, 27.0), abs=1e-15)
 
 
 def test_a_loop_offset_draw_moves_the_output_its_way():
-    spread = {"loop_offset_v": (0, 1e-3), "loop_slope_v": (0, 0), "buffer_v": (0, 0), "mirror": (0.75, 0), "lsb": (0.009, 0)}
     generator = np.random.default_rng(3)
     signs = set()
     for _ in range(6):
-        drawn = records.draw(NOMINAL, spread, generator)
-        assert drawn.offset.c0 != 0
+        drawn = records.draw(NOMINAL, spread_of(1e-3), generator)
+        assert drawn.offset.c0 != 0 and drawn.offset.c1 == 0 and drawn.mirror.c0 == 0.75
         # A positive loop offset lowers I and so the output
         assert (drawn.vref(8, 27.0) < NOMINAL.vref(8, 27.0)) == (drawn.offset.c0 > 0)
         signs.add(drawn.offset.c0 > 0)
     assert signs == {True, False}
+
+
+def test_correlated_terms_are_drawn_together():
+    rows = []
+    for index, level in enumerate([1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3]):
+        offset = model.Quadratic(level, -level / 100)
+        rows.append((f"tt_sample_{index}", replace(NOMINAL, offset=offset), 0.0))
+    spread = records.spreads(rows)
+    generator = np.random.default_rng(5)
+    for _ in range(5):
+        drawn = records.draw(NOMINAL, spread, generator)
+        assert drawn.offset.c1 == pytest.approx(-drawn.offset.c0 / 100, rel=1e-6)
 
 
 def test_nominal_and_samples_are_told_apart():

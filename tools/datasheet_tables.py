@@ -7,15 +7,27 @@ run and the configuration's rows, one column for each corner and one for the mis
 Where a row is judged at several points of a corner (temperatures, load currents) the column
 gives the worst of them by the row's limit, or the range for a row without one.
 
-    python3 tools/datasheet_tables.py signoff/sitreftrim.toml build/signoff/sitreftrim/spec/values.csv
+    python3 tools/datasheet_tables.py rows signoff/sitreftrim.toml build/signoff/sitreftrim/spec/values.csv
+    python3 tools/datasheet_tables.py model build/signoff/sitreftrim/spec/model
+
+The second form gives the model's agreement and its noise budget at each corner, from the
+model.json files that the model bench leaves in its run folders.
 """
 
 import argparse
 import csv
+import json
 import math
 import sys
 import tomllib
 from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sitreftrim import model, noise, trim  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -105,16 +117,79 @@ def table(rows, values):
     return "\n".join(lines) + "\n"
 
 
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def read_model_runs(folder):
+    """{corner: model.json contents} for the corners' run folders under folder."""
+    runs = {}
+    for corner in CORNERS:
+        path = Path(folder) / corner / "model.json"
+        if not path.exists():
+            raise ValueError(f"no model bench record at {path}")
+        try:
+            runs[corner] = json.loads(path.read_text())
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+    return runs
+
+
+def model_table(runs):
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    cells = {name: [] for name in ("code", "error", "model drift", "transistor drift", "noise", "transistor noise")}
+    for corner in CORNERS:
+        data = runs[corner]
+        reference = model.from_dict(data["model"])
+        temps = np.array(data["temps"])
+        code = int(data["code"])
+        transistor = np.array(data["transistor_trimmed"])
+        terms = {name: noise.Contribution(**term) for name, term in data["noise"]["terms"].items()}
+        budget = noise.NoiseModel(data["noise"]["corner_hz"], data["noise"]["filter_ohm"], terms)
+        cells["code"].append(f"{code:04b}")
+        cells["error"].append(f"{model.agreement_mv(reference.vref(code, temps), transistor):.3f}")
+        cells["model drift"].append(f"{reference.curves(np.arange(-40.0, 85.5, 1.0), [code])[code].drift_ppm():.2f}")
+        cells["transistor drift"].append(f"{trim.Curve(temps, transistor).drift_ppm():.2f}")
+        cells["noise"].append(f"{1e6 * budget.rms():.2f}")
+        cells["transistor noise"].append(f"{data['noise']['transistor_uvrms']:.2f}")
+    labels = {"code": "code picked by the model", "error": "largest distance from the transistors at that code (mV)",
+              "model drift": "drift at that code, model, 1 C grid (ppm/C)",
+              "transistor drift": "drift at that code, transistors, 12.5 C grid (ppm/C)",
+              "noise": "output noise, 10 Hz to 100 kHz, model (uVrms)",
+              "transistor noise": "output noise, 10 Hz to 100 kHz, .noise (uVrms)"}
+    lines += [f"| {labels[name]} | " + " | ".join(values) + " |" for name, values in cells.items()]
+    return "\n".join(lines) + "\n"
+
+
+def noise_table(runs):
+    lines = ["| Block | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    budgets = {}
+    for corner in CORNERS:
+        data = runs[corner]["noise"]
+        terms = {name: noise.Contribution(**term) for name, term in data["terms"].items()}
+        budgets[corner] = noise.NoiseModel(data["corner_hz"], data["filter_ohm"], terms).budget()
+    for block in noise.GROUPS:
+        values = [budgets[corner].get(block, 0.0) * 1e6 for corner in CORNERS]
+        if max(values) >= 0.05:
+            lines.append(f"| {block} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("config")
-    parser.add_argument("values")
+    parser.add_argument("table", choices=["rows", "model"])
+    parser.add_argument("paths", nargs="+", help="CONFIG VALUES for rows, the model bench's folder for model")
     arguments = parser.parse_args()
     try:
-        sys.stdout.write(table(read_rows(arguments.config), read_values(arguments.values)))
-    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        if arguments.table == "rows":
+            if len(arguments.paths) != 2:
+                parser.error("rows needs CONFIG and VALUES")
+            sys.stdout.write(table(read_rows(arguments.paths[0]), read_values(arguments.paths[1])))
+        else:
+            runs = read_model_runs(arguments.paths[0])
+            sys.stdout.write(model_table(runs) + "\n" + noise_table(runs))
+    except (OSError, ValueError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet_tables: {error}")
-
 
 if __name__ == "__main__":
     main()

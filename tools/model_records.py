@@ -15,6 +15,7 @@ The mismatch run folder holds the nominal fit (tt) beside its samples (tt_sample
 
 import argparse
 import json
+import math
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -54,6 +55,15 @@ def read_fits(folder):
 def runs_without_fit(folder):
     """Run folders under folder where the model bench left no model.json: failed runs."""
     return sorted(path.name for path in Path(folder).iterdir() if path.is_dir() and not (path / "model.json").exists())
+
+
+def transistor_centre_drifts(folder):
+    """Box drift of the transistors' centre-code curve in each mismatch sample's run folder."""
+    drifts = []
+    for path in sorted(Path(folder).glob("*_sample_*/model.json")):
+        data = json.loads(path.read_text())
+        drifts.append(trim.Curve(np.array(data["temps"]), np.array(data["transistor_centre"])).drift_ppm())
+    return np.array(drifts)
 
 
 def split_samples(fits):
@@ -109,36 +119,50 @@ def trim_record(fits, label):
 # Mismatch
 # ----------------------------------------------------------------------------
 
+# Terms drawn together, each as (term of the Reference, its coefficient). The unit fits are
+# among them because each sample fits its terms against its own units, so the two move together.
+DRAWN = {"loop_offset_v": ("offset", "c0"), "loop_slope_v": ("offset", "c1"),
+         "buffer_v": ("buffer", "c0"), "buffer_slope_v": ("buffer", "c1"),
+         "mirror": ("mirror", "c0"), "mirror_slope": ("mirror", "c1"), "mirror_curve": ("mirror", "c2"),
+         "q1_log_is": ("q1", "saturation_a"), "q2_log_is": ("q2", "saturation_a"),
+         "q3_log_is": ("q3", "saturation_a"), "unit_log_r": ("unit", "r0")}
+LOGARITHMIC = ("saturation_a", "r0")
+
+
+def coefficient(reference, term, part):
+    value = getattr(getattr(reference, term), part)
+    return math.log(value) if part in LOGARITHMIC else value
+
+
 def spreads(fits):
-    """Mean and standard deviation of each mismatch term over the fitted samples."""
+    """Mean and standard deviation of each mismatch term over the fitted samples, and the
+    covariance of the terms in DRAWN, in that order."""
     if len(fits) < 5:
         raise ValueError(f"{len(fits)} fitted samples; the spread needs at least 5")
-    terms = {
-        "loop_offset_v": [ref.offset.c0 for _, ref, _ in fits],
-        "loop_slope_v": [ref.offset.c1 for _, ref, _ in fits],
-        "buffer_v": [ref.buffer.c0 for _, ref, _ in fits],
-        "mirror": [ref.mirror.c0 for _, ref, _ in fits],
-        "lsb": [ref.lsb.c0 for _, ref, _ in fits],
-    }
-    return {name: (float(np.mean(values)), float(np.std(values, ddof=1))) for name, values in terms.items()}
+    terms = {name: [coefficient(ref, term, part) for _, ref, _ in fits] for name, (term, part) in DRAWN.items()}
+    terms["lsb"] = [ref.lsb.c0 for _, ref, _ in fits]
+    spread = {name: (float(np.mean(values)), float(np.std(values, ddof=1))) for name, values in terms.items()}
+    spread["covariance"] = np.cov(np.array([terms[name] for name in DRAWN]))
+    return spread
 
 
 def draw(nominal, spread, generator):
-    """One mismatch sample of the nominal model: each term shifted by a normal draw of its spread,
-    and each trim leg of k units by the unit's relative spread over the square root of k. The
-    loop offset's level and slope are drawn apart."""
-    def shifted(term, name):
-        return replace(term, c0=term.c0 + generator.normal(0.0, spread[name][1]))
-
+    """One mismatch sample of the nominal model: the terms of DRAWN shifted together by a normal
+    draw of their covariance, and each trim leg of k units by the unit's relative spread over the
+    square root of k."""
+    shifts = generator.multivariate_normal(np.zeros(len(DRAWN)), spread["covariance"])
+    changed = {}
+    for (term, part), shift in zip(DRAWN.values(), shifts):
+        current = changed.get(term, getattr(nominal, term))
+        value = getattr(current, part)
+        value = value * math.exp(shift) if part in LOGARITHMIC else value + float(shift)
+        changed[term] = replace(current, **{part: value})
     unit_sigma = spread["lsb"][1] / spread["lsb"][0]
     legs = tuple(weight * (1 + generator.normal(0.0, unit_sigma / np.sqrt(weight))) for weight in nominal.legs)
-    offset = replace(shifted(nominal.offset, "loop_offset_v"),
-                     c1=nominal.offset.c1 + generator.normal(0.0, spread["loop_slope_v"][1]))
-    return replace(nominal, offset=offset, buffer=shifted(nominal.buffer, "buffer_v"),
-                   mirror=shifted(nominal.mirror, "mirror"), legs=legs)
+    return replace(nominal, legs=legs, **changed)
 
 
-def mismatch_record(fits, nominal, count, seed, label, failed=()):
+def mismatch_record(fits, nominal, count, seed, label, failed=(), centre_drifts=()):
     spread = spreads(fits)
     generator = np.random.default_rng(seed)
     results = [summary(draw(nominal, spread, generator)) for _ in range(count)]
@@ -162,15 +186,17 @@ def mismatch_record(fits, nominal, count, seed, label, failed=()):
              "from -40 to 85 C. Figures are from the model, not the transistors.", "",
              *([f"The model bench gave no fit in {len(failed)} run folders ({', '.join(failed)}), whose samples "
                 "are left out; their logs name the cause.", ""] if failed else []),
-             "The terms are drawn as independent normal values, so correlations between them are not kept. "
+             "The loop offset's level and slope, the buffer offset, the mirror ratio and the unit fits of the pnp "
+             "and resistor units are drawn together from their covariance over the fitted samples, because each "
+             "sample's terms are fitted against its own units. Each trim leg is drawn apart. "
              "The fitted terms at 27 C are listed below.", "",
              "| Term | Mean | Standard deviation |", "|---|---|---|"]
     labels = {"loop_offset_v": ("PTAT loop offset, Vos and the pnp and resistor mismatch (uV)", 1e6),
               "loop_slope_v": ("slope of the PTAT loop offset (uV/C)", 1e6),
               "buffer_v": ("buffer offset (uV)", 1e6), "mirror": ("output mirror ratio m_out", 1),
               "lsb": ("LSB ratio m_lsb", 1)}
-    for name, (mean, sigma) in spread.items():
-        label, scale = labels[name]
+    for name, (label, scale) in labels.items():
+        mean, sigma = spread[name]
         lines.append(f"| {label} | {mean * scale:.6g} | {sigma * scale:.4g} |")
     lines += ["", "The drawn samples give the figures below. The last column counts the samples that miss the limit.", "",
               "| Figure | Mean | Standard deviation | Least | Most | Limit | Misses |", "|---|---|---|---|---|---|---|",
@@ -182,6 +208,10 @@ def mismatch_record(fits, nominal, count, seed, label, failed=()):
               row("drift at the centre code (ppm/C)", untrimmed, "reported", np.zeros(count)),
               row("VREF at 27 C, centre code (V)", vref, "reported", np.zeros(count), digits=4), "",
               f"The production trim chose another code than the search in {int(moved.sum())} of {count} samples.", ""]
+    if len(centre_drifts):
+        lines += [f"As a check of the draw, the transistors of the {len(centre_drifts)} fitted samples give a drift at "
+                  f"the centre code of {np.mean(centre_drifts):.2f} ppm/C on average, with a standard deviation of "
+                  f"{np.std(centre_drifts):.2f} and a most of {np.max(centre_drifts):.2f} ppm/C, on their 12.5 C grid.", ""]
     return "\n".join(lines)
 
 
@@ -200,7 +230,7 @@ def main():
     else:
         nominal, samples = split_samples(fits)
         text = mismatch_record(samples, nominal[1], arguments.count, arguments.seed, arguments.label,
-                               runs_without_fit(arguments.folder))
+                               runs_without_fit(arguments.folder), transistor_centre_drifts(arguments.folder))
     Path(arguments.output).write_text(text)
 
 
