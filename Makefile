@@ -116,7 +116,7 @@ model-mismatch: all
 	    --label "$(RUN_LABEL)" --count 500 --seed 1
 
 # Datasheet figures and table from the last sign-off run, named by LABEL
-LABEL ?= commit $(shell git describe --always --dirty)
+LABEL ?= $(shell git describe --always --dirty)
 
 datasheet:
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sitreftrim/spec "$(LABEL)"

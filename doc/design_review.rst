@@ -161,8 +161,8 @@ N1 to N7). The table below gives each case in the same form.
      - Q1 one unit and Q2 24 at about 24 uA a branch (R1 of 5/3 unit), mirror
        legs of 96 units, amplifier tail of 12.5 uA, buffer cut to about 25 uA.
        The worst reading by a plain operating point was 36.6 uVrms at
-       ff_hot and 85 C; the CI run of commit 723ac6c, with the extracted
-       core, gives 35.9 uVrms there.
+       ff_hot and 85 C; the CI runs of commits 723ac6c and 8671046, with the
+       extracted core, give 35.9 uVrms there.
      - noise at every corner, -40 and 85 C
    * - C3
      - No noise figure at ss_cold and -40 C: the check of the kit resistor on

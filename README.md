@@ -35,9 +35,9 @@ EN must be low while VCCD powers up.
 
 ## 2. Results
 
-The tables below are spec/table.md of the two configurations in the CI run of commit 723ac6c on 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, 17 min 33 s on 8 cores). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt. In every row bgr_core is simulated from its extracted layout (Magic's flat extraction with parallel units merged, build/extracted/bgr_core_merged.spice); the other cells are simulated from their schematic netlists with estimated wire loads, which is why the status column says "on the schematic".
+The tables below are spec/table.md of the two configurations in the CI run of commit 8671046 on 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, 18 min 17 s on 8 cores). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt. In every row bgr_core is simulated from its extracted layout (Magic's flat extraction with parallel units merged, build/extracted/bgr_core_merged.spice); the other cells are simulated from their schematic netlists with estimated wire loads, which is why the status column says "on the schematic". The model row compares the Python model with those transistors, and the five sequencer rows come from its Icarus testbenches and its OpenROAD flow.
 
-signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Every row that failed stands in signoff/pending with its reason, which CI prints: ready_holds, missed at ff_hot by 0.085 mV after three recorded attempts, and the rows of the model and of the sequencer's own bench and flow, which are not built yet.
+signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. The one row that failed, ready_holds, missed at ff_hot by 0.085 mV after three recorded attempts, stands in signoff/pending with its reason, which CI prints. The four planted faults were caught: the buffer's compensation capacitor on the wrong node (buffer_stability), the MSB trim leg drawn with nine units (model_agreement), READY one count early (sequencer_bench) and, in signoff/bgr_core.toml, one Q2 emitter left unconnected (lvs).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,13 +64,16 @@ signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Ever
 | Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | 58.082 | deg | ff_hot iload=0 temp=85 | 58.082 | 90.268 | met on the schematic |
 | Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99635 | V | tt temp=-40 | 0.99635 | 0.99891 | met on the schematic |
 | Start-up injector current once the core is up | at most 100 | 0.0045845 | nA | ff_hot temp=85 | 0.00065784 | 0.0045845 | met on the schematic |
-| Model against transistors after trim, output over temperature | at most 1.5 |  | mV |  |  |  | not measured |
-| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| DRC and routing violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors after trim, output over temperature | at most 1.5 | 0.17681 | mV | ff_hot | 0.055461 | 0.17681 | met on the schematic |
+| Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DRC and routing violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 7.8552 | ns | tt | 7.8552 | 7.8552 | met |
+| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | 0.1141 | ns | tt | 0.1141 | 0.1141 | met |
 | Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | 1.0848 | mV | ff_hot | 0.95319 | 1.0848 | missed on the schematic |
+| Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | 19.548 | ppm/C | ss_cold | 15.246 | 19.548 | met on the schematic |
+| Drift after the production trim in each mismatch sample | at most 50 | 18.695 | ppm/C | tt sample 17 | 14.531 | 18.695 | met on the schematic |
+| Code chosen by the production trim, reported | no limit | 7 |  | tt | 7 | 8 | measured on the schematic (stretch) |
 | Output shift from filter leakage, bypass open against closed | at most 100 | 7.9203 | uV | ff_hot | 7.9203 | 7.9203 | met on the schematic |
 | res_xhigh_po noise density in .noise over a linear resistor's | at most 0.5 | 0.00073593 |  | tt | 0.00070118 | 0.00073593 | met |
 | res_high_po noise density in .noise over a linear resistor's | at least 0.5 | 1 |  | tt | 1 | 1 | met |
@@ -81,17 +84,17 @@ signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Ever
 | Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | 0.79645 | mV | ss_cold | 0.66872 | 0.79645 | met on the schematic |
 | Peak of VREF above its final value after EN | at most 50 | 0.014472 | mV | ff_hot | 0 | 0.014472 | met on the schematic |
 
-signoff/bgr_core.toml, the drawn core alone, ended SIGNOFF PASS: lock, drc, lvs, pex, its one row and its planted layout fault (one Q2 emitter left unconnected, caught by lvs), with an area of 45098 um2.
+signoff/bgr_core.toml, the drawn core alone, ended SIGNOFF PASS: lock, drc, lvs, pex, its one row and its planted layout fault, with an area of 45098 um2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Core output with the extracted core, after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99635 | V | tt temp=-40 | 0.99635 | 0.99891 | met |
 
-The trim bench's output at every code over temperature at tt, from the same run, is shown below. At tt the search picks code 0111.
+The datasheet, doc/datasheet.md, gives these results by corner with the typical curves of the same run, the trim procedure, the wake-up timing and the model. The trim bench's output at every code over temperature at tt, from the same run, is shown below. At tt the search picks code 0111.
 
 ![VREF against temperature at every trim code, tt](doc/figures/trim_curves_tt.png)
 
-The plot is made by tools/plot_trim.py from the curves.csv that the trim bench writes in its run folder. The layout of bgr_core, drawn by layout/bgr_core.tcl and shown by tools/plot_layout.py, is below.
+The plot is made by tools/plot_trim.py, which tools/plot_datasheet.py calls, from the curves.csv that the trim bench writes in its run folder. The layout of bgr_core, drawn by layout/bgr_core.tcl and shown by tools/plot_layout.py, is below.
 
 ![Layout of bgr_core](doc/figures/bgr_core_layout.png)
 

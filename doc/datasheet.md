@@ -1,0 +1,274 @@
+# sitreftrim datasheet
+
+Buffered 1.0 V bandgap reference hard macro for SKY130, with a 4-bit trim of its temperature coefficient, power-down and a sequenced wake-up.
+
+## 1. Description
+
+sitreftrim gives a buffered 1.0 V reference to successive-approximation converters. A current-mode bandgap core on a 24:1 pnp_05v5 pair sets a PTAT current, and mirror legs copy it into an output branch beside a CTAT branch through a third pnp. Four binary legs add PTAT current to that branch or steer it away, so the trim moves the zero-drift point without a trimmed resistor. The branch voltage passes a 1 MOhm, 20 pF filter, and a two-stage Miller-compensated buffer drives it onto VREF with 20 pF and up to 20 uA of load. A small sequencer in the VCCD domain closes a bypass across the filter resistor while the core starts, opens it after a counted time and then raises READY.
+
+```
+             +--------------+   vbg    +-----------+   vflt   +-------------+   VREF
+  EN ------->| bgr_core     |--------->| rc_filter |--------->| vref_buffer |------> 20 pF, 0 to 20 uA
+             | bgr_amp      |          | 1M, 20p   |          | two stages  |
+             | bgr_startup  |          +-----+-----+          +-------------+
+             | bias_gen     |--core_ok--+    | bypass
+             +------+-------+           |    |
+                    ^               +---v----+---+
+             ptat_trim <-- trim ----| sequencer  |<---- CLK (10 MHz), EN, TRIM[3:0]
+                                    | (VCCD)     |----> READY
+                                    +------------+
+```
+
+The macro contains the blocks below. bgr_core (the pnp array, R1, Ra, Rb and the core mirror) is drawn in common centroid and simulated from its extracted layout. The other cells are simulated from their schematics with estimated wire loads.
+
+| Block | Function |
+|---|---|
+| bgr_core | Q1 of one unit at the centre of a 5x5 pnp array, Q2 of 24 units around it, Q3 of 8 units, R1, Ra and Rb of one res_high_po unit, cascoded PMOS mirror of 96, 96 and 72 units |
+| bgr_amp | folded-cascode error amplifier with an nfet_01v8_lvt input pair |
+| bgr_startup | start-up injector that turns itself off, and the supply detector that gives core_ok |
+| bias_gen | amplifier and buffer biases copied from the PTAT mirror |
+| ptat_trim | four binary trim legs (1, 2, 4 and 8 units) steered into vbg or into a dump |
+| rc_filter | 1 MOhm res_xhigh_po, 20 pF cap_mim_m3_1, bypass switch, power-down pull-down |
+| vref_buffer | unity-gain two-stage buffer, LVT NMOS input, PMOS common-source output |
+| level_rx | receivers between the VCCD and VDDA domains |
+| sequencer | bypass count, READY and trim latch, SystemVerilog, 10 MHz |
+
+## 2. Pins
+
+The pins are listed below.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V | analog supply and ground |
+| VCCD, VSSD | supply | 1.62 to 1.98 V | sequencer supply and ground |
+| EN | input | VCCD | high enables, low powers down with VREF held low |
+| CLK | input | VCCD | 10 MHz sequencer clock, running while EN is high |
+| TRIM[3:0] | input | VCCD | trim code, binary, 1000 is the centre code |
+| VREF | output | VDDA | 1.0 V reference |
+| READY | output | VCCD | high only while VREF is within 0.1 % of its final value |
+
+EN must be low while VCCD powers up. TRIM must be a steady code, changed only as a whole; a change restarts the sequence.
+
+## 3. Conditions
+
+Every characteristic of section 4 holds under the conditions below, which are those of the specification. Outside them the macro is not characterised.
+
+| Condition | Value |
+|---|---|
+| VDDA | 1.62 to 1.98 V |
+| VCCD | 1.62 to 1.98 V, independent of VDDA |
+| Junction temperature | -40 to 85 C |
+| Load on VREF | 20 pF, 0 to 20 uA sunk from VREF |
+| CLK | 10 MHz |
+| Logic inputs | driven through 1 kOhm with 1 ns edges in the testbenches |
+
+The corners of the sign-off run are tt (typical devices, 1.8 V, 27 C), ss_cold (slow devices, high resistors and capacitors, 1.62 V, -40 C, VCCD 1.62 V) and ff_hot (fast devices, low resistors and capacitors, 1.98 V, 85 C, VCCD 1.62 V). Rows that name temperatures are judged at -40 and 85 C at each corner, and the mismatch rows in 30 fixed-seed samples at tt.
+
+## 4. Electrical characteristics
+
+Every figure in this section and the next comes from the CI run of commit 8671046 (`.ci/run` in a fresh clone with an empty HOME, 18 min 17 s on 8 cores). All are transistor-level ngspice simulations with bgr_core from its extracted layout (Magic's flat extraction with parallel units merged) and every other cell from its schematic with estimated wire loads. The model rows compare the Python model of section 8 with those transistors.
+
+The table below was typed out by tools/datasheet_tables.py from that run's values.csv and the configuration's rows (`make datasheet`). Each corner's column gives the worst value over the points at which the row is judged there (-40 and 85 C, and light and full load for the buffer's phase margin), and a range for a row without a limit. The last column gives the worst of the 30 mismatch samples at tt. A row that names one corner is judged there alone, as the specification sets it.
+
+| Characteristic | Limit | Unit | tt | ss_cold | ff_hot | 30 samples |
+|---|---|---|---|---|---|---|
+| Drift after trim, box method, -40 to 85 C | at most 50 | ppm/C | 16.19 | 19.12 | 15.25 |  |
+| Drift after trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 18.49 |
+| Drift after trim, stretch target | at most 25 (stretch) | ppm/C | 16.19 | 19.12 | 15.25 |  |
+| Drift at the centre code, reported | reported | ppm/C | 21.07 | 19.55 | 24.05 |  |
+| Output at 27 C and the centre code, reported | reported | V | 0.9989 | 0.9988 | 0.9994 |  |
+| Largest change of temperature coefficient between adjacent codes | at most 20 | ppm/C | 17.05 | 17.02 | 17.1 |  |
+| Largest trim step in each mismatch sample | at most 20 | ppm/C |  |  |  | 17.18 |
+| Lowest temperature coefficient reached, relative to the centre code | at most -100 | ppm/C | -132.1 | -131.8 | -132.4 |  |
+| Highest temperature coefficient reached, relative to the centre code | at least 100 | ppm/C | 107.8 | 107.6 | 108.1 |  |
+| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 | uV | 35.24 | 32.84 | 35.9 |  |
+| Output noise, stretch target | at most 20 (stretch) | uV | 35.24 | 32.84 | 35.9 |  |
+| Supply rejection at 10 kHz | at least 40 | dB | 54.21 | 54.73 | 53.74 |  |
+| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | us | 0.2575 | 0.3025 | 0.2525 |  |
+| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | us | 8.602 | 10.02 | 7.361 |  |
+| Analog supply current, enabled, load current excluded | at most 140 | uA | 124.6 |  |  |  |
+| Analog supply current in power-down, output held low | at most 500 | nA |  |  | 158.8 |  |
+| Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | V | 0.9989 |  |  |  |
+| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | V | 0.9989 | 0.9963 | 0.9989 |  |
+| Distance of the output from its final value when ready rises | at most 1 | mV | 0.02944 | 0.0299 | 0.01899 |  |
+| Phase margin of the bandgap core loop | at least 45 | deg | 71.11 | 70.19 | 72.08 |  |
+| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | deg | 67.38 | 74.87 | 58.08 |  |
+| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | V | 0.9964 to 0.9979 | 0.9964 to 0.9975 | 0.9965 to 0.9989 |  |
+| Start-up injector current once the core is up | at most 100 | nA | 0.003197 | 0.002266 | 0.004584 |  |
+| Model against transistors after trim, output over temperature | at most 1.5 | mV | 0.05546 | 0.08561 | 0.1768 |  |
+| Failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  |  |
+| Outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 |  |  |  |
+| DRC and routing violations of the routed sequencer | at most 0 |  | 0 |  |  |  |
+| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | ns | 7.855 |  |  |  |
+| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | ns | 0.1141 |  |  |  |
+| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | mV | 0.9939 | 0.9532 | 1.085 |  |
+| Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | ppm/C | 16.19 | 19.55 | 15.25 |  |
+| Drift after the production trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 18.69 |
+| Code chosen by the production trim, reported | reported |  | 7 | 8 | 7 |  |
+| Output shift from filter leakage, bypass open against closed | at most 100 | uV |  |  | 7.92 |  |
+| res_xhigh_po noise density in .noise over a linear resistor's | at most 0.5 |  | 0.0007359 | 0.0007012 | 0.0007032 |  |
+| res_high_po noise density in .noise over a linear resistor's | at least 0.5 |  | 1 | 1 | 1 |  |
+| VDDA at which core_ok rises on a slow ramp | at most 1.61 | V | 1.573 | 1.564 | 1.59 |  |
+| Rising trip of core_ok in each mismatch sample | at most 1.61 | V |  |  |  | 1.585 |
+| Falling trip of core_ok above the VDDA where VREF leaves its value at the corner's supply by 1 mV | at least 0 | mV | 128.8 | 153.3 | 37.24 |  |
+| Falling trip above the headroom edge in each mismatch sample | at least 0 | mV |  |  |  | 111.5 |
+| Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | mV | 0.6732 | 0.7964 | 0.6687 |  |
+| Peak of VREF above its final value after EN | at most 50 | mV | 0.005429 | 0 | 0.01447 |  |
+
+Every row of the specification's locked limits is met. The project's own row ready_holds, the worst output error while READY is high over a supply dip, is missed at ff_hot (section 9).
+
+The sequencer was placed and routed by the kit's stock OpenROAD flow on sky130hd in a 70 um by 70 um block of 117 cells (25 flip-flops, 1210 um2 of cells). With a 5 % derate its worst setup slack is 7.86 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.114 ns at the fast corner (ff, -40 C, 1.95 V), against a 100 ns clock period. Routing and antenna checks report no violation.
+
+## 5. Typical curves
+
+The curves below were drawn by tools/plot_datasheet.py from the files that the benches wrote into their run folders in the same CI run. They are transistor-level simulations with the extracted core, at the centre code unless a code is named.
+
+VREF over temperature at every trim code, at tt, from the trim testbench's 12.5 C grid:
+
+![VREF against temperature at every trim code, tt](figures/trim_curves_tt.png)
+
+Output noise density at every corner and both ends of the temperature range, by .noise, with the filter resistor's thermal noise added:
+
+![Output noise density](figures/noise_density.png)
+
+Supply rejection at VREF over frequency, 10 Hz to 10 MHz:
+
+![Supply rejection over frequency](figures/psr.png)
+
+VREF around the rising and falling edges of a 0 to 20 uA load step with 10 ns edges, at tt:
+
+![Load step at tt](figures/load_step_tt.png)
+
+Wake-up from EN at every corner, with the filter node, the bypass and READY:
+
+![Wake-up with READY](figures/wakeup.png)
+
+The layout of bgr_core, drawn by layout/bgr_core.tcl (45098 um2), is shown below. Q1 sits at the centre of the 5x5 pnp array with the 24 units of Q2 around it.
+
+![Layout of bgr_core](figures/bgr_core_layout.png)
+
+## 6. Trim
+
+The trim code sets the share of PTAT current in the output branch. Each LSB adds about 0.21 uA, 1.1 % of the output branch current, which moves VREF by about 4.9 mV and its temperature coefficient by about 16 ppm/C. Codes 0000 to 1111 span about -132 to +108 ppm/C about the centre code 1000.
+
+### 6.1 Production trim
+
+A tester reads VREF at the centre code 1000 at 25 C and at 85 C, with no cold insertion. The chord coefficient of the two readings is
+
+    TC_chord = 1e6 (V_85 - V_25) / (V_25 x 60 C)      ppm/C
+
+and the code is
+
+    code = clamp(round(8 + (TC_target - TC_chord) / STEP), 0, 15)
+
+with STEP = 16.35 ppm/C, the change of the chord coefficient per code, and TC_target = -29.90 ppm/C, the chord coefficient of the curve of least box drift. TC_target is not zero because the output is bowed over temperature, so the flattest curve falls from room to hot. Both constants were characterised on the trim testbench's curves at tt on a 5 C grid (`make trim-fine` on commit 32bc716). A reading error of 50 uV moves the chord by less than 1 ppm/C.
+
+The production trim was applied in the same CI run to the transistors' curves at every corner and in the 30 mismatch samples. The table below gives its code and the drift of the full curve at that code, beside the search over full curves of section 6.2.
+
+| Corner | Search code | Search drift (ppm/C) | Production code | Production drift (ppm/C) |
+|---|---|---|---|---|
+| tt | 0111 | 16.19 | 0111 | 16.19 |
+| ss_cold | 0111 | 19.12 | 1000 | 19.55 |
+| ff_hot | 0111 | 15.25 | 0111 | 15.25 |
+| 30 samples, worst | | 18.49 | | 18.69 |
+
+The production trim misses the best code by one in ss_cold and in 2 of the 30 samples, at a cost of at most 1.11 ppm/C. In the model's record of 500 drawn mismatch samples (section 8.3) the drift after the production trim is at most 25.18 ppm/C.
+
+### 6.2 Search over full curves
+
+Characterisation and the sign-off benches search all 16 codes over full curves from -40 to 85 C and take the code of least box-method drift, (Vmax - Vmin) / (Vnom x 125 C). The production trim and this search are both in sitreftrim/trim.py.
+
+## 7. Power-down and wake-up
+
+With EN low the sequencer is held in reset without a clock, the bypass is closed, TRIM is forced to 1111 on the analog side, the core and its biases are off and VREF is pulled low.
+
+When EN rises the core starts and core_ok rises once vbg is up and VDDA is above the supply detector's trip (at most 1.61 V rising). EN and core_ok reach the counter through two-flop synchronisers. The bypass opens at the clock edge 2 + N1 after both are high, and READY rises N2 edges later, with N1 = 80 and N2 = 20 (8 us and 2 us at 10 MHz). READY falls in the same instant as any of the following, and the sequence restarts with the bypass closed:
+
+- EN falls.
+- core_ok falls, however briefly.
+- TRIM changes.
+
+If CLK stops, the bypass stays closed and READY stays low.
+
+The wake-up testbench runs the whole macro with the sequencer in d_cosim from EN rising with VDDA already up. The table below gives its figures in the CI run of commit 8671046, on transistors with the extracted core. Settling is to within 0.1 % of the output's final value, which is solved apart with the bypass open.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| EN to VREF within 0.1 % (us) | 8.60 | 10.02 | 7.36 |
+| EN to READY (us) | 13.20 | 14.31 | 12.40 |
+| bypass closed after EN and core_ok (cycles) | 81.94 | 81.81 | 81.13 |
+| VREF distance from its final value when READY rises (mV) | 0.029 | 0.030 | 0.019 |
+| VREF peak above its final value (mV) | 0.005 | 0 | 0.014 |
+
+In power-down the analog supply draws 158.8 nA at ff_hot and 85 C, with VREF held low and TRIM at 1111. The time VREF takes to fall after EN falls is not characterised.
+
+## 8. Model
+
+A Python model (sitreftrim/model.py) gives the output as the equations of the circuit. The PTAT loop sets its branch current I from the amplifier's offset Vos:
+
+    VEB1(I) - VEB2(I / 24) - I R1 = Vos
+
+Mirror and trim legs feed the output node, which the CTAT branch and Rb load:
+
+    Iout = (m_out + code m_lsb) I
+    Iout = vbg / Rb + I3,    vbg = I3 Ra + VEB3(I3 / 8)
+    VREF = vbg + Vbuf
+
+Each VEB is the diode law of one emitter unit at its own current density, VEB = n VT ln(I / Is(T)) + I Rs (1 + tcs (T - 27 C)), with Is(T) = Is (T/T0)^(XTI/n) exp(EG / (n VT) (T/T0 - 1)). R1, Ra and Rb are 5/3, 12.25 and 61 units of one res_high_po unit, R(T) = R0 (1 + tc1 dT + tc2 dT^2). The offsets Vos and Vbuf and the ratios m_out and m_lsb are quadratics in temperature. The level and slope of Vos are then fitted to the core loop's output at the centre code, so that they hold the loop's own pnp and resistor mismatch, which the unit fits cannot see.
+
+The model bench fits it at each corner from block runs through the sign-off command: one emitter unit of pnp_05v5 at the current density of Q1, Q2 and Q3, one res_high_po unit, the core loop at the centre code and the trim legs at the loop's bias. The model then picks its own trim code, and its output over temperature at that code is held against the transistors'.
+
+The output noise is a sum of fitted block contributions. Each block's output noise density in .noise is fitted as (A + B/f), shaped by the filter for the blocks ahead of it, and the filter's corner comes from the filter resistor's own density.
+
+### 8.1 Agreement with the transistors
+
+The model bench fitted the model at each corner in the CI run of commit 8671046 and compared it with the transistors with the extracted core at the code the model picked. The table below gives the result, and the model_agreement row of section 4 holds its limit of 1.5 mV. Noise is compared at the corner's own temperature (27, -40 and 85 C), centre code.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code picked by the model | 0111 | 0111 | 0111 |
+| largest distance from the transistors at that code (mV) | 0.055 | 0.086 | 0.177 |
+| drift at that code, model, 1 C grid (ppm/C) | 16.74 | 18.46 | 16.61 |
+| drift at that code, transistors, 12.5 C grid (ppm/C) | 16.19 | 19.12 | 15.25 |
+| output noise, 10 Hz to 100 kHz, model (uVrms) | 33.20 | 31.74 | 35.25 |
+| output noise, 10 Hz to 100 kHz, .noise (uVrms) | 33.22 | 31.73 | 35.29 |
+
+In the 30 mismatch samples of `make model-mismatch` on commit 9ef475f, the model fitted in each sample agreed with that sample's transistors within 0.04 to 0.69 mV at the code it picked. In every sample the transistors' drift at that code equals the drift that the trim testbench's search found for the same sample in the CI run of commit 8671046.
+
+### 8.2 Noise budget
+
+The model's noise contributions at each corner, 10 Hz to 100 kHz at the corner's own temperature and the centre code, are given below in uVrms, from the same CI run. The core's pnp devices lead at every corner, ahead of the amplifier, the filter resistor and the buffer. Blocks below 0.05 uVrms (bias, start-up, level receivers) are left out.
+
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core pnp | 20.3 | 20.7 | 20.1 |
+| core resistors | 4.8 | 3.9 | 5.7 |
+| core mirror | 9.8 | 8.3 | 11.0 |
+| amplifier | 14.6 | 12.9 | 16.8 |
+| trim legs | 1.7 | 1.4 | 1.9 |
+| filter resistor | 13.7 | 11.4 | 15.7 |
+| filter switch | 0.4 | 0.3 | 0.4 |
+| buffer | 13.0 | 14.0 | 12.3 |
+
+### 8.3 Records
+
+The model runs two records that are too long for CI, each a make target that writes its result under doc/records/:
+
+- `make model-trim` solves every code on a 1 C grid at each corner (the document Model trim record). The model's trim search and the production trim both pick 0111 at every corner, with 16.7, 18.5 and 16.6 ppm/C.
+- `make model-mismatch` fits the model in 30 mismatch samples and draws 500 samples from the covariance of the fitted terms (the document Model mismatch record). No drawn sample misses a limit. The drift after trim is at most 22.5 ppm/C, the drift after the production trim at most 25.2 ppm/C and the largest step 18.9 ppm/C. The draw gives a drift at the centre code of 24.4 ppm/C on average with a standard deviation of 7.8, against 24.3 and 7.6 ppm/C in the 30 transistor samples it was drawn from.
+
+Both records were run on commit 9ef475f, whose model and benches are those of the CI run.
+
+## 9. Limits not met
+
+The row below is the project's own and is not met. It stands in signoff/pending with its reason.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change (ready_holds) | at most 1 mV | 1.085 mV | ff_hot |
+
+While VDDA falls to 1.2 V in 2 us, vflt falls about 0.8 mV/us through the core's own dip and the buffer input device's gate-drain capacitance before READY can fall. The same row gives 0.994 mV at tt and 0.953 mV at ss_cold. Three attempts at it are recorded in the note sequence: ready_holds attempts.
+
+Two stretch targets of the specification print without gating. The drift after trim of 25 ppm/C is met at every corner (at most 19.12 ppm/C). The output noise of 20 uVrms is not met, with 35.9 uVrms at ff_hot and 85 C.
+
+Two cases at the crossings of the specification's ranges, which CI does not run, are listed in the document sitreftrim at the crossings of the specification's ranges. At ss_cold with VDDA at 1.98 V the supply detector's edge margin is 5.7 mV without mismatch, and 11 of 30 mismatch samples fall below the edge (worst -16.1 mV). The supply current at ff_hot is 172 uA, which the specification does not judge (it sets the supply current at typical only).
