@@ -218,30 +218,28 @@ def save(figure, path):
     shrink(path)
 
 
-def plot_noise(plt, runs, label, path):
+def plot_over_frequency(plt, runs, label, path, column, scale, logarithmic, ylabel, heading):
     figure, axes = plt.subplots(figsize=SIZE)
+    draw = axes.loglog if logarithmic else axes.semilogx
     for (corner, temp, data), (colour, dash) in zip(runs, styles(runs)):
-        axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, color=colour, linestyle=dash,
-                    linewidth=1.2, label=run_name(corner, temp))
+        draw(data["frequency"], data[column] * scale, color=colour, linestyle=dash, linewidth=1.2,
+             label=run_name(corner, temp))
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("VREF noise density (nV/√Hz)")
-    axes.set_title(title("Output noise density, centre code", label), fontsize=9)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title(heading, label), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     save(figure, path)
+
+
+def plot_noise(plt, runs, label, path):
+    plot_over_frequency(plt, runs, label, path, "onoise_spectrum", 1e9, True,
+                        "VREF noise density (nV/√Hz)", "Output noise density, centre code")
 
 
 def plot_psr(plt, runs, label, path):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for (corner, temp, data), (colour, dash) in zip(runs, styles(runs)):
-        axes.semilogx(data["frequency"], data["psr_db"], color=colour, linestyle=dash, linewidth=1.2,
-                      label=run_name(corner, temp))
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Supply rejection (dB)")
-    axes.set_title(title("Supply rejection at VREF, centre code", label), fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    save(figure, path)
+    plot_over_frequency(plt, runs, label, path, "psr_db", 1.0, False,
+                        "Supply rejection (dB)", "Supply rejection at VREF, centre code")
 
 
 def plot_load_step(plt, runs, label, path):
