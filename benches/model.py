@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # model.py: model fit from block runs, against the transistors
 # ----------------------------------------------------------------------------
-"""Command bench. Fits the model of sitreftrim.model at the corner from three ngspice runs, lets
+"""Command bench. Fits the model of sitreftrim.model at the corner from four ngspice runs, lets
 the model pick the trim code, and holds the model's output over temperature at that code against
 the transistors'.
 
@@ -80,11 +80,10 @@ def loop_points(folder, name, header, netlist, vccd, temps, code):
     (folder / "points.dat").rename(folder / f"{name}.dat")
     rows.sort(key=lambda row: row[1])
     columns = dict(zip(["code", "temp", *PROBES], np.array(rows, dtype=float).T))
+    for temp, vflt, vbg in zip(columns["temp"], columns["vflt"], columns["vbg"]):
+        if sweep.off_point(vflt, vbg):
+            sys.exit(f"{name}: filter node off its operating point at {temp:g} C")
     columns["newton_errors"] = errors
-    bad = (np.abs(columns["vflt"] - columns["vbg"]) > sweep.VFLT_ERROR) | (columns["vbg"] < sweep.VBG_WINDOW[0]) \
-        | (columns["vbg"] > sweep.VBG_WINDOW[1])
-    if bad.any():
-        sys.exit(f"{name}: filter node off its operating point at {columns['temp'][bad][0]:g} C")
     return columns
 
 
@@ -133,7 +132,8 @@ def blocks_deck(header, netlist, vdd, temps, bias):
             f"alter vt0 dc = {vdd}",
         ]
         for scale in SCALES:
-            lines += [f"alter i{name} dc = {UNIT_CURRENT[name] * absolute * scale:.6e}" for name in UNIT_CURRENT]
+            currents = {name: f"{UNIT_CURRENT[name] * absolute * scale:.6e}" for name in UNIT_CURRENT}
+            lines += [f"alter i{name} dc = {current}" for name, current in currents.items()]
             lines += [
                 "op",
                 "let leg = i(vbg) - {$dump_plot}.dump",
@@ -145,7 +145,7 @@ def blocks_deck(header, netlist, vdd, temps, bias):
                 f"let temp_now = {temp:g}",
                 f"let scale_now = {scale:g}",
             ]
-            lines += [f"let i_{name} = {UNIT_CURRENT[name] * absolute * scale:.6e}" for name in UNIT_CURRENT]
+            lines += [f"let i_{name} = {current}" for name, current in currents.items()]
             lines += [f"let veb_{name} = {{$source}}.v(e_{name})" for name in UNIT_CURRENT]
             lines += [
                 "let ohms_now = {$source}.ohms",

@@ -33,6 +33,11 @@ SETTLE = "300u"
 PROBES = {"vref": "v(vref)", "vflt": "v(xdut.vflt)", "vbg": "v(xdut.xbody.vbg)"}
 
 
+def off_point(vflt, vbg):
+    """True for a point whose filter node has left vbg or whose vbg has left its window."""
+    return abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]
+
+
 def temperatures(step):
     """Temperatures from -40 to 85 C at step, both ends included. Raises ValueError otherwise."""
     low, high = TEMP_RANGE
@@ -193,7 +198,7 @@ def main():
     else:
         points_extra = []
     for code, temp, vref, vflt, vbg in points + points_extra:
-        if abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]:
+        if off_point(vflt, vbg):
             sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
     records = [(code, temp, vref) for code, temp, vref, _, _ in points]
     curves = trim.curves_from_rows(records)

@@ -180,7 +180,6 @@ class Reference:
     lsb: Quadratic             # m_lsb, one trim unit over one core branch
     buffer: Quadratic          # Vbuf, VREF - vbg with the bypass closed
     legs: tuple = (1.0, 2.0, 4.0, 8.0)   # weight of each trim bit in LSB units
-    q2_units: int = Q2_UNITS
 
     def ptat_current(self, temp_c):
         """I from VEB1(I) - VEB2(I/24) - I R1 = Vos."""
@@ -189,7 +188,7 @@ class Reference:
         vos = self.offset(temp_c)
 
         def loop(current):
-            return (self.q1.veb(current, temp_c) - self.q2.veb(current / self.q2_units, temp_c)
+            return (self.q1.veb(current, temp_c) - self.q2.veb(current / Q2_UNITS, temp_c)
                     - current * r1 - vos)
 
         return bisect(loop, np.full(temp_c.shape, 1e-9), np.full(temp_c.shape, 1e-3))
@@ -203,28 +202,27 @@ class Reference:
     def output_current(self, code, temp_c):
         return (self.mirror(temp_c) + self.weight(code) * self.lsb(temp_c)) * self.ptat_current(temp_c)
 
+    def branch_voltage(self, i3, temp_c):
+        """I3 Ra + VEB3(I3 / 8), the CTAT branch at vbg."""
+        return i3 * self.unit(temp_c, RA_UNITS) + self.q3.veb(i3 / Q3_UNITS, temp_c)
+
     def branch_current(self, vbg, temp_c):
         """I3 through Ra and Q3 at a given vbg: vbg = I3 Ra + VEB3(I3 / 8)."""
         vbg = np.asarray(vbg, dtype=float)
         temp_c = np.broadcast_to(np.asarray(temp_c, dtype=float), vbg.shape)
         ra = self.unit(temp_c, RA_UNITS)
-
-        def branch(current):
-            return vbg - current * ra - self.q3.veb(current / Q3_UNITS, temp_c)
-
-        return bisect(branch, np.full(vbg.shape, 1e-12), vbg / ra)
+        return bisect(lambda i3: vbg - self.branch_voltage(i3, temp_c), np.full(vbg.shape, 1e-12), vbg / ra)
 
     def vbg(self, code, temp_c):
         temp_c = np.asarray(temp_c, dtype=float)
         iout = self.output_current(code, temp_c)
-        ra = self.unit(temp_c, RA_UNITS)
         rb = self.unit(temp_c, RB_UNITS)
 
         def node(i3):
-            return iout - i3 - (i3 * ra + self.q3.veb(i3 / Q3_UNITS, temp_c)) / rb
+            return iout - i3 - self.branch_voltage(i3, temp_c) / rb
 
         i3 = bisect(node, np.full(temp_c.shape, 1e-12), iout)
-        return i3 * ra + self.q3.veb(i3 / Q3_UNITS, temp_c)
+        return self.branch_voltage(i3, temp_c)
 
     def vref(self, code, temp_c):
         return self.vbg(code, temp_c) + self.buffer(temp_c)

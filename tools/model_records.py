@@ -38,13 +38,14 @@ SPAN_LIMIT = 100.0
 # ----------------------------------------------------------------------------
 
 def read_fits(folder):
-    """[(run, Reference, loop_error_v)] from every model.json under folder, run being the name of
-    its run folder (tt, ss_cold, tt_sample_3, ...). The stored offset already holds the loop error."""
+    """[(run, Reference, record)] from every model.json under folder, run being the name of its
+    run folder (tt, ss_cold, tt_sample_3, ...) and record the whole file. The stored offset
+    already holds the loop error."""
     fits = []
     for path in sorted(Path(folder).rglob("model.json")):
         try:
             data = json.loads(path.read_text())
-            fits.append((path.parent.name, model.from_dict(data["model"]), float(data["loop_error_v"])))
+            fits.append((path.parent.name, model.from_dict(data["model"]), data))
         except (ValueError, KeyError, TypeError) as error:
             raise ValueError(f"{path}: not a model bench record ({error})") from None
     if not fits:
@@ -57,13 +58,13 @@ def runs_without_fit(folder):
     return sorted(path.name for path in Path(folder).iterdir() if path.is_dir() and not (path / "model.json").exists())
 
 
-def transistor_centre_drifts(folder):
-    """Box drift of the transistors' centre-code curve in each mismatch sample's run folder."""
-    drifts = []
-    for path in sorted(Path(folder).glob("*_sample_*/model.json")):
-        data = json.loads(path.read_text())
-        drifts.append(trim.Curve(np.array(data["temps"]), np.array(data["transistor_centre"])).drift_ppm())
-    return np.array(drifts)
+def transistor_centre_drifts(samples):
+    """Box drift of the transistors' centre-code curve in each fitted sample."""
+    try:
+        return np.array([trim.Curve(np.array(data["temps"]), np.array(data["transistor_centre"])).drift_ppm()
+                         for _, _, data in samples])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"a sample's record lacks its centre-code curve ({error})") from None
 
 
 def split_samples(fits):
@@ -230,7 +231,7 @@ def main():
     else:
         nominal, samples = split_samples(fits)
         text = mismatch_record(samples, nominal[1], arguments.count, arguments.seed, arguments.label,
-                               runs_without_fit(arguments.folder), transistor_centre_drifts(arguments.folder))
+                               runs_without_fit(arguments.folder), transistor_centre_drifts(samples))
     Path(arguments.output).write_text(text)
 
 
