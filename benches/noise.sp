@@ -24,26 +24,15 @@ ffn    xdut.xbody.vbg xdut.vflt vfn 1
 ifr    xdut.xbody.vbg xdut.vflt dc 0 ac 0
 
 .control
-* Every operating point comes from a 300 us power-up transient (optran) with
-* the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Its step
-* is 100 ns, because with 1 us the transient op of the first noise run
-* stalled at ss_cold and -40 C. Where the transient itself ends on a false
-* state of the filter's res_xhigh_po body, the point is solved again by
-* Newton iteration, and later analyses keep that method.
-optran 0 0 0 100n 300u 0
+* The checked_op bench gives every circuit node a node set from a power-up
+* transient, so the op and every noise run below solve a plain Newton point
+* next to it. The transient fallback is off, so a point that does not
+* converge stops the run instead of handing the last step of a transient to
+* the noise analysis.
+optran 1 1 1 0 300u 0
 op
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 100n 300u 0
-  op
-end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
-  quit 1
-end
-if v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Error: core off its operating point
   quit 1
 end
 
@@ -78,11 +67,13 @@ let filter_resistor_uvrms = sqrt({$total_plot}.noise_uvrms^2 - noise_kit_uvrms^2
 let filter_kohm = {$ac_plot}.rfilt/1e3
 print noise_kit_uvrms filter_resistor_uvrms filter_kohm
 
-* Output noise density, filter resistor included, for the datasheet
+* Output noise density, filter resistor included, for the datasheet. The
+* deck runs in the run folder's benches folder, so the file is written one
+* level up.
 setplot $spectrum_plot
 unset appendwrite
 set wr_singlescale
 set wr_vecnames
-wrdata noise_density.txt onoise_spectrum
+wrdata ../noise_density.txt onoise_spectrum
 .endc
 .end

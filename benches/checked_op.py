@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# checked_op.py: deck run from a Newton operating point
+# ----------------------------------------------------------------------------
+"""Command bench. Settles the deck's circuit by a 300 us power-up transient with the start-up
+circuit acting, writes every circuit node of that state as a node set, and runs the deck with
+those node sets. The deck's own control section then solves a plain Newton operating point,
+with the transient fallback turned off, checks it, and measures. The transient's last step is
+no DC solution, and small-signal figures taken there (the pnp conductances above all) read
+off, so every analysis of the deck starts from the Newton point.
+
+    python3 benches/checked_op.py benches/noise.sp
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from final_value import FIGURE, ROOT, run, stage  # noqa: E402
+
+# The transient settles the macro from power-up. Where its last step lies on a false
+# state of the filter resistor's body, the state is solved again by Newton iteration,
+# and the deck's own check stops a run that is still off.
+SEED_CONTROL = """.control
+optran 0 0 0 100n 300u 0
+op
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+  echo Note: power-up transient off its operating point, solved again by Newton iteration
+  optran 1 1 1 100n 300u 0
+  op
+end
+set filetype=ascii
+write seed.raw
+quit
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def split_control(body):
+    """(circuit, control) of a deck: the text before its .control line, and from it on."""
+    match = re.search(r"^\.control\s*$", body, re.MULTILINE)
+    if not match:
+        raise ValueError("the deck has no .control section")
+    return body[:match.start()], body[match.start():]
+
+
+def with_header(body, header, netlist, extra=""):
+    """The deck with the models, the cells and extra lines after its title line."""
+    title, _, rest = body.partition("\n")
+    if not title.startswith("*") or not rest:
+        raise ValueError("the deck has no title line")
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', extra]) + "\n" + rest
+
+
+def seed_deck(body, header, netlist):
+    circuit, _ = split_control(body)
+    return with_header(circuit + SEED_CONTROL, header, netlist)
+
+
+def checked_deck(body, header, netlist, voltages):
+    return with_header(body, header, netlist, node_sets(voltages))
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+def read_raw(text):
+    """{vector: value} of an ASCII raw file of one operating point. Raises ValueError otherwise."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"not an ASCII raw file: {error}") from None
+    if points != 1:
+        raise ValueError(f"{points} points where an operating point has one")
+    names = [line.split()[1] for line in lines[start:start + count]]
+    fields = [line.split() for line in lines[values_at:values_at + count]]
+    if len(fields) != count or len(names) != count:
+        raise ValueError("the raw file is cut short")
+    values = {}
+    for name, field in zip(names, fields):
+        value = float(field[-1])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+        values[name] = value
+    return values
+
+
+def node_sets(voltages):
+    """.nodeset lines for every circuit node. Device-internal nodes and currents have none."""
+    lines = [f".nodeset {name}={value:.9g}" for name, value in sorted(voltages.items())
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise ValueError("no node voltage to set")
+    return "\n".join(lines)
+
+
+def printed(text):
+    """(name, value) of every 'name = number' line, in order. A bench that loops may print a
+    name once at each step, and every value is handed on to be judged."""
+    found = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    if not found:
+        raise ValueError("the deck printed no figure")
+    return found
+
+
+def main(argv):
+    if len(argv) != 1:
+        sys.exit("usage: checked_op.py DECK")
+    body = (ROOT / argv[0]).read_text()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    stage(folder)
+    run(folder, "seed.sp", seed_deck(body, header, netlist))
+    voltages = read_raw((folder / "benches" / "seed.raw").read_text())
+    output = run(folder, Path(argv[0]).name, checked_deck(body, header, netlist, voltages))
+    for name, value in printed(output):
+        print(f"{name} = {value:.9g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
