@@ -53,6 +53,22 @@ C {devices/lab_pin.sym} 1040 30 0 1 {name=l22 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l23 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l24 sig_type=std_logic lab=en}
 T {output device off} 960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=M38 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 -30 0 1 {name=l137 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1380 30 0 1 {name=l138 sig_type=std_logic lab=folda}
+C {devices/lab_pin.sym} 1380 0 0 1 {name=l139 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1340 0 0 0 {name=l140 sig_type=std_logic lab=en}
+T {folding node to VDDA} 1300 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 280 0 0 {name=M39 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1380 250 0 1 {name=l141 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1380 310 0 1 {name=l142 sig_type=std_logic lab=foldb}
+C {devices/lab_pin.sym} 1380 280 0 1 {name=l143 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1340 280 0 0 {name=l144 sig_type=std_logic lab=en}
+T {folding node to VDDA} 1300 330 0 0 0.2 0.2 {}
+T {The cascodes M7 and M8 have their wells on the folding nodes. In power-down
+the gate node sits at VDDA, so without M38 and M39 the drain junction of M8
+would charge its floating well, and foldb would rest at a level that depends
+on how long the macro was off.} 1300 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 280 0 0 {name=M36 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 250 0 1 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 700 310 0 1 {name=l26 sig_type=std_logic lab=vssa}
