@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=ls1 lab=vbg}
 C {devices/lab_pin.sym} 980 0 0 0 {name=ls2 lab=byp_inv}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=ls3 lab=vflt}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=ls4 lab=vbg}
-T {under 3 k at 1.0 V, ss -40 C; well on vbg} 1060 -10 0 0 0.2 0.2 {}
+T {well on vbg; 1.8 to 3.9 k over the codes at ss, -40 C, 1.62 V} 1060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 150 0 0 {name=MS2 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 120 0 1 {name=ls5 lab=vbg}
 C {devices/lab_pin.sym} 980 150 0 0 {name=ls6 lab=byp}
@@ -111,7 +111,8 @@ C {devices/lab_pin.sym} 1020 450 0 1 {name=ls16 lab=vssa}
 T {dummy, half of MS2} 1060 440 0 0 0.2 0.2 {}
 T {The dummies turn on after the main devices turn off, so they absorb the channel charge
 left on vflt when the bypass opens. The PMOS wells sit on vbg to remove body effect,
-which leaves every junction on vflt at zero bias.} 960 520 0 0 0.2 0.2 {}
+so their junctions on vflt are at zero bias. The n+ drains of MS2, MS4 and MP1 on vflt
+are reverse biased by about 1 V, and their leakage is what the leakage bench reads.} 960 520 0 0 0.2 0.2 {}
 
 T {=== power-down pull-down ===} 960 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=MP1 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
