@@ -3,8 +3,8 @@
 # sequencer.py: sequencer bench and reset test in Icarus
 # ----------------------------------------------------------------------------
 """Command bench. Compiles rtl/sequencer.sv with each testbench under tb/, runs it in vvp, and
-prints the figures failures and unknown_outputs. Exits non-zero when a compile or run fails or
-a figure is missing.
+prints the figures failures and unknown_outputs, each summed over the runs that print it. Exits
+non-zero when a compile or run fails or a figure is missing.
 
     python3 benches/sequencer.py
 """
@@ -18,9 +18,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sequencer.sv"
-BENCHES = [
-    ("sequencer_tb", "failures"),
-    ("sequencer_reset_tb", "unknown_outputs"),
+FIGURES = ["failures", "unknown_outputs"]
+
+# The testbench runs once on the RTL's own counts, and once with each pair of
+# second-output counts that moves READY09 away from READY.
+RUNS = [
+    ("sequencer_tb", "spec_counts", [], ["failures"]),
+    ("sequencer_tb", "settle09_30", ["SPEC_COUNTS=0", "N4=60", "N5=30"], ["failures"]),
+    ("sequencer_tb", "bypass09_90", ["SPEC_COUNTS=0", "N4=90", "N5=10"], ["failures"]),
+    ("sequencer_reset_tb", "reset", [], ["unknown_outputs", "failures"]),
 ]
 
 
@@ -49,6 +55,19 @@ def figure_from(text, name):
     return int(values[0])
 
 
+def totals(counts):
+    """Each figure of FIGURES summed over [(name, count)]. Raises BenchError when one is missing."""
+    summed = {}
+    for name, count in counts:
+        if name not in FIGURES:
+            raise BenchError(f"unknown figure '{name}'")
+        summed[name] = summed.get(name, 0) + count
+    missing = [name for name in FIGURES if name not in summed]
+    if missing:
+        raise BenchError(f"no run gives {', '.join(missing)}")
+    return [(name, summed[name]) for name in FIGURES]
+
+
 # ----------------------------------------------------------------------------
 # Compile and run
 # ----------------------------------------------------------------------------
@@ -62,19 +81,23 @@ def run(command, log_path):
     return result.stdout
 
 
-def run_bench(top, name, work):
-    binary = work / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-o", str(binary), "-s", top, str(RTL), str(ROOT / "tb" / f"{top}.sv")],
-        work / f"{top}_compile.log")
-    output = run(["vvp", "-n", str(binary)], work / f"{top}.log")
-    return figure_from(output, name)
+def run_bench(top, label, parameters, names, work):
+    binary = work / f"{label}.vvp"
+    overrides = [f"-P{top}.{parameter}" for parameter in parameters]
+    run(["iverilog", "-g2012", *overrides, "-o", str(binary), "-s", top, str(RTL), str(ROOT / "tb" / f"{top}.sv")],
+        work / f"{label}_compile.log")
+    output = run(["vvp", "-n", str(binary)], work / f"{label}.log")
+    return [(name, figure_from(output, name)) for name in names]
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="sequencer-"))
     work.mkdir(parents=True, exist_ok=True)
     try:
-        figures = [(name, run_bench(top, name, work)) for top, name in BENCHES]
+        counts = []
+        for top, label, parameters, names in RUNS:
+            counts += run_bench(top, label, parameters, names, work)
+        figures = totals(counts)
     except BenchError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -4,46 +4,80 @@
 
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+// With SPEC_COUNTS the sequencer runs on its own defaults, which d_cosim and
+// the flow use, and which must be the counts below. Other N4 and N5, given
+// with iverilog -P, reach the sequencer as parameters and exercise the cases
+// that the defaults hide, such as READY09 rising after READY.
+module sequencer_tb #(
+    parameter int N4          = 60,
+    parameter int N5          = 20,
+    parameter bit SPEC_COUNTS = 1
+);
 
     localparam int  N1     = 80;
     localparam int  N2     = 20;
     localparam int  LAST   = N1 + N2;
+    localparam int  LAST09 = N4 + N5;
     localparam real PERIOD = 100.0;
     localparam int  SEED   = 20260117;
 
     // Cycle relation
 
-    // EN and core_ok reach the counter through two-flop synchronisers, so the
-    // logic acts at each clock edge on inputs that have been high since before
-    // the edge SYNC_EDGES earlier. The bypass opens at clock edge SYNC_EDGES +
-    // N1 after EN and core_ok are both high, and READY rises N2 edges later.
-    // A new TRIM code first takes one restart edge to be latched, and one more
-    // when it arrives with READY high, because the latch waits for READY to
-    // clear.
+    // EN, EN09 and core_ok reach the counters through two-flop synchronisers,
+    // so the logic acts at each clock edge on inputs that have been high since
+    // before the edge SYNC_EDGES earlier. The bypass opens at clock edge
+    // SYNC_EDGES + N1 after EN and core_ok are both high, and READY rises N2
+    // edges later. The second bypass opens N4 edges after the second count
+    // starts, but never before the bypass, and READY09 rises N5 edges after
+    // it and never before READY. A new TRIM code first takes one restart edge
+    // to be latched, and one more when it arrives with READY high, because
+    // the latch waits for READY to clear.
     localparam int SYNC_EDGES = 2;
 
     logic       clk = 1'b0;
     logic       clock_run = 1'b1;
     logic       en;
+    logic       en09;
     logic       core_ok;
     logic [3:0] trim_in;
     logic       bypass;
+    logic       bypass09;
     logic       ready;
+    logic       ready09;
     logic [3:0] trim;
 
-    sequencer #(
-        .BYPASS_CYCLES (N1),
-        .SETTLE_CYCLES (N2)
-    ) dut (
-        .clk     (clk),
-        .en      (en),
-        .core_ok (core_ok),
-        .trim_in (trim_in),
-        .bypass  (bypass),
-        .ready   (ready),
-        .trim    (trim)
-    );
+    if (SPEC_COUNTS) begin : spec_counts
+        sequencer dut (
+            .clk      (clk),
+            .en       (en),
+            .en09     (en09),
+            .core_ok  (core_ok),
+            .trim_in  (trim_in),
+            .bypass   (bypass),
+            .bypass09 (bypass09),
+            .ready    (ready),
+            .ready09  (ready09),
+            .trim     (trim)
+        );
+    end else begin : given_counts
+        sequencer #(
+            .BYPASS_CYCLES   (N1),
+            .SETTLE_CYCLES   (N2),
+            .BYPASS09_CYCLES (N4),
+            .SETTLE09_CYCLES (N5)
+        ) dut (
+            .clk      (clk),
+            .en       (en),
+            .en09     (en09),
+            .core_ok  (core_ok),
+            .trim_in  (trim_in),
+            .bypass   (bypass),
+            .bypass09 (bypass09),
+            .ready    (ready),
+            .ready09  (ready09),
+            .trim     (trim)
+        );
+    end
 
     // Rising edges fall at 50 ns plus whole periods. A stopped clock finishes
     // its high half, and restarts only at a rising edge of that grid.
@@ -78,6 +112,22 @@ module sequencer_tb;
     logic        model_open;
     logic        model_ready;
 
+    // The second output counts its edges to N4, then the edges since its
+    // bypass opened up to N5.
+    int unsigned en09_edges;
+    int unsigned model09_count;
+    int unsigned model09_settle;
+    logic        model09_open;
+    logic        model09_ready;
+    logic        restart;
+
+    task automatic model09_reset;
+        model09_count  = 0;
+        model09_settle = 0;
+        model09_open   = 1'b0;
+        model09_ready  = 1'b0;
+    endtask
+
     task automatic model_reset;
         ok_edges    = 0;
         code_first  = 4'b1111;
@@ -86,6 +136,8 @@ module sequencer_tb;
         model_count = 0;
         model_open  = 1'b0;
         model_ready = 1'b0;
+        en09_edges  = 0;
+        model09_reset();
     endtask
 
     initial model_reset;
@@ -96,9 +148,15 @@ module sequencer_tb;
     always @(negedge core_ok)
         ok_edges = 0;
 
+    always @(negedge en09) begin
+        en09_edges = 0;
+        model09_reset();
+    end
+
     always @(posedge clk) begin
         if (en === 1'b1) begin
-            if (ok_edges < SYNC_EDGES || code_second != model_code) begin
+            restart = ok_edges < SYNC_EDGES || code_second != model_code;
+            if (restart) begin
                 if (!model_ready)
                     model_code = code_second;
                 model_count = 0;
@@ -110,10 +168,24 @@ module sequencer_tb;
                 model_open  = (model_count >= N1);
                 model_ready = (model_count == LAST);
             end
+
+            if (restart || en09_edges < SYNC_EDGES) begin
+                model09_reset();
+            end else begin
+                if (model09_open && model09_settle < N5)
+                    model09_settle++;
+                if (model09_count < N4)
+                    model09_count++;
+                model09_open  = model_open && model09_count >= N4;
+                model09_ready = model09_open && model09_settle >= N5;
+            end
+
             code_second = code_first;
             code_first  = trim_in;
             if (core_ok && ok_edges < SYNC_EDGES)
                 ok_edges++;
+            if (en09 && en09_edges < SYNC_EDGES)
+                en09_edges++;
         end
     end
 
@@ -124,6 +196,14 @@ module sequencer_tb;
     function automatic logic expected_ready();
         return en && core_ok && model_ready && ok_edges >= SYNC_EDGES
                && trim_in == model_code;
+    endfunction
+
+    function automatic logic expected_bypass09();
+        return expected_bypass() || !en09 || !model09_open;
+    endfunction
+
+    function automatic logic expected_ready09();
+        return expected_ready() && en09 && model09_ready;
     endfunction
 
     function automatic logic [3:0] expected_trim();
@@ -145,8 +225,9 @@ module sequencer_tb;
         if (!pass) begin
             failures++;
             if (failures <= shown)
-                $display("FAIL %0.3f ns [%s] %s (bypass %b ready %b trim %b, en %b core_ok %b trim_in %b)",
-                         $realtime, scenario, what, bypass, ready, trim, en, core_ok, trim_in);
+                $display("FAIL %0.3f ns [%s] %s (bypass %b %b ready %b %b trim %b, en %b %b core_ok %b trim_in %b)",
+                         $realtime, scenario, what, bypass, bypass09, ready, ready09, trim,
+                         en, en09, core_ok, trim_in);
         end
     endtask
 
@@ -156,10 +237,18 @@ module sequencer_tb;
         check(bypass === expected_bypass(), {"bypass against the model ", when});
         check(ready === expected_ready(), {"ready against the model ", when});
         check(trim === expected_trim(), {"trim against the model ", when});
+        check(bypass09 === expected_bypass09(), {"bypass09 against the model ", when});
+        check(ready09 === expected_ready09(), {"ready09 against the model ", when});
+        check(bypass09 === 1'b1 || bypass === 1'b0, {"bypass09 closed while bypass is closed ", when});
+        check(ready09 === 1'b0 || ready === 1'b1, {"ready09 low while ready is low ", when});
         if (en === 1'b0) begin
             check(bypass === 1'b1, {"bypass closed with EN low ", when});
             check(ready === 1'b0, {"ready low with EN low ", when});
             check(trim === 4'b1111, {"trim at its power-down code with EN low ", when});
+        end
+        if (en === 1'b0 || en09 === 1'b0) begin
+            check(bypass09 === 1'b1, {"bypass09 closed with EN or EN09 low ", when});
+            check(ready09 === 1'b0, {"ready09 low with EN or EN09 low ", when});
         end
     endtask
 
@@ -171,33 +260,62 @@ module sequencer_tb;
     always @(negedge clk)
         check_outputs("in mid-cycle");
 
-    always @(en, core_ok, trim_in) begin
+    always @(en, en09, core_ok, trim_in) begin
         #0.001;
         check_outputs("after an input change");
     end
 
-    // READY must fall in the time step of the input change that restarts the
-    // sequence, so the fall time is compared with the change time.
-    realtime ready_rise = -1.0;
-    realtime ready_fall = -1.0;
+    // The READY flags must fall in the time step of the input change that
+    // drops them, so the fall time is compared with the change time.
+    realtime ready_rise   = -1.0;
+    realtime ready_fall   = -1.0;
+    realtime ready09_rise = -1.0;
+    realtime ready09_fall = -1.0;
 
-    always @(posedge ready) ready_rise = $realtime;
-    always @(negedge ready) ready_fall = $realtime;
+    always @(posedge ready)   ready_rise   = $realtime;
+    always @(negedge ready)   ready_fall   = $realtime;
+    always @(posedge ready09) ready09_rise = $realtime;
+    always @(negedge ready09) ready09_fall = $realtime;
 
-    task automatic check_ready_drop(input string cause);
+    function automatic logic was_high(input realtime rise, input realtime fall, input realtime now_time);
+        return rise >= 0.0 && rise < now_time && (fall < rise || fall == now_time);
+    endfunction
+
+    task automatic check_ready_drop(input string cause, input logic main);
         realtime now_time = $realtime;
-        logic    was_high;
-        was_high = ready_rise >= 0.0 && ready_rise < now_time
-                   && (ready_fall < ready_rise || ready_fall == now_time);
+        logic    main_high;
+        logic    second_high;
+        main_high   = was_high(ready_rise, ready_fall, now_time);
+        second_high = was_high(ready09_rise, ready09_fall, now_time);
         #0.001;
-        if (checking && was_high)
+        if (checking && main && main_high)
             check(ready === 1'b0 && ready_fall == now_time,
                   {"ready falls in the same time step as ", cause});
+        if (checking && second_high)
+            check(ready09 === 1'b0 && ready09_fall == now_time,
+                  {"ready09 falls in the same time step as ", cause});
     endtask
 
-    always @(negedge en) check_ready_drop("EN low");
-    always @(negedge core_ok) check_ready_drop("core_ok low");
-    always @(trim_in) check_ready_drop("a new TRIM code");
+    always @(negedge en) check_ready_drop("EN low", 1'b1);
+    always @(negedge core_ok) check_ready_drop("core_ok low", 1'b1);
+    always @(trim_in) check_ready_drop("a new TRIM code", 1'b1);
+    always @(negedge en09) check_ready_drop("EN09 low", 1'b0);
+
+    // The second bypass must stay closed for SYNC_EDGES + N4 clock edges after
+    // the last input event that can start the second count.
+    int unsigned start09_edges = 0;
+
+    always @(posedge en, posedge en09, posedge core_ok, trim_in)
+        start09_edges = 0;
+
+    always @(posedge clk)
+        start09_edges++;
+
+    always @(negedge bypass09)
+        if (checking)
+            check(start09_edges >= SYNC_EDGES + N4,
+                  $sformatf("bypass09 closed for %0d edges after the second count can start, opened after %0d",
+                            SYNC_EDGES + N4, start09_edges));
 
     // ------------------------------------------------------------------------
     // Stimulus helpers
@@ -233,12 +351,21 @@ module sequencer_tb;
         repeat (edges) @(posedge clk);
     endtask
 
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
     // From the event that starts a count, each clock edge is checked against
-    // the cycle relation without the model.
+    // the cycle relation without the model. With EN09 high the second output
+    // runs beside the main one.
     task automatic expect_sequence(input int extra);
-        int open_edge  = SYNC_EDGES + N1 + extra;
-        int ready_edge = open_edge + N2;
-        for (int edge_count = 1; edge_count <= ready_edge; edge_count++) begin
+        int   open_edge    = SYNC_EDGES + N1 + extra;
+        int   ready_edge   = open_edge + N2;
+        int   open09_edge  = SYNC_EDGES + larger(N1, N4) + extra;
+        int   ready09_edge = larger(open09_edge + N5, ready_edge);
+        logic second       = (en09 === 1'b1);
+        int   last_edge    = second ? ready09_edge : ready_edge;
+        for (int edge_count = 1; edge_count <= last_edge; edge_count++) begin
             @(posedge clk);
             #0.001;
             if (edge_count > SYNC_EDGES)
@@ -248,6 +375,29 @@ module sequencer_tb;
                   $sformatf("ready low until edge %0d, at edge %0d", ready_edge, edge_count));
             if (edge_count > SYNC_EDGES + extra)
                 check(trim === trim_in, "trim at the latched code");
+            if (second && edge_count > SYNC_EDGES)
+                check(bypass09 === (edge_count < open09_edge),
+                      $sformatf("bypass09 closed until edge %0d, at edge %0d", open09_edge, edge_count));
+            else if (!second)
+                check(bypass09 === 1'b1, "bypass09 closed with EN09 low");
+            check(ready09 === (second && edge_count >= ready09_edge),
+                  $sformatf("ready09 low until edge %0d, at edge %0d", ready09_edge, edge_count));
+        end
+    endtask
+
+    // From the EN09 rise that starts the second count with READY high. The
+    // bypass and READY do not move.
+    task automatic expect_second();
+        int open_edge  = SYNC_EDGES + N4;
+        int ready_edge = open_edge + N5;
+        for (int edge_count = 1; edge_count <= ready_edge; edge_count++) begin
+            @(posedge clk);
+            #0.001;
+            check(bypass09 === (edge_count < open_edge),
+                  $sformatf("bypass09 closed until edge %0d, at edge %0d", open_edge, edge_count));
+            check(ready09 === (edge_count >= ready_edge),
+                  $sformatf("ready09 low until edge %0d, at edge %0d", ready_edge, edge_count));
+            check(bypass === 1'b0 && ready === 1'b1, "bypass open and ready high through the second count");
         end
     endtask
 
@@ -269,22 +419,42 @@ module sequencer_tb;
         supply_ok = 1'b1;
     endtask
 
+    task automatic second_dip(input real low_time);
+        en09 = 1'b0;
+        hold(low_time);
+        en09 = 1'b1;
+    endtask
+
     function automatic int new_code_edges(input logic [3:0] code);
         return code != 4'b1111;
+    endfunction
+
+    // Short dips, some between two edges and some across one or two
+    function automatic real short_dip(input int index);
+        case (index)
+            0:       return 5.0;
+            1:       return 30.0;
+            2:       return 60.0;
+            3:       return 110.0;
+            4:       return 150.0;
+            5:       return 210.0;
+            6:       return 260.0;
+            default: return 330.0;
+        endcase
     endfunction
 
     // ------------------------------------------------------------------------
     // Scenarios
     // ------------------------------------------------------------------------
 
-    real low_time;
-
     initial begin
         void'($value$plusargs("shown=%d", shown));
         en      = 1'bx;
+        en09    = 1'bx;
         trim_in = 4'b1000;
         #1;
-        en = 1'b0;
+        en   = 1'b0;
+        en09 = 1'b0;
         #1;
         checking = 1'b1;
 
@@ -292,14 +462,17 @@ module sequencer_tb;
         scenario = "power-down";
         after_edge(2);
         trim_in = 4'b0011;
+        en09    = 1'b1;
         after_edge(2);
         core_up = 1'b1;
+        en09    = 1'b0;
         after_edge(2);
         core_up = 1'b0;
         trim_in = 4'b1000;
+        en09    = 1'b1;
         after_edge(2);
 
-        // Enable
+        // Enable, EN09 already high
         scenario = "enable";
         enable(2350.0);
         expect_sequence(0);
@@ -326,21 +499,10 @@ module sequencer_tb;
         supply_dip(450.0);
         expect_sequence(0);
 
-        // Short dips, some between two edges and some across one or two
         for (int index = 0; index < 8; index++) begin
-            case (index)
-                0: low_time = 5.0;
-                1: low_time = 30.0;
-                2: low_time = 60.0;
-                3: low_time = 110.0;
-                4: low_time = 150.0;
-                5: low_time = 210.0;
-                6: low_time = 260.0;
-                default: low_time = 330.0;
-            endcase
-            scenario = $sformatf("short dip of %0.0f ns with READY high", low_time);
+            scenario = $sformatf("short dip of %0.0f ns with READY high", short_dip(index));
             after_edge(2);
-            supply_dip(low_time);
+            supply_dip(short_dip(index));
             expect_sequence(0);
         end
 
@@ -391,6 +553,7 @@ module sequencer_tb;
         clock_run = 1'b0;
         hold(3000.0);
         check(bypass === 1'b1 && ready === 1'b0, "bypass closed and ready low with the clock stopped");
+        check(bypass09 === 1'b1 && ready09 === 1'b0, "bypass09 closed and ready09 low with the clock stopped");
         clock_run = 1'b1;
         after_edge(N1 + N2);
 
@@ -416,7 +579,96 @@ module sequencer_tb;
         end
         after_edge(LAST + 5);
 
-        // EN pulsed low with READY high
+        // --------------------------------------------------------------------
+        // Second output
+        // --------------------------------------------------------------------
+
+        scenario = "EN09 low and high with READY high";
+        en09 = 1'b0;
+        after_edge(5);
+        en09 = 1'b1;
+        expect_second();
+
+        // A dip between two clock edges is never sampled by the clock, but
+        // its pull-down has collapsed VREF09, so READY09 must wait for a
+        // whole second count.
+        for (int index = 0; index < 4; index++) begin
+            scenario = $sformatf("EN09 dip of 50 ns between clock edges, case %0d", index);
+            @(posedge clk);
+            #(2.0 + 15.0 * index);
+            second_dip(50.0);
+            expect_second();
+        end
+
+        for (int index = 0; index < 8; index++) begin
+            scenario = $sformatf("short EN09 dip of %0.0f ns with READY09 high", short_dip(index));
+            after_edge(2);
+            second_dip(short_dip(index));
+            expect_second();
+        end
+
+        // EN09 low at every cycle of the second count, READY high
+        for (int edge_count = -SYNC_EDGES; edge_count <= LAST09 + 3; edge_count++) begin
+            scenario = $sformatf("EN09 low at second count %0d", edge_count);
+            wait_edges(SYNC_EDGES + edge_count);
+            #(phase());
+            second_dip(40.0 + (edge_count & 7) * 45.0);
+        end
+        after_edge(LAST09 + 5);
+
+        // EN09 rising at every cycle of the main count
+        for (int edge_count = -SYNC_EDGES; edge_count <= LAST + 3; edge_count++) begin
+            scenario = $sformatf("EN09 high from count %0d", edge_count);
+            en09 = 1'b0;
+            after_edge(1);
+            supply_dip(150.0 + (edge_count & 3) * 100.0);
+            wait_edges(SYNC_EDGES + edge_count);
+            #(phase());
+            en09 = 1'b1;
+            after_edge(LAST09 + SYNC_EDGES + 3 + (edge_count < N1 ? N1 - edge_count : 0));
+        end
+
+        // EN09 low at every cycle of the main count
+        for (int edge_count = -SYNC_EDGES; edge_count <= LAST + 3; edge_count++) begin
+            scenario = $sformatf("EN09 low at count %0d", edge_count);
+            supply_dip(150.0 + (edge_count & 3) * 100.0);
+            wait_edges(SYNC_EDGES + edge_count);
+            #(phase());
+            second_dip(40.0 + (edge_count & 7) * 45.0);
+            after_edge(edge_count & 3);
+        end
+        after_edge(LAST + LAST09 + 5);
+
+        // A TRIM code that arrives a few edges before READY09 would rise drops
+        // READY at once, while the old code still runs the count.
+        for (int offset = 1; offset <= 4; offset++) begin
+            scenario = $sformatf("new TRIM code %0d edges before READY09 rises", offset);
+            en09 = 1'b0;
+            after_edge(2);
+            en09 = 1'b1;
+            wait_edges(SYNC_EDGES + LAST09 - offset);
+            #(phase());
+            trim_in = trim_in ^ 4'(offset);
+            expect_sequence(2);
+        end
+
+        scenario = "new TRIM code with READY09 high";
+        after_edge(3);
+        trim_in = 4'b1000;
+        expect_sequence(2);
+
+        // EN rising with EN09 low, then EN09 after READY
+        scenario = "EN09 after EN";
+        disable_macro();
+        en09 = 1'b0;
+        after_edge(3);
+        enable(800.0);
+        expect_sequence(0);
+        after_edge(4);
+        en09 = 1'b1;
+        expect_second();
+
+        // EN pulsed low with both READY flags high
         scenario = "EN pulsed low with READY high";
         after_edge(1);
         en = 1'b0;
@@ -433,7 +685,7 @@ module sequencer_tb;
         $finish;
     end
 
-    // The longest run is about 3 ms of simulated time.
+    // The longest run is about 8 ms of simulated time.
     initial begin
         #20_000_000;
         $display("ERROR: sequencer_tb did not finish within 20 ms of simulated time");

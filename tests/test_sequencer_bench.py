@@ -42,3 +42,25 @@ def test_run_that_stopped_early():
 def test_garbled_count(text, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.figure_from(text, "failures")
+
+
+def test_counts_summed_over_runs():
+    counts = [("failures", 3), ("failures", 0), ("unknown_outputs", 2), ("failures", 5)]
+    assert bench.totals(counts) == [("failures", 8), ("unknown_outputs", 2)]
+    assert bench.totals(list(reversed(counts))) == [("failures", 8), ("unknown_outputs", 2)]
+
+
+def test_run_without_a_figure():
+    with pytest.raises(bench.BenchError, match="no run gives unknown_outputs"):
+        bench.totals([("failures", 0), ("failures", 0)])
+
+
+def test_unknown_figure():
+    with pytest.raises(bench.BenchError, match="unknown figure 'failure'"):
+        bench.totals([("failures", 0), ("unknown_outputs", 0), ("failure", 1)])
+
+
+def test_every_run_reads_a_known_figure():
+    names = {name for _, _, _, run_names in bench.RUNS for name in run_names}
+    assert names == set(bench.FIGURES)
+    assert len({label for _, label, _, _ in bench.RUNS}) == len(bench.RUNS)
