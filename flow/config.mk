@@ -20,11 +20,13 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
 
-# The met4 and met5 straps of the platform grid sit 27 um apart. A 50 um
-# core holds two of each and puts the cells at about 50 % utilisation.
-export DIE_AREA       = 0 0 70 70
-export CORE_AREA      = 10 10 60 60
-export PLACE_DENSITY  = 0.50
+# The met4 and met5 straps of the platform grid sit 27 um apart. A 60 um
+# core holds two of each and puts the cells at about 50 % utilisation. The
+# pins' keep-out raises the least density that global placement accepts to
+# 0.54, so the target sits above it.
+export DIE_AREA       = 0 0 80 80
+export CORE_AREA      = 10 10 70 70
+export PLACE_DENSITY  = 0.60
 
 # Repair
 
