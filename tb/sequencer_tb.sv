@@ -685,7 +685,7 @@ module sequencer_tb #(
         $finish;
     end
 
-    // The longest run is about 8 ms of simulated time.
+    // The longest run is about 5 ms of simulated time.
     initial begin
         #20_000_000;
         $display("ERROR: sequencer_tb did not finish within 20 ms of simulated time");
