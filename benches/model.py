@@ -11,8 +11,8 @@ the transistors'.
    and the ptat_trim cell at the loop's bias from run 1, at the same temperatures.
    The loop offset's level and slope are then fitted to the loop's output at the centre code.
 3. The core loop at the model's code.
-4. The noise bench's deck at the corner's own temperature, whose device densities give each
-   block's fitted noise contribution.
+4. The noise bench's deck at the corner's own temperature, from the same Newton operating point
+   as the noise bench's, whose device densities give each block's fitted noise contribution.
 """
 
 import importlib.util
@@ -32,6 +32,9 @@ from sitreftrim import model, noise, trim  # noqa: E402
 _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
 sweep = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(sweep)
+
+sys.path.insert(0, str(ROOT / "benches"))
+import checked_op  # noqa: E402
 
 STEP = 12.5
 SEARCH_STEP = 1.0
@@ -177,11 +180,11 @@ def read_blocks(text, temps):
     return dict(zip(names, np.array(rows).T))
 
 
-def noise_deck(header, netlist):
-    """The noise bench's deck, with the cells and models of this run, stopped after its first
-    .noise run once the spectra are written."""
+def noise_body():
+    """The noise bench's deck with its includes made absolute, stopped after its first .noise
+    run once the spectra are written. checked_op adds the models, the cells and its node sets."""
     lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
-    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    out = [lines[0]]
     anchor = 0
     for line in lines[1:]:
         if line.startswith(".include "):
@@ -250,7 +253,11 @@ def main():
 
     # Noise at the corner's temperature, centre code, filter active
     (folder / "model_noise.raw").unlink(missing_ok=True)
-    stdout, _ = run(folder, "noise", noise_deck(header, netlist))
+    (folder / "seed.raw").unlink(missing_ok=True)
+    body = noise_body()
+    run(folder, "noise_seed", checked_op.seed_deck(body, header, netlist))
+    voltages = checked_op.read_raw((folder / "seed.raw").read_text())
+    stdout, _ = run(folder, "noise", checked_op.checked_deck(body, header, netlist, voltages))
     names, values = noise.read_raw((folder / "model_noise.raw").read_text())
     freq, power = noise.block_densities(names, values)
     noise_model = noise.fit_noise(freq, power, float(os.environ["SIGNOFF_TEMP"]))

@@ -136,10 +136,12 @@ def test_budget_adds_in_power():
 # ----------------------------------------------------------------------------
 
 def test_noise_deck_stops_after_the_first_run():
-    deck = bench.noise_deck("/header.spice", "/cells.spice").splitlines()
+    body = bench.noise_body()
+    deck = bench.checked_op.checked_deck(body, "/header.spice", "/cells.spice", {"v(vref)": 1.0}).splitlines()
     stop = deck.index("print noise_uvrms")
     assert deck[stop + 1:stop + 5] == ["setplot noise1", "set filetype=ascii", "write model_noise.raw", "quit"]
     assert deck[1:3] == ['.include "/header.spice"', '.include "/cells.spice"']
+    assert ".nodeset v(vref)=1" in deck
     assert all(line.split()[1].startswith('"/') for line in deck if line.startswith(".include"))
 
 
