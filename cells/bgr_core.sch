@@ -14,6 +14,7 @@ C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=vbpc}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=va}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=vb}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=vbg}
+C {devices/opin.sym} -300 280 0 0 {name=p8 lab=vbg09}
 T {PTAT mirror, 0.25 uA per unit} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAM[95:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
@@ -160,7 +161,7 @@ C {sky130_fd_pr/pnp_05v5.sym} 0 1560 0 0 {name=Q3_1 model=pnp_05v5_W3p40L3p40 m=
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l100 lab=e3}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l101 lab=vssa}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l102 lab=vssa}
-T {8 units, sets VEB3 for zero drift} 60 1550 0 0 0.2 0.2 {}
+T {6 units with Ra of 12, code 1000 near 1.0 V and zero drift} 60 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 360 1560 0 0 {name=Q3_2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1530 0 1 {name=l103 lab=e3}
 C {devices/lab_pin.sym} 340 1560 0 0 {name=l104 lab=vssa}
@@ -181,14 +182,6 @@ C {sky130_fd_pr/pnp_05v5.sym} 1800 1560 0 0 {name=Q3_6 model=pnp_05v5_W3p40L3p40
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l115 lab=e3}
 C {devices/lab_pin.sym} 1780 1560 0 0 {name=l116 lab=vssa}
 C {devices/lab_pin.sym} 1820 1590 0 1 {name=l117 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 0 1820 0 0 {name=Q3_7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1790 0 1 {name=l118 lab=e3}
-C {devices/lab_pin.sym} -20 1820 0 0 {name=l119 lab=vssa}
-C {devices/lab_pin.sym} 20 1850 0 1 {name=l120 lab=vssa}
-C {sky130_fd_pr/pnp_05v5.sym} 360 1820 0 0 {name=Q3_8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1790 0 1 {name=l121 lab=e3}
-C {devices/lab_pin.sym} 340 1820 0 0 {name=l122 lab=vssa}
-C {devices/lab_pin.sym} 380 1850 0 1 {name=l123 lab=vssa}
 T {R1, from vb to Q2} 0 2000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R1_1 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 T {unit segment, 2.1 kOhm; R1 = 5/3 unit for 24 uA} 40 2150 0 0 0.2 0.2 {}
@@ -268,31 +261,14 @@ C {devices/lab_pin.sym} 1440 2630 0 1 {name=l167 lab=ra_11}
 C {devices/lab_pin.sym} 1420 2600 0 0 {name=l168 lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 1800 2600 0 0 {name=RA_12 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 2570 0 1 {name=l169 lab=ra_11}
-C {devices/lab_pin.sym} 1800 2630 0 1 {name=l170 lab=ra_12}
+C {devices/lab_pin.sym} 1800 2630 0 1 {name=l170 lab=e3}
 C {devices/lab_pin.sym} 1780 2600 0 0 {name=l171 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 0 2860 0 0 {name=RA_P1 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2830 0 1 {name=l172 lab=ra_12}
-C {devices/lab_pin.sym} 0 2890 0 1 {name=l173 lab=e3}
-C {devices/lab_pin.sym} -20 2860 0 0 {name=l174 lab=vssa}
-T {4 in parallel, quarter unit} 40 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 2860 0 0 {name=RA_P2 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 2830 0 1 {name=l175 lab=ra_12}
-C {devices/lab_pin.sym} 360 2890 0 1 {name=l176 lab=e3}
-C {devices/lab_pin.sym} 340 2860 0 0 {name=l177 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 720 2860 0 0 {name=RA_P3 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 2830 0 1 {name=l178 lab=ra_12}
-C {devices/lab_pin.sym} 720 2890 0 1 {name=l179 lab=e3}
-C {devices/lab_pin.sym} 700 2860 0 0 {name=l180 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 1080 2860 0 0 {name=RA_P4 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 2830 0 1 {name=l181 lab=ra_12}
-C {devices/lab_pin.sym} 1080 2890 0 1 {name=l182 lab=e3}
-C {devices/lab_pin.sym} 1060 2860 0 0 {name=l183 lab=vssa}
 T {Rb, from vbg to vssa} 0 3040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 3120 0 0 {name=RB_1 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 3090 0 1 {name=l184 lab=vbg}
 C {devices/lab_pin.sym} 0 3150 0 1 {name=l185 lab=rb_1}
 C {devices/lab_pin.sym} -20 3120 0 0 {name=l186 lab=vssa}
-T {61 in series, sets 1.0 V} 40 3110 0 0 0.2 0.2 {}
+T {60 in series, sets 1.0 V; vbg09 is 54 units from vssa, 0.9 vbg} 40 3110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 3120 0 0 {name=RB_2 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 3090 0 1 {name=l187 lab=rb_1}
 C {devices/lab_pin.sym} 360 3150 0 1 {name=l188 lab=rb_2}
@@ -311,10 +287,10 @@ C {devices/lab_pin.sym} 1440 3150 0 1 {name=l197 lab=rb_5}
 C {devices/lab_pin.sym} 1420 3120 0 0 {name=l198 lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 1800 3120 0 0 {name=RB_6 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 3090 0 1 {name=l199 lab=rb_5}
-C {devices/lab_pin.sym} 1800 3150 0 1 {name=l200 lab=rb_6}
+C {devices/lab_pin.sym} 1800 3150 0 1 {name=l200 lab=vbg09}
 C {devices/lab_pin.sym} 1780 3120 0 0 {name=l201 lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 0 3380 0 0 {name=RB_7 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 3350 0 1 {name=l202 lab=rb_6}
+C {devices/lab_pin.sym} 0 3350 0 1 {name=l202 lab=vbg09}
 C {devices/lab_pin.sym} 0 3410 0 1 {name=l203 lab=rb_7}
 C {devices/lab_pin.sym} -20 3380 0 0 {name=l204 lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 360 3380 0 0 {name=RB_8 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
@@ -527,9 +503,5 @@ C {devices/lab_pin.sym} 1440 5490 0 1 {name=l359 lab=rb_59}
 C {devices/lab_pin.sym} 1420 5460 0 0 {name=l360 lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 1800 5460 0 0 {name=RB_60 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 5430 0 1 {name=l361 lab=rb_59}
-C {devices/lab_pin.sym} 1800 5490 0 1 {name=l362 lab=rb_60}
+C {devices/lab_pin.sym} 1800 5490 0 1 {name=l362 lab=vssa}
 C {devices/lab_pin.sym} 1780 5460 0 0 {name=l363 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 0 5720 0 0 {name=RB_61 W=1 L=5.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 5690 0 1 {name=l364 lab=rb_60}
-C {devices/lab_pin.sym} 0 5750 0 1 {name=l365 lab=vssa}
-C {devices/lab_pin.sym} -20 5720 0 0 {name=l366 lab=vssa}

@@ -10,13 +10,14 @@ set leg_out_units    72
 set mirror_columns   22
 set cascode_columns  88
 set pnp_array         5
-set q3_units          8
+set q3_units          6
 set r1_units          1
 set r1_parallel       3
 set r1_groups         2
 set ra_units         12
-set ra_parallel       4
-set rb_units         61
+set ra_parallel       0
+set rb_units         60
+set rb_tap            6
 set res_dummies       2
 
 set leg_units  [list a $leg_a_units b $leg_b_units o $leg_out_units]
@@ -34,8 +35,8 @@ set res_pitch     2.0
 set pnp_pitch     6.7
 set track_pitch   0.56
 
-set spine_nets {vdda vssa vbp vbpc a_x b_x o_x va vb vbg e2 e3}
-set port_nets  {vdda vssa vbp vbpc va vb vbg}
+set spine_nets {vdda vssa vbp vbpc a_x b_x o_x va vb vbg e2 e3 vbg09}
+set port_nets  {vdda vssa vbp vbpc va vb vbg vbg09}
 
 # --------------------------------- Helpers ----------------------------------
 
@@ -250,7 +251,7 @@ set y [mos_block bgr_core_pcascode $cascode_l $cascode_columns \
 # Rb. Each chain runs left to right and turns at alternate ends, so links of
 # one chain on one side never overlap and share a lane. A parallel group takes
 # its input on the side where the part before it ends.
-set lane {r1 0 ra 1 rb 2 vbg 3 ra_end 4 e3 5 vb 6 e2 7 vssa 8}
+set lane {r1 0 ra 1 rb 2 vbg 3 ra_end 4 e3 5 vb 6 e2 7 vssa 8 vbg09 9}
 for {set group 0} {$group < $r1_groups} {incr group} {
     dict set lane r1_p$group [dict size $lane]
 }
@@ -269,11 +270,14 @@ proc res_pin {position side net group} {
     dict lappend pins [list $net $yl] $x
 }
 
-proc chain {positions first last group} {
+# A tap names the node after that many units of the chain.
+proc chain {positions first last group {taps {}}} {
     set n [llength $positions]
     for {set k 0} {$k < $n} {incr k} {
         set in  [expr {$k == 0 ? $first : "${group}_$k"}]
         set out [expr {$k == $n - 1 ? $last : "${group}_[expr {$k + 1}]"}]
+        if {[dict exists $taps $k]} {set in [dict get $taps $k]}
+        if {[dict exists $taps [expr {$k + 1}]]} {set out [dict get $taps [expr {$k + 1}]]}
         res_pin [lindex $positions $k] [expr {($k + 1) % 2}] $in $group
         res_pin [lindex $positions $k] [expr {$k % 2}] $out $group
     }
@@ -328,7 +332,8 @@ for {set group 0} {$group < $r1_groups} {incr group} {
 set ra_side [expr {($ra_units - 1) % 2}]
 chain $at(ra) vbg [expr {$ra_parallel ? "ra_end" : "e3"}] ra
 parallel $at(rp) $ra_side ra_end e3 rp
-chain $at(rb) vbg vssa rb
+# vbg09 sits rb_tap units below vbg, at nine tenths of Rb from vssa.
+chain $at(rb) vbg vssa rb [dict create $rb_tap vbg09]
 foreach p $at(dummy) {
     res_pin $p 0 vssa dummy
     res_pin $p 1 vssa dummy
