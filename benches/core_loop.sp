@@ -9,7 +9,8 @@ vdda   vdda   0      {vdd}
 * ----------------------------------------------------------------------------
 * Macro with the probe between bgr_amp and the mirror gates
 * ----------------------------------------------------------------------------
-xbody  vdda 0 vccd en byp t0 t1 t2 t3 core_ok va vb vbp ibias_amp vflt ibuf en_a  sitreftrim_body
+xbody  vdda 0 vccd en en09 byp byp09 t0 t1 t2 t3 core_ok va vb vbp ibias_amp vflt ibuf en_a
++      vflt09 ibuf09 en09_a                                                      sitreftrim_body
 xamp   vdda 0 vb va vamp ibias_amp en_a                                          bgr_amp
 * Series voltage probe and shunt current probe (Tian's two-run method): the
 * amplifier output is a high-impedance node driving some 30 pF of mirror
@@ -17,6 +18,7 @@ xamp   vdda 0 vb va vamp ibias_amp en_a                                         
 vprobe vbp    vamp   dc 0 ac 1
 iprobe 0      vbp    dc 0 ac 0
 xbuf   vdda 0 vflt vref vref ibuf en_a                                           vref_buffer
+xbuf09 vdda 0 vflt09 vref09 vref09 ibuf09 en09_a                               vref_buffer
 
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
@@ -27,12 +29,12 @@ xbuf   vdda 0 vflt vref vref ibuf en_a                                          
 * is solved again by Newton iteration, and later analyses keep that method.
 optran 0 0 0 1u 300u 0
 op
-if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
+if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or abs(v(vflt09) - v(xbody.vbg09)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
   echo Note: power-up transient off its operating point, solved again by Newton iteration
   optran 1 1 1 1u 300u 0
   op
 end
-if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
+if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or abs(v(vflt09) - v(xbody.vbg09)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1
 end

@@ -3,7 +3,7 @@
 .include ../cells/sitreftrim_analog.spice
 .include include/pins.inc
 
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 * ----------------------------------------------------------------------------
 * Sources

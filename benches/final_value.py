@@ -46,7 +46,7 @@ def final_deck(header, netlist, vdd, vccd, codes):
         ".include ../cells/sitreftrim_analog.spice",
         ".include include/pins.inc",
         "",
-        "xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog",
+        "xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog",
         "vdda   vdda   0      dc {vdd} pwl(0 {vdd} 1 {vdd})",
         "vccd   vccd   0      {vccd}",
         "ven    en_s   0      {vccd}",

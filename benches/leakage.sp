@@ -14,7 +14,7 @@ vt0    t0_s   0      0
 vt1    t1_s   0      0
 vt2    t2_s   0      0
 vt3    t3_s   0      {vccd}
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 .control
 * Both points come from a 300 us power-up transient (optran), which leaves
@@ -25,13 +25,13 @@ optran 0 0 0 1u 300u 0
 
 * Bypass closed, as the trim bench solves its points
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Note: power-up transient off its operating point, solved again by Newton iteration
   optran 1 1 1 1u 300u 0
   op
   optran 0 0 0 1u 300u 0
 end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: closed-bypass point off its operating point
   quit 1
 end
@@ -41,13 +41,13 @@ set closed_plot = $curplot
 * Bypass open, as in use
 alter vbyp dc = 0
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Note: power-up transient off its operating point, solved again by Newton iteration
   optran 1 1 1 1u 300u 0
   op
   optran 0 0 0 1u 300u 0
 end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: open-bypass point off its operating point
   quit 1
 end

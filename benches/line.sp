@@ -8,7 +8,7 @@
 * Supply and macro
 * ----------------------------------------------------------------------------
 vdda   vdda   0      dc 1.62
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en09 byp byp09 t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 .control
 * Each operating point comes from a 300 us power-up transient (optran) with

@@ -4,7 +4,7 @@
 .include include/cells.inc
 .include include/pins.inc
 
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -38,6 +38,7 @@ xinj2  inj_2  inj_g  0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.
 
 .control
 save v(xdut.xbody.vbg) v(xdut.vbp) v(xdut.xbody.vbpc) v(xdut.vflt) i(vinj1) i(vinj2)
+save v(xdut.xbody.vbg09) v(xdut.vflt09)
 * The run starts from every node at 0 V (uic). With VDDA at 0 the operating
 * point is ill-posed, and the filter resistor's voltage-coefficient model
 * lets Newton land on a state hundreds of volts off that never recovers.
@@ -49,8 +50,12 @@ meas tran vbp_off min v(xdut.vbp) from=175u to=180u
 meas tran vbpc_off min v(xdut.xbody.vbpc) from=175u to=180u
 meas tran vbg_toggle avg v(xdut.xbody.vbg) from=255u to=260u
 meas tran vflt_end avg v(xdut.vflt) from=255u to=260u
+let vbg09_end = -1
+let vflt09_end = -1
+meas tran vbg09_end avg v(xdut.xbody.vbg09) from=255u to=260u
+meas tran vflt09_end avg v(xdut.vflt09) from=255u to=260u
 meas tran injector_toggle avg iinj from=255u to=260u
-if abs(vflt_end - vbg_toggle) gt 2e-3
+if abs(vflt_end - vbg_toggle) gt 2e-3 or abs(vflt09_end - vbg09_end) gt 2e-3 or vbg09_end lt 0.8
   echo Error: filter node off its operating point
   quit 1
 end

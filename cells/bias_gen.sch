@@ -14,6 +14,8 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=vbpc}
 C {devices/opin.sym} -300 160 0 0 {name=p5 lab=ibias_amp}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=ibuf}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=en}
+C {devices/opin.sym} -300 280 0 0 {name=p8 lab=ibuf09}
+C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=en09}
 T {Bias copies} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MAM[4:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
@@ -96,3 +98,41 @@ C {devices/capa.sym} 0 780 0 0 {name=C_vbpc m=1 value=100f footprint=1206 device
 C {devices/lab_pin.sym} 0 750 0 1 {name=l53 lab=vbpc}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l54 lab=vssa}
 T {wire load estimate} 40 770 0 0 0.2 0.2 {}
+T {Second buffer leg} 0 960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MGM[9:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l60 lab=vdda}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l61 lab=vbp}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l62 lab=g_x}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l63 lab=vdda}
+T {10 units, 2.5 uA to the second buffer, as MFM} 60 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1040 0 0 {name=MGC[9:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 1010 0 1 {name=l64 lab=g_x}
+C {devices/lab_pin.sym} 340 1040 0 0 {name=l65 lab=vbpc}
+C {devices/lab_pin.sym} 380 1070 0 1 {name=l66 lab=steer09}
+C {devices/lab_pin.sym} 380 1040 0 1 {name=l67 lab=vdda}
+T {cascode, 10 units} 420 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=MGS L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 1010 0 1 {name=l68 lab=steer09}
+C {devices/lab_pin.sym} 700 1040 0 0 {name=l69 lab=en09}
+C {devices/lab_pin.sym} 740 1070 0 1 {name=l70 lab=ibuf09}
+C {devices/lab_pin.sym} 740 1040 0 1 {name=l71 lab=vssa}
+T {to ibuf09; an NMOS, because ibuf09 sits near 0.7 V} 780 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1040 0 0 {name=MGD L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 1010 0 1 {name=l72 lab=steer09}
+C {devices/lab_pin.sym} 1060 1040 0 0 {name=l73 lab=en09b}
+C {devices/lab_pin.sym} 1100 1070 0 1 {name=l74 lab=vssa}
+C {devices/lab_pin.sym} 1100 1040 0 1 {name=l75 lab=vssa}
+T {dump while en09 is low, as the trim legs} 1140 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1040 0 0 {name=MJP L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 1010 0 1 {name=l76 lab=vdda}
+C {devices/lab_pin.sym} 1420 1040 0 0 {name=l77 lab=en09}
+C {devices/lab_pin.sym} 1460 1070 0 1 {name=l78 lab=en09b}
+C {devices/lab_pin.sym} 1460 1040 0 1 {name=l79 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MJN L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1010 0 1 {name=l80 lab=en09b}
+C {devices/lab_pin.sym} 1780 1040 0 0 {name=l81 lab=en09}
+C {devices/lab_pin.sym} 1820 1070 0 1 {name=l82 lab=vssa}
+C {devices/lab_pin.sym} 1820 1040 0 1 {name=l83 lab=vssa}
+T {local inverter, L=0.5 for leakage} 1500 1100 0 0 0.2 0.2 {}
+T {The leg conducts whenever EN is high, into ibuf09 or into the dump, so switching
+the second buffer on or off moves no gate charge on vbp.} 0 1160 0 0 0.25 0.25 {}

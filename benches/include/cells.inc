@@ -12,3 +12,4 @@
 .include ../../build/subckt/rc_filter.spice
 .include ../../build/subckt/vref_buffer.spice
 .include ../../build/subckt/level_rx.spice
+.include ../../build/subckt/enable_and.spice
