@@ -1,4 +1,4 @@
-* sitreftrim output noise, 10 Hz to 100 kHz, centre code, filter active
+* sitreftrim output noise of both outputs, 10 Hz to 100 kHz, centre code, filters active
 
 .include ../cells/sitreftrim_analog.spice
 .include include/pins.inc
@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * .noise needs an AC value on its input source.
 vdda   vdda   0      dc {vdd} ac 1
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en09 byp byp09 t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 * ----------------------------------------------------------------------------
 * Filter resistor thermal noise
@@ -22,6 +22,12 @@ rfn    fn     0      1e15
 vfn    fn     0      0
 ffn    xdut.xbody.vbg xdut.vflt vfn 1
 ifr    xdut.xbody.vbg xdut.vflt dc 0 ac 0
+
+* The same for the second filter, from the tap vbg09 to vflt09
+rfn09  fn09   0      1e15
+vfn09  fn09   0      0
+ffn09  xdut.xbody.vbg09 xdut.vflt09 vfn09 1
+ifr09  xdut.xbody.vbg09 xdut.vflt09 dc 0 ac 0
 
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
@@ -84,5 +90,32 @@ unset appendwrite
 set wr_singlescale
 set wr_vecnames
 wrdata noise_density.txt onoise_spectrum
+
+* ----------------------------------------------------------------------------
+* Second output
+* ----------------------------------------------------------------------------
+* The point is solved again, the same way as the first output's, so that the
+* second filter node can be checked.
+op
+if abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg09) lt 0.8 or v(xdut.xbody.vbg09) gt 1.0
+  echo Error: second filter node off its operating point
+  quit 1
+end
+
+* Resistance of the second filter at 10 Hz, and its thermal noise added
+alter vdda acmag = 0
+alter ifr09 acmag = 1
+ac lin 1 10 10
+let rfilt09 = mag(v(xdut.vflt09) - v(xdut.xbody.vbg09))
+set ac09_plot = $curplot
+alter ifr09 acmag = 0
+alter vdda acmag = 1
+let rval09 = {$ac09_plot}.rfilt09
+alter rfn09 = $&rval09
+
+noise v(vref09) vdda dec 20 10 100k 1
+let noise09_uvrms = onoise_total*1e6
+let filter09_kohm = {$ac09_plot}.rfilt09/1e3
+print noise09_uvrms filter09_kohm
 .endc
 .end

@@ -1,4 +1,4 @@
-* sitreftrim supply rejection at 10 kHz, centre code, filter active
+* sitreftrim supply rejection of both outputs at 10 kHz, centre code, filters active
 
 .include ../cells/sitreftrim_analog.spice
 .include include/pins.inc
@@ -8,7 +8,7 @@
 * Supply and macro
 * ----------------------------------------------------------------------------
 vdda   vdda   0      dc {vdd} ac 1
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en09 byp byp09 t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 .control
 * Every operating point comes from a 300 us power-up transient (optran) with
@@ -19,12 +19,12 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 * is solved again by Newton iteration, and later analyses keep that method.
 optran 0 0 0 1u 300u 0
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Note: power-up transient off its operating point, solved again by Newton iteration
   optran 1 1 1 1u 300u 0
   op
 end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1
 end
@@ -33,9 +33,20 @@ if v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   quit 1
 end
 ac dec 20 10 10meg
+* rejection measure begin
+* A failed measure keeps its old value, so each starts from a sentinel.
+let gain_10k = 1e3
+let gain09_10k = 1e3
 meas ac gain_10k find vdb(vref) at=10k
+meas ac gain09_10k find vdb(vref09) at=10k
+if gain_10k ge 1e3 or gain09_10k ge 1e3
+  echo Error: no gain at 10 kHz
+  quit 1
+end
 let psr_10k_db = -gain_10k
-print psr_10k_db
+let psr09_10k_db = -gain09_10k
+* rejection measure end
+print psr_10k_db psr09_10k_db
 
 * Supply rejection over frequency for the datasheet
 let psr_db = -vdb(vref)

@@ -68,3 +68,48 @@ def test_missing_probe_fails(tmp_path):
     result, values = run_loop(tmp_path, circuit)
     assert result.returncode != 0
     assert "phase_margin_deg" not in values
+
+
+# ----------------------------------------------------------------------------
+# Second buffer loop
+# ----------------------------------------------------------------------------
+# The buffer bench reads the second loop with its own probes, vprobe09 and
+# iprobe09 at vinn09, which are given the names of the test circuit.
+
+def run_loop09(tmp_path, circuit):
+    block = measure_block("buffer_loop.sp", "loop09")
+    block = block.replace("vprobe09", "vprobe").replace("iprobe09", "iprobe").replace("v(vinn09)", "v(vbp)")
+    return run_deck(tmp_path, "loop09.sp",
+                    circuit + "\n.control\n" + block
+                    + "print dc_gain09_db unity09_hz phase_margin09_deg\n.endc\n.end\n")
+
+
+def test_known_loop09(tmp_path):
+    result, values = run_loop09(tmp_path, (CASES / "loop_two_pole.sp").read_text())
+    assert result.returncode == 0, result.stdout + result.stderr
+    gain, unity, margin = known_figures()
+    assert values["dc_gain09_db"] == pytest.approx(gain, abs=0.05)
+    assert values["unity09_hz"] == pytest.approx(unity, rel=0.01)
+    assert values["phase_margin09_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop09_tracks_second_pole(tmp_path):
+    circuit = (CASES / "loop_two_pole.sp").read_text().replace("159.154943n", "79.5774715n")
+    _, slow = run_loop09(tmp_path, (CASES / "loop_two_pole.sp").read_text())
+    _, fast = run_loop09(tmp_path, circuit)
+    assert fast["unity09_hz"] > 1.3 * slow["unity09_hz"]
+    assert fast["phase_margin09_deg"] < slow["phase_margin09_deg"] - 2
+
+
+def test_inverted_loop09_fails(tmp_path):
+    circuit = (CASES / "loop_two_pole.sp").read_text().replace("-1000", "1000")
+    result, values = run_loop09(tmp_path, circuit)
+    assert result.returncode != 0
+    assert "phase_margin09_deg" not in values
+
+
+def test_missing_probe09_fails(tmp_path):
+    circuit = (CASES / "loop_two_pole.sp").read_text().replace("iprobe", "* iprobe")
+    result, values = run_loop09(tmp_path, circuit)
+    assert result.returncode != 0
+    assert "phase_margin09_deg" not in values
