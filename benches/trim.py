@@ -3,7 +3,8 @@
 # trim.py: output over temperature at every trim code
 # ----------------------------------------------------------------------------
 """Command bench. Runs all 16 codes from -40 to 85 C in one ngspice run, so every code
-sees the same mismatch sample, and prints the trim search's figures. The same run solves
+sees the same mismatch sample, and prints the trim search's figures. VREF09 is read at every
+point too, and its drift is printed at the code that the search picks for VREF. The same run solves
 the centre code at the production trim's test temperatures that the grid lacks, and the
 bench prints the code and drift of the production trim beside those of the search.
 
@@ -25,17 +26,26 @@ TEMP_RANGE = (-40.0, 85.0)
 CI_STEP = 12.5
 VFLT_ERROR = 2e-3
 VBG_WINDOW = (0.8, 1.2)
+TAP_RATIO = (0.85, 0.95)
 BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
-             f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}")
+             f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}"
+             f" or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt {VFLT_ERROR}")
 SETTLE = "300u"
 
-# Nodes written at every point, vflt and vbg among them for the check
-PROBES = {"vref": "v(vref)", "vflt": "v(xdut.vflt)", "vbg": "v(xdut.xbody.vbg)"}
+# Nodes written at every point, both filter nodes and their sources among them for the check
+PROBES = {"vref": "v(vref)", "vflt": "v(xdut.vflt)", "vbg": "v(xdut.xbody.vbg)",
+          "vref09": "v(vref09)", "vflt09": "v(xdut.vflt09)", "vbg09": "v(xdut.xbody.vbg09)"}
 
 
 def off_point(vflt, vbg):
     """True for a point whose filter node has left vbg or whose vbg has left its window."""
     return abs(vflt - vbg) > VFLT_ERROR or not VBG_WINDOW[0] < vbg < VBG_WINDOW[1]
+
+
+def off_tap(vflt09, vbg09, vbg):
+    """True for a point whose second filter node has left the tap, or whose tap is not near nine
+    tenths of vbg."""
+    return abs(vflt09 - vbg09) > VFLT_ERROR or not TAP_RATIO[0] < vbg09 / vbg < TAP_RATIO[1]
 
 
 def temperatures(step):
@@ -56,14 +66,16 @@ def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES, tester=T
         "",
         f'.include "{ROOT}/benches/include/pins.inc"',
         "",
-        "xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog",
+        "xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog",
         "vdda   vdda   0      {vdd}",
         f"vccd   vccd   0      {vccd}",
         f"ven    en_s   0      {vccd}",
         "",
-        "* Bypass closed, so vflt is tied to vbg through the switch and no point",
-        "* can settle on a false state of the res_xhigh_po body. The open-bypass",
-        "* leakage error is read apart, by the leakage bench.",
+        "* Both bypasses closed, so each filter node is tied to its source through",
+        "* the switch and no point can settle on a false state of the res_xhigh_po",
+        "* body. The open-bypass leakage error is read apart, by the leakage bench.",
+        "* EN09 and byp09 follow EN and byp on the instance line, so VREF09 is read",
+        "* through the second buffer at every point.",
         f"vbyp   byp_s  0      {vccd}",
     ]
     lines += [f"vt{bit}    t{bit}_s   0      0" for bit in range(4)]
@@ -77,8 +89,15 @@ def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES, tester=T
         "* power-up transient whose last point is taken.",
         ".nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65",
         "+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5",
+        "+        v(xdut.xbody.vbg09)=0.9 v(xdut.vflt09)=0.9 v(vref09)=0.9",
         "",
         ".option klu",
+        "",
+        "* Most points fail plain Newton iteration and go to dynamic gmin stepping.",
+        "* With the default factor of 10 about a third of them fail that too and",
+        "* fall back to true gmin stepping, which takes most of the run. A factor",
+        "* of 3 reaches the same points, to 1 nV, without the fallback.",
+        ".option gminfactor=3",
         "",
         ".control",
         "set appendwrite",
@@ -143,7 +162,7 @@ def sweep(code, vccd, temps, name, probes=PROBES):
 
 def read_points(text, temps, codes=trim.CODES, probes=PROBES):
     """(code, temp, value, ...) rows from wrdata lines, each led by its plot's scale, with one
-    value for each of probes in its order (vref, vflt, vbg by default).
+    value for each of probes in its order (vref, vflt, vbg, vref09, vflt09, vbg09 by default).
 
     Every one of codes must appear at every temperature of temps exactly once."""
     columns = 3 + len(probes)
@@ -197,17 +216,23 @@ def main():
         points_extra = read_points((folder / "tester.dat").read_text(), extra, (trim.CENTRE,))
     else:
         points_extra = []
-    for code, temp, vref, vflt, vbg in points + points_extra:
+    for code, temp, vref, vflt, vbg, _, vflt09, vbg09 in points + points_extra:
         if off_point(vflt, vbg):
             sys.exit(f"filter node off its operating point at code {code}, {temp:g} C: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
-    records = [(code, temp, vref) for code, temp, vref, _, _ in points]
+        if off_tap(vflt09, vbg09, vbg):
+            sys.exit(f"second filter node off its operating point at code {code}, {temp:g} C: "
+                     f"vflt09 {vflt09:.4g} V, vbg09 {vbg09:.4g} V, vbg {vbg:.4g} V")
+    records = [(code, temp, vref) for code, temp, vref, *_ in points]
     curves = trim.curves_from_rows(records)
     result = trim.figures(curves)
-    with open(folder / "curves.csv", "w") as handle:
-        handle.write("code,temp_c,vref_v\n" + "".join(f"{c},{t:g},{v:.9g}\n" for c, t, v in records))
+    records09 = [(code, temp, vref09) for code, temp, _, _, _, vref09, _, _ in points]
+    result.update(trim.second_output_figures(curves, trim.curves_from_rows(records09)))
+    for name, rows in (("curves.csv", records), ("curves09.csv", records09)):
+        with open(folder / name, "w") as handle:
+            handle.write("code,temp_c,vref_v\n" + "".join(f"{c},{t:g},{v:.9g}\n" for c, t, v in rows))
 
     # production trim from the centre code at the test temperatures
-    readings = {temp: vref for code, temp, vref, _, _ in points + points_extra
+    readings = {temp: vref for code, temp, vref, *_ in points + points_extra
                 if code == trim.CENTRE and temp in trim.TEST_TEMPS}
     result.update(trim.tester_figures(curves, readings))
     for name, value in result.items():

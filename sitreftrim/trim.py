@@ -128,6 +128,18 @@ def figures(curves, room=27.0):
     }
 
 
+def second_output_figures(curves, curves09, room=27.0):
+    """Figures of VREF09 at the code that the search picks for VREF, since one code serves both
+    outputs. curves09 must hold the same codes as curves."""
+    if sorted(curves09) != sorted(curves):
+        raise ValueError(f"the second output has codes {sorted(curves09)}, not those of the first")
+    code = search(curves)
+    return {
+        "drift09_ppm": curves09[code].drift_ppm(),
+        "vref09_trimmed_v": curves09[code].at(room),
+    }
+
+
 # ----------------------------------------------------------------------------
 # Production trim
 # ----------------------------------------------------------------------------

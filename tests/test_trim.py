@@ -151,3 +151,24 @@ def test_not_a_number():
 def test_empty():
     with pytest.raises(ValueError):
         trim.curves_from_rows([])
+
+
+# ----------------------------------------------------------------------------
+# Second output
+# ----------------------------------------------------------------------------
+
+def test_second_output_follows_the_first_code():
+    # VREF cancels at code 5 and VREF09 at code 9, 16 ppm/C a code apart, so VREF09 is read
+    # 64 ppm/C off its own best. Swapped, the figure would follow VREF09's own code.
+    first = trim.curves_from_rows(family(best=5, curvature=0.0))
+    second = trim.curves_from_rows([(c, t, 0.9 * v) for c, t, v in family(best=9, curvature=0.0)])
+    assert trim.second_output_figures(first, second)["drift09_ppm"] == pytest.approx(64.0, rel=1e-6)
+    assert trim.second_output_figures(second, first)["drift09_ppm"] == pytest.approx(64.0, rel=1e-6)
+    assert trim.second_output_figures(first, first)["drift09_ppm"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_second_output_missing_code():
+    first = trim.curves_from_rows(family())
+    second = trim.curves_from_rows([row for row in family() if row[0] != 3])
+    with pytest.raises(ValueError):
+        trim.second_output_figures(first, second)

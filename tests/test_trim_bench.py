@@ -18,8 +18,18 @@ spec.loader.exec_module(bench)
 FINE = bench.temperatures(5)
 
 
+def second_output(line):
+    """A case line with vref09, vflt09 and vbg09 added: the tap at nine tenths of vbg, and VREF09
+    with 10 ppm/C a code about code 6 rather than 8."""
+    words = line.split()
+    code, temp, vbg = float(words[1]), float(words[2]), float(words[5])
+    vref09 = 0.9 * (1 + 1e-6 * (code - 6) * 10 * (temp - 22.5))
+    return f"{line.rstrip()}  {vref09:.8e}  {0.9 * vbg:.8e}  {0.9 * vbg:.8e} "
+
+
 def case_text():
-    return (CASES / "trim_points.dat").read_text()
+    lines = (CASES / "trim_points.dat").read_text().splitlines()
+    return "\n".join(second_output(line) for line in lines if line.strip()) + "\n"
 
 
 def read(text):
@@ -33,14 +43,16 @@ def read(text):
 def test_reads_every_point():
     rows = read(case_text())
     assert len(rows) == 16 * 26
-    code, temp, vref, vflt, vbg = rows[0]
+    code, temp, vref, vflt, vbg, vref09, vflt09, vbg09 = rows[0]
     assert (code, temp) == (0, -40.0)
     assert vref == pytest.approx(1.0 + 1e-6 * (0 - 8) * 10 * (-40 - 22.5), abs=1e-9)
+    assert vref09 == pytest.approx(0.9 * (1.0 + 1e-6 * (0 - 6) * 10 * (-40 - 22.5)), abs=1e-9)
+    assert vbg09 == pytest.approx(0.9 * vbg, abs=1e-8)
 
 
 def test_points_give_known_slopes():
     # The case has 10 ppm/C a code about code 8, so the span is -80 to +70.
-    records = [(code, temp, vref) for code, temp, vref, _, _ in read(case_text())]
+    records = [(code, temp, vref) for code, temp, vref, *_ in read(case_text())]
     result = bench.trim.figures(bench.trim.curves_from_rows(records))
     assert result["code"] == 8
     assert result["span_low_ppm"] == pytest.approx(-80.0, rel=1e-4)
@@ -92,7 +104,7 @@ def test_repeated_point():
         read("\n".join(lines[:-1] + [lines[0]]))
 
 
-@pytest.mark.parametrize("column", range(6))
+@pytest.mark.parametrize("column", range(9))
 def test_garbled_number(column):
     lines = case_text().splitlines()
     words = lines[5].split()
@@ -104,7 +116,7 @@ def test_garbled_number(column):
 
 def test_short_line():
     lines = case_text().splitlines()
-    lines[7] = " ".join(lines[7].split()[:5])
+    lines[7] = " ".join(lines[7].split()[:8])
     with pytest.raises(ValueError):
         read("\n".join(lines))
 
@@ -133,7 +145,9 @@ def test_missing_file(tmp_path):
 # ----------------------------------------------------------------------------
 
 def centre_line(code, temp, volts=1.0):
-    return f" {volts:.8e}  {code:.8e}  {temp:.8e}  {volts:.8e}  {volts:.8e}  {volts:.8e} "
+    tap = 0.9 * volts
+    return (f" {volts:.8e}  {code:.8e}  {temp:.8e}  {volts:.8e}  {volts:.8e}  {volts:.8e}"
+            f"  {tap:.8e}  {tap:.8e}  {tap:.8e} ")
 
 
 def test_ci_grid_adds_room_at_the_centre_code():
@@ -157,7 +171,7 @@ def test_fine_grid_holds_both_test_temperatures():
 
 def test_reads_tester_points():
     rows = bench.read_points(centre_line(8, 25.0, 0.9991), [25.0], (8,))
-    assert rows == [(8, 25.0, 0.9991, 0.9991, 0.9991)]
+    assert rows == [(8, 25.0, 0.9991, 0.9991, 0.9991, 0.9 * 0.9991, 0.9 * 0.9991, 0.9 * 0.9991)]
 
 
 def test_tester_point_at_another_code():
@@ -168,3 +182,34 @@ def test_tester_point_at_another_code():
 def test_tester_point_missing():
     with pytest.raises(ValueError, match="0 points"):
         bench.read_points("", [25.0], (8,))
+
+
+# ----------------------------------------------------------------------------
+# Second output
+# ----------------------------------------------------------------------------
+
+def curves_of(rows, column):
+    return bench.trim.curves_from_rows([(row[0], row[1], row[column]) for row in rows])
+
+
+def test_second_output_drift_at_the_first_output_code():
+    # The search picks code 8 for VREF, where VREF09 runs at 20 ppm/C. Its own best code, 6,
+    # would read zero.
+    rows = read(case_text())
+    result = bench.trim.second_output_figures(curves_of(rows, 2), curves_of(rows, 5))
+    assert result["drift09_ppm"] == pytest.approx(20.0, rel=1e-4)
+    assert result["vref09_trimmed_v"] == pytest.approx(0.9 * (1 + 20e-6 * (27 - 22.5)), abs=1e-9)
+
+
+def test_tap_check():
+    assert not bench.off_tap(0.9, 0.9, 1.0)
+    assert not bench.off_tap(0.9, 0.9005, 1.0)
+    assert bench.off_tap(0.9, 0.903, 1.0)
+    assert bench.off_tap(1.0, 1.0, 1.0)
+    assert bench.off_tap(0.8, 0.8, 1.0)
+
+
+def test_deck_checks_both_filters():
+    text = bench.deck("header.spice", "netlist.spice", 1.8, FINE)
+    assert "abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 0.002" in text
+    assert "xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog" in text
