@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 340 260 0 0 {name=l22 lab=pb}
 C {devices/lab_pin.sym} 380 290 0 1 {name=l23 lab=f2}
 C {devices/lab_pin.sym} 380 260 0 1 {name=l24 lab=vdda}
 T {matched to M3} 420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 260 0 0 {name=M5 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 260 0 0 {name=M5 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l25 lab=f1}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l26 lab=pc}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l27 lab=o1}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l28 lab=vdda}
-T {LVT cascode, 1.25 uA, keeps M3 out of triode at cold} 780 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 260 0 0 {name=M6 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {LVT cascode, 1.25 uA, keeps M3 out of triode at cold; L=4 so f1 and f2 move alike with VDDA} 780 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 260 0 0 {name=M6 L=4 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l29 lab=f2}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l30 lab=pc}
 C {devices/lab_pin.sym} 1100 290 0 1 {name=l31 lab=out}
@@ -75,17 +75,29 @@ C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=vssa}
 C {devices/lab_pin.sym} 1800 290 0 1 {name=l39 lab=vssa}
 T {matched to R7} 1840 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M9 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=o1}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=d9}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 lab=o1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l43 lab=o1x}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l44 lab=vssa}
 T {mirror diode, 1.25 uA, long L for flicker} 60 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M10 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 380 490 0 1 {name=l45 lab=out}
+C {devices/lab_pin.sym} 380 490 0 1 {name=l45 lab=d10}
 C {devices/lab_pin.sym} 340 520 0 0 {name=l46 lab=o1}
 C {devices/lab_pin.sym} 380 550 0 1 {name=l47 lab=outx}
 C {devices/lab_pin.sym} 380 520 0 1 {name=l48 lab=vssa}
 T {matched to M9} 420 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 520 0 0 {name=M11 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 490 0 1 {name=l1011 lab=o1}
+C {devices/lab_pin.sym} 700 520 0 0 {name=l1012 lab=o1}
+C {devices/lab_pin.sym} 740 550 0 1 {name=l1013 lab=d9}
+C {devices/lab_pin.sym} 740 520 0 1 {name=l1014 lab=vssa}
+T {LVT cascode on the diode's gate, about 0.12 V across M9 at ss and -40 C} 780 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 520 0 0 {name=M12 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 490 0 1 {name=l1015 lab=out}
+C {devices/lab_pin.sym} 1060 520 0 0 {name=l1016 lab=o1}
+C {devices/lab_pin.sym} 1100 550 0 1 {name=l1017 lab=d10}
+C {devices/lab_pin.sym} 1100 520 0 1 {name=l1018 lab=vssa}
+T {matched to M11; holds M10's drain while vbp follows VDDA} 1140 510 0 0 0.2 0.2 {}
 T {Gate biases of the folding stage} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MPB[1:0] L=12 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l49 lab=vdda}
