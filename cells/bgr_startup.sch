@@ -183,12 +183,12 @@ C {devices/lab_pin.sym} 20 1530 0 1 {name=l107 lab=vo}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l108 lab=vtf}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l109 lab=ct}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l110 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=MCP1 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1560 0 0 {name=MCP1 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 1530 0 1 {name=l111 lab=vdda}
 C {devices/lab_pin.sym} 340 1560 0 0 {name=l112 lab=cx}
 C {devices/lab_pin.sym} 380 1590 0 1 {name=l113 lab=cx}
 C {devices/lab_pin.sym} 380 1560 0 1 {name=l114 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1560 0 0 {name=MCP2 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1560 0 0 {name=MCP2 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 1530 0 1 {name=l115 lab=vdda}
 C {devices/lab_pin.sym} 700 1560 0 0 {name=l116 lab=cx}
 C {devices/lab_pin.sym} 740 1590 0 1 {name=l117 lab=vo}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 1780 1560 0 0 {name=l401 lab=en}
 C {devices/lab_pin.sym} 1820 1590 0 1 {name=l402 lab=vo}
 C {devices/lab_pin.sym} 1820 1560 0 1 {name=l403 lab=vdda}
 T {holds vo high in power-down, where the tail is off} 1860 1550 0 0 0.2 0.2 {}
-T {core_ok, NOR of k, qb, vob and enb} 0 1740 0 0 0.3 0.3 {}
+T {core_ok, NOR of k, qb, vob, w and enb} 0 1740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MO1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l127 lab=vdda}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l128 lab=k}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 740 1820 0 1 {name=l138 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1820 0 0 {name=MO4 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1790 0 1 {name=l139 lab=o_3}
 C {devices/lab_pin.sym} 1060 1820 0 0 {name=l140 lab=enb}
-C {devices/lab_pin.sym} 1100 1850 0 1 {name=l141 lab=okn}
+C {devices/lab_pin.sym} 1100 1850 0 1 {name=l141 lab=o_4}
 C {devices/lab_pin.sym} 1100 1820 0 1 {name=l142 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1820 0 0 {name=MO5 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 1790 0 1 {name=l143 lab=okn}
@@ -270,6 +270,16 @@ C {devices/lab_pin.sym} 1820 2050 0 1 {name=l171 lab=core_ok}
 C {devices/lab_pin.sym} 1780 2080 0 0 {name=l172 lab=okb}
 C {devices/lab_pin.sym} 1820 2110 0 1 {name=l173 lab=vssa}
 C {devices/lab_pin.sym} 1820 2080 0 1 {name=l174 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1820 0 0 {name=MO9 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2180 1790 0 1 {name=l500 lab=o_4}
+C {devices/lab_pin.sym} 2140 1820 0 0 {name=l501 lab=w}
+C {devices/lab_pin.sym} 2180 1850 0 1 {name=l502 lab=okn}
+C {devices/lab_pin.sym} 2180 1820 0 1 {name=l503 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2080 0 0 {name=MO10 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2180 2050 0 1 {name=l504 lab=okn}
+C {devices/lab_pin.sym} 2140 2080 0 0 {name=l505 lab=w}
+C {devices/lab_pin.sym} 2180 2110 0 1 {name=l506 lab=vssa}
+C {devices/lab_pin.sym} 2180 2080 0 1 {name=l507 lab=vssa}
 T {Enable inverter} 0 2260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MIP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 2310 0 1 {name=l175 lab=vdda}
@@ -282,6 +292,7 @@ C {devices/lab_pin.sym} 340 2340 0 0 {name=l180 lab=en}
 C {devices/lab_pin.sym} 380 2370 0 1 {name=l181 lab=vssa}
 C {devices/lab_pin.sym} 380 2340 0 1 {name=l182 lab=vssa}
 T {input pair and load at L=4 for offset} 1740 1350 0 0 0.2 0.2 {}
+T {LVT load, so MC1 keeps 0.4 V or more above saturation at its trip} 420 1610 0 0 0.2 0.2 {}
 T {Trim-free reference} 0 2520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MRM[9:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 2610 0 1 {name=l200 lab=vdda}
@@ -320,3 +331,64 @@ The supply comparator reads it instead of vbg, which moves about 7 % over the tr
 The injector is released from vtf as well, because vbg charges the 20 pF filter
 through the bypass and lags the core current by about a microsecond, by which time
 the injector has pulled vbp well past its final value and vbg overshoots.} 0 2760 0 0 0.2 0.2 {}
+T {Reference current detector} 0 2960 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3040 0 0 {name=MU1 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 3010 0 1 {name=l510 lab=u1}
+C {devices/lab_pin.sym} -20 3040 0 0 {name=l511 lab=vtf}
+C {devices/lab_pin.sym} 20 3070 0 1 {name=l512 lab=ut}
+C {devices/lab_pin.sym} 20 3040 0 1 {name=l513 lab=vssa}
+T {1 unit} 60 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 3040 0 0 {name=MU2[7:0] L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 3010 0 1 {name=l514 lab=u2}
+C {devices/lab_pin.sym} 340 3040 0 0 {name=l515 lab=re}
+C {devices/lab_pin.sym} 380 3070 0 1 {name=l516 lab=ut}
+C {devices/lab_pin.sym} 380 3040 0 1 {name=l517 lab=vssa}
+T {8 units of MU1} 420 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3040 0 0 {name=MUT L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 3010 0 1 {name=l518 lab=ut}
+C {devices/lab_pin.sym} 700 3040 0 0 {name=l519 lab=cd}
+C {devices/lab_pin.sym} 740 3070 0 1 {name=l520 lab=vssa}
+C {devices/lab_pin.sym} 740 3040 0 1 {name=l521 lab=vssa}
+T {tail, 0.4 uA from the comparator's bias} 780 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 3040 0 0 {name=MUP1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 3010 0 1 {name=l522 lab=vdda}
+C {devices/lab_pin.sym} 1060 3040 0 0 {name=l523 lab=u1}
+C {devices/lab_pin.sym} 1100 3070 0 1 {name=l524 lab=u1}
+C {devices/lab_pin.sym} 1100 3040 0 1 {name=l525 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 3040 0 0 {name=MUP3 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 3010 0 1 {name=l526 lab=vdda}
+C {devices/lab_pin.sym} 1420 3040 0 0 {name=l527 lab=u1}
+C {devices/lab_pin.sym} 1460 3070 0 1 {name=l528 lab=z}
+C {devices/lab_pin.sym} 1460 3040 0 1 {name=l529 lab=vdda}
+T {copies MU1's current} 1500 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 3040 0 0 {name=MUP2 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 3010 0 1 {name=l530 lab=vdda}
+C {devices/lab_pin.sym} 1780 3040 0 0 {name=l531 lab=u2}
+C {devices/lab_pin.sym} 1820 3070 0 1 {name=l532 lab=u2}
+C {devices/lab_pin.sym} 1820 3040 0 1 {name=l533 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MUP4[3:0] L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l534 lab=vdda}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l535 lab=u2}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l536 lab=w}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l537 lab=vdda}
+T {4 copies of MU2's current} 60 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 3300 0 0 {name=MUN1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 3270 0 1 {name=l538 lab=z}
+C {devices/lab_pin.sym} 340 3300 0 0 {name=l539 lab=z}
+C {devices/lab_pin.sym} 380 3330 0 1 {name=l540 lab=vssa}
+C {devices/lab_pin.sym} 380 3300 0 1 {name=l541 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3300 0 0 {name=MUN2 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 3270 0 1 {name=l542 lab=w}
+C {devices/lab_pin.sym} 700 3300 0 0 {name=l543 lab=z}
+C {devices/lab_pin.sym} 740 3330 0 1 {name=l544 lab=vssa}
+C {devices/lab_pin.sym} 740 3300 0 1 {name=l545 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 3300 0 0 {name=MUU L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 3270 0 1 {name=l546 lab=vdda}
+C {devices/lab_pin.sym} 1060 3300 0 0 {name=l547 lab=en}
+C {devices/lab_pin.sym} 1100 3330 0 1 {name=l548 lab=w}
+C {devices/lab_pin.sym} 1100 3300 0 1 {name=l549 lab=vdda}
+T {holds w high in power-down} 1140 3290 0 0 0.2 0.2 {}
+T {w falls once vtf exceeds re by n VT ln 32, about 0.12 V at -40 C and 0.16 V at 85 C, which the
+copy reaches only near its full current. Below that core_ok stays low: in a slow supply ramp
+vtf passes the divider tap near 1.0 to 1.25 V, when the vbg and dead-core detectors have
+already let go, and the supply comparator alone would then raise core_ok.} 0 3400 0 0 0.2 0.2 {}
