@@ -8,10 +8,12 @@ xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
-* VDDA powers up to 1.3 V, below the trip, ramps up to 1.98 V and back down at
-* 2.5 mV/us. The bypass stays closed, so VREF follows vbg through the buffer
-* alone and the headroom edge is not blurred by the filter.
-vdda   vdda   0      pwl(0 0 10u 1.3 60u 1.3 332u 1.98 382u 1.98 654u 1.3)
+* VDDA powers up to 0.85 V and rises slowly to 1.40 V, a brown-out in which
+* core_ok must stay low. It then settles at 1.3 V, below the trip, ramps up to
+* 1.98 V and back down at 2.5 mV/us. The bypass stays closed, so VREF follows
+* vbg through the buffer alone and the headroom edge is not blurred by the
+* filter.
+vdda   vdda   0      pwl(0 0 10u 0.85 20u 0.85 130u 1.4 140u 1.3 190u 1.3 462u 1.98 512u 1.98 784u 1.3)
 vccd   vccd   0      {vccd}
 ven    en_s   0      {vccd}
 vbyp   byp_s  0      {vccd}
@@ -21,10 +23,14 @@ vt2    t2_s   0      0
 vt3    t3_s   0      {vccd}
 
 * Ramp times and levels, read by the detector measure
-.csparam t_low      = 60u
-.csparam t_top      = 332u
-.csparam t_fall     = 382u
-.csparam t_end      = 654u
+.csparam t_scan     = 20u
+.csparam t_scan_end = 130u
+.csparam v_scan     = 0.85
+.csparam v_scan_end = 1.4
+.csparam t_low      = 190u
+.csparam t_top      = 462u
+.csparam t_fall     = 512u
+.csparam t_end      = 784u
 .csparam slew       = 2500
 .csparam v_top      = 1.98
 .csparam vdd_level  = {vdd}
@@ -32,14 +38,16 @@ vt3    t3_s   0      {vccd}
 
 .control
 save v(vdda) v(vref) v(core_ok) v(xdut.vflt) v(xdut.xbody.vbg)
++    v(xdut.xbody.xstart.vdiv) v(xdut.xbody.xstart.vtf) v(xdut.xbody.xstart.cx)
++    v(xdut.xbody.xstart.ct) @m.xdut.xbody.xstart.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
 * The run starts from every node at 0 V (uic). With VDDA at 0 the operating
 * point is ill-posed, and the filter resistor's voltage-coefficient model
 * lets Newton land on a state hundreds of volts off that never recovers.
-tran 50n 654u uic
+tran 50n 784u uic
 let vbg_top = -1
 let vflt_top = -1
-meas tran vbg_top avg v(xdut.xbody.vbg) from=362u to=382u
-meas tran vflt_top avg v(xdut.vflt) from=362u to=382u
+meas tran vbg_top avg v(xdut.xbody.vbg) from=492u to=512u
+meas tran vflt_top avg v(xdut.vflt) from=492u to=512u
 if vbg_top lt 0 or vflt_top lt 0 or abs(vflt_top - vbg_top) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
@@ -128,5 +136,71 @@ let edge_margin_mv = (trip_fall_v - edge_v) * 1e3
 let hysteresis_mv = (trip_rise_v - trip_fall_v) * 1e3
 * detector measure end
 print trip_rise_v trip_fall_v edge_v edge_margin_mv hysteresis_mv
+
+* ----------------------------------------------------------------------------
+* Supply comparator input device and brown-out
+* ----------------------------------------------------------------------------
+* MC1 is read by its instance name, which holds while bgr_startup is simulated
+* from its schematic.
+let divider = v(xdut.xbody.xstart.vdiv)
+let reference = v(xdut.xbody.xstart.vtf)
+let mc1_vds = v(xdut.xbody.xstart.cx) - v(xdut.xbody.xstart.ct)
+let mc1_vdsat = @m.xdut.xbody.xstart.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+
+* comparator measure begin
+* MC1 is judged where the divider tap crosses vtf, once on each ramp.
+let tap_less_ref = divider - reference
+let t_balance_rise = -1
+let t_balance_fall = -1
+meas tran t_balance_rise when tap_less_ref=0 rise=1 td=$&t_low
+meas tran t_balance_fall when tap_less_ref=0 fall=1 td=$&t_fall
+if t_balance_rise lt t_low or t_balance_rise gt t_top or t_balance_fall lt t_fall or t_balance_fall gt t_end
+  echo Error: the divider tap does not cross vtf once on each ramp
+  quit 1
+end
+let vds_rise = -1
+let vdsat_rise = -1
+let vds_fall = -1
+let vdsat_fall = -1
+meas tran vds_rise find mc1_vds at=$&t_balance_rise
+meas tran vdsat_rise find mc1_vdsat at=$&t_balance_rise
+meas tran vds_fall find mc1_vds at=$&t_balance_fall
+meas tran vdsat_fall find mc1_vdsat at=$&t_balance_fall
+if vdsat_rise le 0 or vdsat_fall le 0
+  echo Error: no saturation voltage of MC1 at a trip
+  quit 1
+end
+let margin_rise = vds_rise - vdsat_rise
+let margin_fall = vds_fall - vdsat_fall
+let mc1_margin_v = margin_rise
+if margin_fall lt margin_rise
+  let mc1_margin_v = margin_fall
+end
+* comparator measure end
+print mc1_margin_v
+
+* brownout measure begin
+* core_ok counts as high above half of VCCD. The figure is the time it spends
+* there while VDDA rises from v_scan to v_scan_end.
+let scan_from = -1
+let scan_to = -1
+meas tran scan_from find v(vdda) at=$&t_scan
+meas tran scan_to find v(vdda) at=$&t_scan_end
+if scan_from lt 0 or scan_from gt v_scan + 1e-3 or scan_to lt v_scan_end - 1e-3
+  echo Error: the supply does not sweep the brown-out range
+  quit 1
+end
+let ok_high = v(core_ok) gt ok_level
+let brownout_peak_v = -1
+let brownout_high_s = -1
+meas tran brownout_peak_v max v(core_ok) from=$&t_scan to=$&t_scan_end
+meas tran brownout_high_s integ ok_high from=$&t_scan to=$&t_scan_end
+if brownout_peak_v lt -0.5 or brownout_high_s lt 0
+  echo Error: no core_ok level in the brown-out
+  quit 1
+end
+let brownout_high_us = brownout_high_s * 1e6
+* brownout measure end
+print brownout_peak_v brownout_high_us
 .endc
 .end
