@@ -43,5 +43,22 @@ unset appendwrite
 set wr_singlescale
 set wr_vecnames
 wrdata psr.txt psr_db
+
+* Supply rejection at DC. ngspice's tf disagreed here with ac and with the line
+* bench by up to 26 dB, so the DC figure is the gain at 1 mHz, where every
+* capacitor is open.
+ac lin 1 1m 1m
+* dc measure begin
+let gain_dc = 1
+if length(frequency) eq 1
+  let gain_dc = mean(vdb(vref))
+end
+if gain_dc ge 0
+  echo Error: no supply gain at DC
+  quit 1
+end
+let psr_dc_db = -gain_dc
+* dc measure end
+print psr_dc_db
 .endc
 .end
