@@ -5,8 +5,8 @@
 """Command bench. Solves the analog part alone with the bypass open at each code given, from a
 power-up transient, and checks every point. A point that fails the check is settled instead by a
 power-up transient from 0 V. Then runs the transient deck of the whole macro with
-those outputs as the parameters final_CODE (final_1000 for the centre code), and prints the
-figures that it prints.
+those outputs as the parameters final_CODE and final09_CODE (final_1000 and final09_1000 for
+VREF and VREF09 at the centre code), and prints the figures that it prints.
 
     python3 benches/final_value.py benches/sequence.sp 1000 1001
 """
@@ -62,13 +62,16 @@ def final_deck(header, netlist, vdd, vccd, codes):
     ]
     for code in codes:
         name = f"final_{code:04b}"
+        name09 = f"final09_{code:04b}"
         settled = f"settled_{code:04b}"
         lines += [f"alter vt{bit} dc = {vccd if code >> bit & 1 else 0}" for bit in range(4)]
         off = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.xbody.vbg) lt {VBG_WINDOW[0]}"
-               f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]} or v(xdut.xbody.byp_a) gt 0.1")
+               f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]} or v(xdut.xbody.byp_a) gt 0.1"
+               f" or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt {VFLT_ERROR} or v(xdut.xbody.byp09_a) gt 0.1")
         lines += [
             "op",
             f"let {name} = v(vref)",
+            f"let {name09} = v(vref09)",
             f"if {off}",
             "* The filter resistor's model can put the last Newton step of the",
             "* transient op on a false state that a transient never leaves, and a",
@@ -83,30 +86,40 @@ def final_deck(header, netlist, vdd, vccd, codes):
             "  let vflt_end = -1",
             "  let vbg_end = -1",
             "  let vref_end = -1",
+            "  let vref09_end = -1",
+            "  let vflt09_end = -1",
+            "  let vbg09_end = -1",
             f"  meas tran vflt_end avg v(xdut.vflt) from={SETTLE_US - 10}u to={SETTLE_US}u",
             f"  meas tran vbg_end avg v(xdut.xbody.vbg) from={SETTLE_US - 10}u to={SETTLE_US}u",
             f"  meas tran vref_end avg v(vref) from={SETTLE_US - 10}u to={SETTLE_US}u",
-            f"  if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}",
+            f"  meas tran vref09_end avg v(vref09) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  meas tran vflt09_end avg v(xdut.vflt09) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  meas tran vbg09_end avg v(xdut.xbody.vbg09) from={SETTLE_US - 10}u to={SETTLE_US}u",
+            f"  if abs(vflt_end - vbg_end) gt {VFLT_ERROR} or vbg_end lt {VBG_WINDOW[0]} or vbg_end gt {VBG_WINDOW[1]}"
+            f" or abs(vflt09_end - vbg09_end) gt {VFLT_ERROR}",
             f"    echo Error: code {code:04b} off its operating point",
             "    quit 1",
             "  end",
             f"  let {name} = vref_end",
+            f"  let {name09} = vref09_end",
             f"  let {settled} = 1",
             f"  print {settled}",
             "end",
-            f"print {name}",
+            f"print {name} {name09}",
         ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(body, header, netlist, finals):
-    """The deck body with the models, the cells and the final values after its title line."""
+def transient_deck(body, header, netlist, finals, finals09=None):
+    """The deck body with the models, the cells and the final values of both outputs after its
+    title line."""
     title, _, rest = body.partition("\n")
     if not title.startswith("*") or not rest:
         raise ValueError("the deck has no title line")
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
     lines += [f".param final_{code:04b} = {value:.9g}" for code, value in sorted(finals.items())]
+    lines += [f".param final09_{code:04b} = {value:.9g}" for code, value in sorted((finals09 or {}).items())]
     return "\n".join(lines) + "\n" + rest
 
 
@@ -128,12 +141,13 @@ def figures(text):
     return found
 
 
-def finals_from(text, codes):
-    """{code: volts} for every code, each printed once as final_CODE. Raises ValueError otherwise."""
+def finals_from(text, codes, prefix="final"):
+    """{code: volts} for every code, each printed once as PREFIX_CODE (final_1000 for VREF at
+    the centre code, final09_1000 for VREF09). Raises ValueError otherwise."""
     found = figures(text)
     finals = {}
     for code in codes:
-        name = f"final_{code:04b}"
+        name = f"{prefix}_{code:04b}"
         if name not in found:
             raise ValueError(f"{name} was not printed")
         value = found[name]
@@ -179,10 +193,13 @@ def main(argv):
     vdd, vccd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCCD"])
 
     stage(folder)
-    finals = finals_from(run(folder, "final.sp", final_deck(header, netlist, vdd, vccd, codes)), codes)
-    for code, value in sorted(finals.items()):
-        print(f"final_{code:04b} = {value:.9g}")
-    output = run(folder, Path(argv[0]).name, transient_deck(body, header, netlist, finals))
+    settled = run(folder, "final.sp", final_deck(header, netlist, vdd, vccd, codes))
+    finals = finals_from(settled, codes)
+    finals09 = finals_from(settled, codes, "final09")
+    for code in sorted(finals):
+        print(f"final_{code:04b} = {finals[code]:.9g}")
+        print(f"final09_{code:04b} = {finals09[code]:.9g}")
+    output = run(folder, Path(argv[0]).name, transient_deck(body, header, netlist, finals, finals09))
     for name, value in figures(output).items():
         print(f"{name} = {value:.9g}")
 

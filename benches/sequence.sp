@@ -12,10 +12,12 @@
 * ----------------------------------------------------------------------------
 * EN is held low for the first microsecond, as the chip's reset logic holds
 * it while VCCD comes up. VDDA ramps in 100 us with EN high, dips to 1.2 V at
-* 130 us, and the code moves from 1000 to 1001 at 180 us.
+* 130 us, and the code moves from 1000 to 1001 at 180 us. EN09 follows EN, so
+* both outputs load the core.
 vdda    vdda    0     pwl(0 0 100u {vdd} 130u {vdd} 132u 1.2 137u 1.2 139u {vdd})
 vccd    vccd    0     {vccd}
 ven     en_s    0     pwl(0 0 1u 0 1.001u {vccd})
+ven09   en09_s  0     pwl(0 0 1u 0 1.001u {vccd})
 vclk    clk_s   0     pulse(0 {vccd} 0 1n 1n 49n 100n)
 vtrim0  trim0_s 0     pwl(0 0 180u 0 180.001u {vccd})
 vtrim1  trim1_s 0     0
@@ -28,6 +30,8 @@ vtrim3  trim3_s 0     {vccd}
 * first point is solved.
 .ic v(xdut.xanalog.xbody.vbg)=0 v(xdut.xanalog.vflt)=0 v(xdut.xanalog.xbody.xfilt.rmid1)=0
 +   v(xdut.xanalog.xbody.xfilt.rmid2)=0 v(xdut.xanalog.xbody.xfilt.rmid3)=0
++   v(xdut.xanalog.xbody.vbg09)=0 v(xdut.xanalog.vflt09)=0 v(xdut.xanalog.xbody.xfilt09.rmid1)=0
++   v(xdut.xanalog.xbody.xfilt09.rmid2)=0 v(xdut.xanalog.xbody.xfilt09.rmid3)=0
 +   v(xdut.xanalog.xbody.xstart.dh)=0 v(xdut.xanalog.xbody.xstart.vdiv)=0
 +   v(xdut.xanalog.xbody.xstart.dbot)=0
 

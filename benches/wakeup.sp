@@ -1,7 +1,7 @@
-* sitreftrim wake-up from EN with the sequencer acting, centre code
+* sitreftrim wake-up from EN with the sequencer acting, centre code, both outputs
 * ----------------------------------------------------------------------------
 * Run by final_value.py, which adds the models, the cells and final_1000, the
-* settled output at the centre code with the bypass open.
+* settled outputs at the centre code with the bypasses open, and final09_1000.
 * ----------------------------------------------------------------------------
 
 .include ../cells/sitreftrim.spice
@@ -13,6 +13,7 @@
 vdda    vdda    0     {vdd}
 vccd    vccd    0     {vccd}
 ven     en_s    0     pwl(0 0 2u 0 2.001u {vccd})
+ven09   en09_s  0     {vccd}
 vclk    clk_s   0     pulse(0 {vccd} 0 1n 1n 49n 100n)
 vtrim0  trim0_s 0     0
 vtrim1  trim1_s 0     0
@@ -27,14 +28,19 @@ vtrim3  trim3_s 0     {vccd}
 
 .csparam vccd_level = {vccd}
 .csparam vfinal = {final_1000}
+.csparam vfinal09 = {final09_1000}
 
 .control
 save v(vref) v(ready) v(en) v(xdut.byp) v(xdut.core_ok) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
++    v(vref09) v(ready09) v(xdut.byp09) v(xdut.xanalog.vflt09) v(xdut.xanalog.xbody.vbg09)
 tran 5n 40u 0 50n
 meas tran vref_end avg v(vref) from=38u to=40u
 meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=38u to=40u
 meas tran vflt_end avg v(xdut.xanalog.vflt) from=38u to=40u
-if abs(vflt_end - vbg_end) gt 2e-3
+meas tran vref09_end avg v(vref09) from=38u to=40u
+meas tran vbg09_end avg v(xdut.xanalog.xbody.vbg09) from=38u to=40u
+meas tran vflt09_end avg v(xdut.xanalog.vflt09) from=38u to=40u
+if abs(vflt_end - vbg_end) gt 2e-3 or abs(vflt09_end - vbg09_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end
@@ -49,7 +55,7 @@ let both_us = vecmin(time + 1 - both) * 1e6
 meas tran open_s when v(xdut.byp)=$&half fall=1
 let bypass_cycles = (open_s - both_us*1e-6) / 100n
 let closed_min = vecmin(v(xdut.byp) + 2*vccd_level*((time ge open_s - 5n) + (time lt 10n)))
-if closed_min lt half or bypass_cycles lt 80
+if closed_min lt half or bypass_cycles lt 120
   echo Error: bypass open before N1 cycles of EN and core_ok
   quit 1
 end
@@ -84,6 +90,20 @@ end
 * overshoot measure end
 print vref_v settle_us ready_error_mv ready_us bypass_cycles overshoot_mv
 
+* Second output, enabled with EN: it settles beside VREF, and READY09 rises
+* with READY.
+let ready09_high = v(ready09) gt half
+if vecmax(ready09_high) lt 1
+  echo Error: READY09 never rose
+  quit 1
+end
+let outside09 = abs(v(vref09) - vfinal09) gt 1e-3*vfinal09
+let settle09_us = (vecmax(outside09 * time) - 2u) * 1e6
+let ready09_error_mv = vecmax(abs(v(vref09) - vfinal09) * ready09_high) * 1e3
+let vref09_v = vref09_end
+let ready09_us = (vecmin(time + 1 - ready09_high) - 2u) * 1e6
+print vref09_v settle09_us ready09_error_mv ready09_us
+
 * Wake-up waveforms for the datasheet, on a 50 ns grid from 1 us before EN.
 * final_value.py runs this deck in the run folder's benches folder, so the
 * file is written one level up.
@@ -95,11 +115,13 @@ let vref = interpolate({$tran_plot}.v(vref))
 let vflt = interpolate({$tran_plot}.v(xdut.xanalog.vflt))
 let bypass = interpolate({$tran_plot}.v(xdut.byp))
 let ready = interpolate({$tran_plot}.v(ready))
+let vref09 = interpolate({$tran_plot}.v(vref09))
+let ready09 = interpolate({$tran_plot}.v(ready09))
 let time_from_en = time_abs - 2u
 setscale time_from_en
 unset appendwrite
 set wr_singlescale
 set wr_vecnames
-wrdata ../wakeup.txt vref vflt bypass ready
+wrdata ../wakeup.txt vref vflt bypass ready vref09 ready09
 .endc
 .end

@@ -108,3 +108,22 @@ def test_deck_without_title():
 def test_empty_output():
     with pytest.raises(ValueError):
         bench.finals_from("", [8])
+
+
+def test_finals_of_the_second_output():
+    text = OUTPUT + "final09_1000 = 8.946700e-01\nfinal09_1001 = 8.994000e-01\n"
+    assert bench.finals_from(text, [8, 9], "final09") == {8: pytest.approx(0.89467), 9: pytest.approx(0.8994)}
+    with pytest.raises(ValueError):
+        bench.finals_from(OUTPUT, [8], "final09")
+
+
+def test_transient_deck_carries_both_outputs():
+    body = "* a deck title\n.end\n"
+    text = bench.transient_deck(body, "h.spice", "n.spice", {8: 0.9941}, {8: 0.8947})
+    assert ".param final_1000 = 0.9941" in text and ".param final09_1000 = 0.8947" in text
+
+
+def test_final_deck_checks_the_second_filter():
+    text = bench.final_deck("h.spice", "n.spice", 1.98, 1.62, [8])
+    assert "let final09_1000 = v(vref09)" in text
+    assert "abs(v(xdut.vflt09) - v(xdut.xbody.vbg09))" in text

@@ -168,8 +168,8 @@ def test_noise_in_wrong_unit(tmp_path):
 
 
 def test_ready_never_rises(tmp_path):
-    path = edited(tmp_path, "datasheet_wakeup.txt", "0.00000000e+00  1.80000000e+00\n",
-                  "0.00000000e+00  0.00000000e+00\n")
+    path = edited(tmp_path, "datasheet_wakeup.txt", "0.00000000e+00  1.80000000e+00  9.00000000e-01",
+                  "0.00000000e+00  0.00000000e+00  9.00000000e-01")
     with pytest.raises(CurveError, match="READY never rises"):
         sheet.read_wakeup(path)
 

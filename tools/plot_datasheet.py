@@ -31,7 +31,7 @@ MAX_PNG_BYTES = 60_000
 NOISE_COLUMNS = ("frequency", "onoise_spectrum")
 PSR_COLUMNS = ("frequency", "psr_db")
 LOAD_COLUMNS = ("edge_time", "vref_on", "vref_off")
-WAKEUP_COLUMNS = ("time_from_en", "vref", "vflt", "bypass", "ready")
+WAKEUP_COLUMNS = ("time_from_en", "vref", "vflt", "bypass", "ready", "vref09", "ready09")
 
 
 class CurveError(Exception):
@@ -266,17 +266,18 @@ def plot_wakeup(plt, runs, label, path):
         time_us = data["time_from_en"] * 1e6
         upper.plot(time_us, data["vref"], color=colour, linewidth=1.2, label=f"VREF, {run_name(corner, temp)}")
         upper.plot(time_us, data["vflt"], color=colour, linewidth=0.8, linestyle="--")
+        upper.plot(time_us, data["vref09"], color=colour, linewidth=1.2, linestyle="-.")
         lower.plot(time_us, data["ready"], color=colour, linewidth=1.2)
         lower.plot(time_us, data["bypass"], color=colour, linewidth=0.8, linestyle=":")
-    upper.set_ylabel("VREF, filter (V)")
-    upper.legend(fontsize=7, loc="lower right", title="dashed: filter node", title_fontsize=7)
+    upper.set_ylabel("VREF, VREF09, filter (V)")
+    upper.legend(fontsize=7, loc="lower right", title="dashed: filter node, dash-dot: VREF09", title_fontsize=7)
     lower.set_ylabel("Logic (V)")
     lower.set_xlabel("Time from EN (µs)")
     lower.text(0.99, 0.5, "solid: READY\ndotted: bypass", transform=lower.transAxes, fontsize=7,
                ha="right", va="center")
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)
-    upper.set_title(title("Wake-up from EN, centre code", label), fontsize=9)
+    upper.set_title(title("Wake-up from EN with EN09 high, centre code", label), fontsize=9)
     save(figure, path)
 
 
