@@ -65,6 +65,12 @@ C {devices/lab_pin.sym} 1380 310 0 1 {name=l142 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 1380 280 0 1 {name=l143 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 280 0 0 {name=l144 sig_type=std_logic lab=en}
 T {folding node to VDDA} 1300 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 0 0 0 {name=M40 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4420 -30 0 1 {name=l145 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 4420 30 0 1 {name=l146 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 4420 0 0 1 {name=l147 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 4380 0 0 0 {name=l148 sig_type=std_logic lab=enb}
+T {NMOS cascode gate low} 4340 50 0 0 0.2 0.2 {}
 T {The cascodes M7 and M8 have their wells on the folding nodes. In power-down
 the gate node sits at VDDA, so without M38 and M39 the drain junction of M8
 would charge its floating well, and foldb would rest at a level that depends
