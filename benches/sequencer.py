@@ -24,8 +24,8 @@ FIGURES = ["failures", "unknown_outputs"]
 # second-output counts that moves READY09 away from READY.
 RUNS = [
     ("sequencer_tb", "spec_counts", [], ["failures"]),
-    ("sequencer_tb", "settle09_30", ["SPEC_COUNTS=0", "N4=60", "N5=30"], ["failures"]),
-    ("sequencer_tb", "bypass09_90", ["SPEC_COUNTS=0", "N4=90", "N5=10"], ["failures"]),
+    ("sequencer_tb", "settle09_30", ["SPEC_COUNTS=0", "N4=120", "N5=30"], ["failures"]),
+    ("sequencer_tb", "bypass09_150", ["SPEC_COUNTS=0", "N4=150", "N5=10"], ["failures"]),
     ("sequencer_reset_tb", "reset", [], ["unknown_outputs", "failures"]),
 ]
 

@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int unsigned BYPASS_CYCLES   = 80,
+    parameter int unsigned BYPASS_CYCLES   = 120,
     parameter int unsigned SETTLE_CYCLES   = 20,
-    parameter int unsigned BYPASS09_CYCLES = 60,
+    parameter int unsigned BYPASS09_CYCLES = 120,
     parameter int unsigned SETTLE09_CYCLES = 20
 ) (
     input  logic       clk,

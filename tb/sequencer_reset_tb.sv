@@ -8,7 +8,7 @@ module sequencer_reset_tb;
 
     localparam real PERIOD       = 100.0;
     localparam int  SEED         = 20260118;
-    localparam int  AFTER_ENABLE = 120;
+    localparam int  AFTER_ENABLE = 160;
 
     logic       clk;
     logic       en;

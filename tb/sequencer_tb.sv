@@ -9,12 +9,12 @@
 // with iverilog -P, reach the sequencer as parameters and exercise the cases
 // that the defaults hide, such as READY09 rising after READY.
 module sequencer_tb #(
-    parameter int N4          = 60,
+    parameter int N4          = 120,
     parameter int N5          = 20,
     parameter bit SPEC_COUNTS = 1
 );
 
-    localparam int  N1     = 80;
+    localparam int  N1     = 120;
     localparam int  N2     = 20;
     localparam int  LAST   = N1 + N2;
     localparam int  LAST09 = N4 + N5;
