@@ -40,6 +40,7 @@ STEP = 12.5
 SEARCH_STEP = 1.0
 PROBES = {
     "vref": "v(vref)",
+    "vref09": "v(vref09)",
     "vflt": "v(xdut.vflt)",
     "vbg": "v(xdut.xbody.vbg)",
     "va": "v(xdut.va)",
@@ -49,8 +50,8 @@ PROBES = {
 }
 
 # Unit currents at 27 C near the operating point: Q1 carries I, each Q2 unit I / 24, each Q3
-# unit I3 / 8. They scale with absolute temperature, as I does, and are stepped around it.
-UNIT_CURRENT = {"q1": 24e-6, "q2": 1e-6, "q3": 1.5e-6}
+# unit I3 / 6. They scale with absolute temperature, as I does, and are stepped around it.
+UNIT_CURRENT = {"q1": 24e-6, "q2": 1e-6, "q3": 2e-6}
 SCALES = (0.7, 0.85, 1.0, 1.2, 1.4)
 RESISTOR_CURRENT = 10e-6
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -217,7 +218,7 @@ def fit(loop, blocks):
     resistor = (blocks["temp"][middle], blocks["ohms"][middle])
     legs = (blocks["temp"][middle], blocks["leg"][middle])
     return model.fit_reference(devices, resistor,
-                               (loop["temp"], loop["va"], loop["vb"], loop["vbg"], loop["vref"]), legs)
+                               (loop["temp"], loop["va"], loop["vb"], loop["vbg"], loop["vref"], loop["vref09"]), legs)
 
 
 def residual_uv(diode, current, veb, temp):
@@ -264,6 +265,7 @@ def main():
     noise_transistor = transistor_noise(stdout)
 
     model_trimmed = reference.vref(code, trimmed["temp"])
+    model09_trimmed = reference.vref09(code, trimmed["temp"])
     model_centre = reference.vref(trim.CENTRE, centre["temp"])
     transistor = trim.Curve(trimmed["temp"], trimmed["vref"])
 
@@ -277,6 +279,7 @@ def main():
         "temps": [float(temp) for temp in temps],
         "transistor_centre": [float(volts) for volts in centre["vref"]],
         "transistor_trimmed": [float(volts) for volts in trimmed["vref"]],
+        "transistor_trimmed09": [float(volts) for volts in trimmed["vref09"]],
         "noise": {"corner_hz": noise_model.corner_hz, "filter_ohm": noise_model.filter_ohm,
                   "terms": {name: vars(term) for name, term in noise_model.terms.items()},
                   "transistor_uvrms": noise_transistor,
@@ -287,12 +290,14 @@ def main():
 
     figures = {
         "error_mv": model.agreement_mv(model_trimmed, trimmed["vref"]),
+        "error09_mv": model.agreement_mv(model09_trimmed, trimmed["vref09"]),
         "error_centre_mv": model.agreement_mv(model_centre, centre["vref"]),
         "code": code,
         "drift_ppm": curves[code].drift_ppm(),
         "transistor_drift_ppm": transistor.drift_ppm(),
         "offset_mv": 1e3 * measured.offset(model.ROOM_C),
         "buffer_offset_mv": 1e3 * reference.buffer(model.ROOM_C),
+        "buffer09_offset_mv": 1e3 * reference.buffer09(model.ROOM_C),
         "mirror_ratio": reference.mirror(model.ROOM_C),
         "lsb_ratio": reference.lsb(model.ROOM_C),
         "loop_error_uv": 1e6 * loop_level,

@@ -10,8 +10,9 @@ PTAT loop, with the amplifier holding va - vb at its offset Vos:
 Output branch, with the mirror and the trim legs feeding vbg:
 
     Iout = (m_out + code m_lsb) I            (binary legs: code = sum of bit k times 2^k)
-    Iout = vbg / Rb + I3,    vbg = I3 Ra + VEB3(I3 / 8)
+    Iout = vbg / Rb + I3,    vbg = I3 Ra + VEB3(I3 / 6)
     VREF = vbg + Vbuf
+    VREF09 = (54 / 60) vbg + Vbuf09          (tap of Rb at 54 of its 60 units)
 
 Each VEB is the diode law of one emitter unit at that device's own current density, with its
 saturation current, ideality, EG and XTI fitted from a simulation of the kit's unit. R1, Ra and
@@ -35,10 +36,11 @@ ROOM_C = 27.0
 
 # Drawn design ratios
 Q2_UNITS = 24
-Q3_UNITS = 8
+Q3_UNITS = 6
 R1_UNITS = 5.0 / 3.0
-RA_UNITS = 12.25
-RB_UNITS = 61.0
+RA_UNITS = 12.0
+RB_UNITS = 60.0
+TAP_UNITS = 54.0
 MIRROR_UNITS = 96
 OUTPUT_UNITS = 72
 LSB_UNITS = 1
@@ -173,12 +175,13 @@ class Resistor:
 class Reference:
     q1: Diode                  # one unit at I
     q2: Diode                  # one unit at I / 24
-    q3: Diode                  # one unit at I3 / 8
+    q3: Diode                  # one unit at I3 / 6
     unit: Resistor             # res_high_po unit of R1, Ra and Rb
     offset: Quadratic          # Vos, va - vb
     mirror: Quadratic          # m_out, output leg over one core branch
     lsb: Quadratic             # m_lsb, one trim unit over one core branch
     buffer: Quadratic          # Vbuf, VREF - vbg with the bypass closed
+    buffer09: Quadratic = Quadratic(0.0)   # Vbuf09, VREF09 - tap with the bypasses closed
     legs: tuple = (1.0, 2.0, 4.0, 8.0)   # weight of each trim bit in LSB units
 
     def ptat_current(self, temp_c):
@@ -203,11 +206,11 @@ class Reference:
         return (self.mirror(temp_c) + self.weight(code) * self.lsb(temp_c)) * self.ptat_current(temp_c)
 
     def branch_voltage(self, i3, temp_c):
-        """I3 Ra + VEB3(I3 / 8), the CTAT branch at vbg."""
+        """I3 Ra + VEB3(I3 / 6), the CTAT branch at vbg."""
         return i3 * self.unit(temp_c, RA_UNITS) + self.q3.veb(i3 / Q3_UNITS, temp_c)
 
     def branch_current(self, vbg, temp_c):
-        """I3 through Ra and Q3 at a given vbg: vbg = I3 Ra + VEB3(I3 / 8)."""
+        """I3 through Ra and Q3 at a given vbg: vbg = I3 Ra + VEB3(I3 / 6)."""
         vbg = np.asarray(vbg, dtype=float)
         temp_c = np.broadcast_to(np.asarray(temp_c, dtype=float), vbg.shape)
         ra = self.unit(temp_c, RA_UNITS)
@@ -227,6 +230,9 @@ class Reference:
     def vref(self, code, temp_c):
         return self.vbg(code, temp_c) + self.buffer(temp_c)
 
+    def vref09(self, code, temp_c):
+        return TAP_UNITS / RB_UNITS * self.vbg(code, temp_c) + self.buffer09(temp_c)
+
     def curves(self, temps, codes=trim.CODES):
         temps = np.asarray(temps, dtype=float)
         return {code: trim.Curve(temps, self.vref(code, temps)) for code in codes}
@@ -241,7 +247,8 @@ def fit_reference(devices, resistor, loop, legs):
 
     devices:  {"q1"|"q2"|"q3": (current_a, veb_v, temp_c)} of one emitter unit near its own density
     resistor: (temp_c, ohms) of one res_high_po unit
-    loop:     (temp_c, va, vb, vbg, vref) of the core loop at the centre code, bypass closed
+    loop:     (temp_c, va, vb, vbg, vref, vref09) of the core loop at the centre code, bypasses
+              closed
     legs:     (temp_c, i_lsb) of the trim legs at code 0001, at the loop's bias
 
     The trim legs are taken at their drawn binary weights, so the centre code's output current is
@@ -249,7 +256,7 @@ def fit_reference(devices, resistor, loop, legs):
     """
     q1, q2, q3 = (Diode.fit(*devices[name]) for name in ("q1", "q2", "q3"))
     unit = Resistor.fit(*resistor)
-    temps, va, vb, vbg, vref = (np.asarray(x, dtype=float) for x in loop)
+    temps, va, vb, vbg, vref, vref09 = (np.asarray(x, dtype=float) for x in loop)
     leg_temps, i_lsb = (np.asarray(x, dtype=float) for x in legs)
     if not np.array_equal(temps, leg_temps):
         raise ValueError("the loop and the trim legs were not run at the same temperatures")
@@ -264,7 +271,8 @@ def fit_reference(devices, resistor, loop, legs):
     mirror = Quadratic.fit(temps, (iout - trim.CENTRE * i_lsb) / branch)
     offset = Quadratic.fit(temps, va - vb)
     buffer = Quadratic.fit(temps, vref - vbg)
-    return Reference(q1, q2, q3, unit, offset, mirror, lsb, buffer)
+    buffer09 = Quadratic.fit(temps, vref09 - TAP_UNITS / RB_UNITS * vbg)
+    return Reference(q1, q2, q3, unit, offset, mirror, lsb, buffer, buffer09)
 
 
 def agreement_mv(model_volts, transistor_volts):
@@ -303,7 +311,8 @@ def calibrate_loop(reference, temps, volts, code=trim.CENTRE):
 # ----------------------------------------------------------------------------
 
 TERMS = {"q1": Diode, "q2": Diode, "q3": Diode, "unit": Resistor,
-         "offset": Quadratic, "mirror": Quadratic, "lsb": Quadratic, "buffer": Quadratic}
+         "offset": Quadratic, "mirror": Quadratic, "lsb": Quadratic, "buffer": Quadratic,
+         "buffer09": Quadratic}
 
 
 def to_dict(reference):

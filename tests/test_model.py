@@ -144,25 +144,37 @@ def test_buffer_offset_adds_to_vref():
     assert ref.vref(8, 27.0) - ref.vbg(8, 27.0) == pytest.approx(2e-3, abs=1e-12)
 
 
+def test_vref09_is_the_tap_ratio_of_vbg():
+    ref = reference(buffer09=model.Quadratic(-1e-4))
+    assert ref.vref09(8, 27.0) == pytest.approx(0.9 * ref.vbg(8, 27.0) - 1e-4, abs=1e-12)
+    # The tap follows the code as vbg does, scaled by nine tenths
+    step = ref.vref(9, 27.0) - ref.vref(8, 27.0)
+    assert ref.vref09(9, 27.0) - ref.vref09(8, 27.0) == pytest.approx(0.9 * step, rel=1e-9)
+
+
 def test_fit_recovers_the_loop_terms():
     truth = reference(offset=model.Quadratic(0.2e-3, 1e-6), mirror=model.Quadratic(0.7503, 2e-6),
-                      lsb=model.Quadratic(0.00878), buffer=model.Quadratic(-30e-6, 0, 1e-9))
+                      lsb=model.Quadratic(0.00878), buffer=model.Quadratic(-30e-6, 0, 1e-9),
+                      buffer09=model.Quadratic(50e-6, -1e-7))
     currents = {name: grid(IDEAL) for name in ("q1", "q2", "q3")}
     current = truth.ptat_current(TEMPS)
     va = IDEAL.veb(current, TEMPS)
     vb = va - truth.offset(TEMPS)
     vbg = truth.vbg(trim.CENTRE, TEMPS)
-    loop = (TEMPS, va, vb, vbg, vbg + truth.buffer(TEMPS))
+    loop = (TEMPS, va, vb, vbg, vbg + truth.buffer(TEMPS), 0.9 * vbg + truth.buffer09(TEMPS))
     legs = (TEMPS, truth.lsb(TEMPS) * current)
     fitted = model.fit_reference(currents, (TEMPS, UNIT(TEMPS)), loop, legs)
     for code in (0, 7, 15):
         assert model.agreement_mv(fitted.vref(code, TEMPS), truth.vref(code, TEMPS)) < 1e-3
     assert fitted.offset(27.0) == pytest.approx(0.2e-3, rel=1e-6)
+    for code in (0, 7, 15):
+        assert model.agreement_mv(fitted.vref09(code, TEMPS), truth.vref09(code, TEMPS)) < 1e-3
+    assert fitted.buffer09(27.0) == pytest.approx(50e-6, rel=1e-6)
 
 
 def test_fit_refuses_unequal_temperatures():
     currents = {name: grid(IDEAL) for name in ("q1", "q2", "q3")}
-    loop = (TEMPS, *np.ones((4, TEMPS.size)))
+    loop = (TEMPS, *np.ones((5, TEMPS.size)))
     with pytest.raises(ValueError):
         model.fit_reference(currents, (TEMPS, UNIT(TEMPS)), loop, (TEMPS[:-1], np.ones(TEMPS.size - 1)))
 
