@@ -14,7 +14,7 @@ vt0    t0_s   0      0
 vt1    t1_s   0      0
 vt2    t2_s   0      0
 vt3    t3_s   0      0
-xdut   vdda 0 vccd en byp t0 t1 t2 t3 core_ok vref sitreftrim_analog
+xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 * 1 A of AC current across the filter, so the voltage across it in volts
 * reads its resistance in ohms: the closed switch beside the 1 MOhm resistor.

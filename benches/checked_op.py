@@ -3,8 +3,8 @@
 # checked_op.py: deck run from a Newton operating point
 # ----------------------------------------------------------------------------
 """Command bench. Settles the deck's circuit by a 300 us power-up transient with the start-up
-circuit acting, writes every circuit node of that state as a node set, and runs the deck with
-those node sets. The deck's own control section then solves a plain Newton operating point,
+circuit acting and the filter bypasses closed, writes every circuit node of that state as a
+node set, and runs the deck with those node sets. The deck's own control section then solves a plain Newton operating point,
 with the transient fallback turned off, checks it, and measures. The transient's last step is
 no DC solution, and small-signal figures taken there (the pnp conductances above all) read
 off, so every analysis of the deck starts from the Newton point.
@@ -22,23 +22,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from final_value import FIGURE, ROOT, run, stage  # noqa: E402
 
-# The transient settles the macro from power-up. Where its last step lies on a false
-# state of the filter resistor's body, the state is solved again by Newton iteration,
-# and the deck's own check stops a run that is still off.
+# The transient settles the macro from power-up with the bypasses closed, so the filter nodes
+# are tied to their sources through real switches and the filter resistors' bodies have no
+# false state to settle in. The deck then opens them and checks its own point.
 SEED_CONTROL = """.control
-optran 0 0 0 100n 300u 0
+{closing}optran 0 0 0 100n 300u 0
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 100n 300u 0
-  op
-end
 set filetype=ascii
 write seed.raw
 quit
 .endc
 .end
 """
+BYPASS_SOURCE = re.compile(r"^(vbyp\w*)\s", re.MULTILINE | re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
@@ -53,6 +49,22 @@ def split_control(body):
     return body[:match.start()], body[match.start():]
 
 
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
+
+
+def header_params(header_text):
+    """Names of the parameters that the run's header sets (vdd, vccd, iload and the like)."""
+    return {match.group(1).lower() for line in header_text.splitlines() if (match := PARAM.match(line))}
+
+
+def without_params(body, names):
+    """The deck without its own .param lines for names that the header sets, so that a value of
+    the run (a swept load current, say) is not overridden by the deck's default."""
+    kept = [line for line in body.splitlines(keepends=True)
+            if not ((match := PARAM.match(line)) and match.group(1).lower() in names)]
+    return "".join(kept)
+
+
 def with_header(body, header, netlist, extra=""):
     """The deck with the models, the cells and extra lines after its title line."""
     title, _, rest = body.partition("\n")
@@ -61,9 +73,24 @@ def with_header(body, header, netlist, extra=""):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', extra]) + "\n" + rest
 
 
-def seed_deck(body, header, netlist):
+def bypass_sources(body, folder=ROOT / "benches"):
+    """Names of the bypass sources that the deck or its includes define, in order."""
+    texts = [body]
+    for include in re.findall(r"^\.include\s+(\S+)", body, re.MULTILINE):
+        path = folder / include.strip('"')
+        if path.suffix == ".inc" and path.is_file():
+            texts.append(path.read_text())
+    names = []
+    for text in texts:
+        names += [name.lower() for name in BYPASS_SOURCE.findall(text) if name.lower() not in names]
+    return names
+
+
+def seed_deck(body, header, netlist, vccd, closed=()):
+    """The deck's circuit with a control section that settles it, bypass sources closed."""
     circuit, _ = split_control(body)
-    return with_header(circuit + SEED_CONTROL, header, netlist)
+    closing = "".join(f"alter {name} dc = {vccd:g}\n" for name in closed)
+    return with_header(circuit + SEED_CONTROL.format(closing=closing), header, netlist)
 
 
 def checked_deck(body, header, netlist, voltages):
@@ -124,12 +151,13 @@ def printed(text):
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: checked_op.py DECK")
-    body = (ROOT / argv[0]).read_text()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    body = without_params((ROOT / argv[0]).read_text(), header_params(Path(header).read_text()))
+    vccd = float(os.environ["SIGNOFF_VCCD"])
 
     stage(folder)
-    run(folder, "seed.sp", seed_deck(body, header, netlist))
+    run(folder, "seed.sp", seed_deck(body, header, netlist, vccd, bypass_sources(body)))
     voltages = read_raw((folder / "benches" / "seed.raw").read_text())
     output = run(folder, Path(argv[0]).name, checked_deck(body, header, netlist, voltages))
     for name, value in printed(output):

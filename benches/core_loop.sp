@@ -21,19 +21,12 @@ xbuf   vdda 0 vflt vref vref ibuf en_a                                          
 xbuf09 vdda 0 vflt09 vref09 vref09 ibuf09 en09_a                               vref_buffer
 
 .control
-* Every operating point comes from a 300 us power-up transient (optran) with
-* the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
-* transient itself ends on a false state of the filter's res_xhigh_po body
-* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the point
-* is solved again by Newton iteration, and later analyses keep that method.
-optran 0 0 0 1u 300u 0
+* The checked_op bench sets every node from a power-up transient with the
+* bypasses closed, so the point below is a plain Newton solution next to it.
+* The transient fallback is off, so a point that does not converge stops the
+* run instead of handing the last step of a transient to the analysis.
+optran 1 1 1 0 300u 0
 op
-if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or abs(v(vflt09) - v(xbody.vbg09)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 1u 300u 0
-  op
-end
 if abs(v(vflt) - v(xbody.vbg)) gt 2e-3 or abs(v(vflt09) - v(xbody.vbg09)) gt 2e-3 or v(xbody.vbg) lt 0.9 or v(xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1

@@ -22,13 +22,11 @@ iload09 vref09 0     pwl(0 0 30u 0 30.01u 20u 40u 20u 40.01u 0)
 .csparam t09_end = 50u
 
 .control
-* Every operating point comes from a 300 us power-up transient (optran) with
-* the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
-* transient itself ends on a false state of the filter's res_xhigh_po body
-* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the run is
-* repeated from a Newton operating point.
-optran 0 0 0 1u 300u 0
+* The checked_op bench sets every node from a power-up transient with the
+* bypasses closed, so the point below is a plain Newton solution next to it.
+* The transient fallback is off, so a point that does not converge stops the
+* run instead of handing the last step of a transient to the analysis.
+optran 1 1 1 0 300u 0
 tran 2n 50u 0 5n
 let vbg_end = -1
 let vflt_end = -1
@@ -38,19 +36,6 @@ meas tran vbg_end find v(xdut.xbody.vbg) at=49.9u
 meas tran vflt_end find v(xdut.vflt) at=49.9u
 meas tran vbg09_end find v(xdut.xbody.vbg09) at=49.9u
 meas tran vflt09_end find v(xdut.vflt09) at=49.9u
-if vbg_end lt 0.9 or vbg_end gt 1.1 or abs(vflt_end - vbg_end) gt 2e-3 or abs(vflt09_end - vbg09_end) gt 2e-3 or vbg09_end lt 0.8
-  echo Note: power-up transient off its operating point, run again from a Newton operating point
-  optran 1 1 1 1u 300u 0
-  tran 2n 50u 0 5n
-  let vbg_end = -1
-  let vflt_end = -1
-  let vbg09_end = -1
-  let vflt09_end = -1
-  meas tran vbg_end find v(xdut.xbody.vbg) at=49.9u
-  meas tran vflt_end find v(xdut.vflt) at=49.9u
-  meas tran vbg09_end find v(xdut.xbody.vbg09) at=49.9u
-  meas tran vflt09_end find v(xdut.vflt09) at=49.9u
-end
 if vbg_end lt 0.9 or vbg_end gt 1.1 or abs(vflt_end - vbg_end) gt 2e-3 or abs(vflt09_end - vbg09_end) gt 2e-3 or vbg09_end lt 0.8
   echo Error: filter node off its operating point
   quit 1
@@ -178,6 +163,6 @@ setscale edge_time
 unset appendwrite
 set wr_singlescale
 set wr_vecnames
-wrdata load_step.txt vref_on vref_off
+wrdata ../load_step.txt vref_on vref_off
 .endc
 .end

@@ -11,19 +11,12 @@ vdda   vdda   0      dc {vdd} ac 1
 xdut   vdda 0 vccd en en09 byp byp09 t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 .control
-* Every operating point comes from a 300 us power-up transient (optran) with
-* the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
-* transient itself ends on a false state of the filter's res_xhigh_po body
-* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the point
-* is solved again by Newton iteration, and later analyses keep that method.
-optran 0 0 0 1u 300u 0
+* The checked_op bench sets every node from a power-up transient with the
+* bypasses closed, so the point below is a plain Newton solution next to it.
+* The transient fallback is off, so a point that does not converge stops the
+* run instead of handing the last step of a transient to the analysis.
+optran 1 1 1 0 300u 0
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 1u 300u 0
-  op
-end
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1
@@ -53,7 +46,7 @@ let psr_db = -vdb(vref)
 unset appendwrite
 set wr_singlescale
 set wr_vecnames
-wrdata psr.txt psr_db
+wrdata ../psr.txt psr_db
 
 * Supply rejection at DC. ngspice's tf disagreed here with ac and with the line
 * bench by up to 26 dB, so the DC figure is the gain at 1 mHz, where every

@@ -42,11 +42,20 @@ def test_node_sets_cover_circuit_nodes_only():
 
 
 def test_seed_deck_replaces_the_control_section():
-    text = bench.seed_deck(DECK, "h.spice", "n.spice")
+    text = bench.seed_deck(DECK, "h.spice", "n.spice", 1.62, ["vbyp", "vbyp09"])
     assert text.startswith("* a deck title\n.include \"h.spice\"\n.include \"n.spice\"\n")
     assert "print v(a)" not in text
     assert "optran 0 0 0 100n 300u 0" in text and "write seed.raw" in text
     assert text.count(".control") == 1 and text.rstrip().endswith(".end")
+    # The bypasses close before the transient settles the circuit
+    assert text.index("alter vbyp dc = 1.62") < text.index("alter vbyp09 dc = 1.62") < text.index("optran")
+
+
+def test_bypass_sources_of_the_deck_and_its_includes(tmp_path):
+    (tmp_path / "steady.inc").write_text("vbyp   byp_s  0      0\nvbyp09 byp09_s 0     0\nven en_s 0 1\n")
+    body = "* title\n.include steady.inc\nVBYP2 b 0 0\n.control\n.endc\n"
+    assert bench.bypass_sources(body, tmp_path) == ["vbyp2", "vbyp", "vbyp09"]
+    assert bench.bypass_sources("* title\nr1 a 0 1k\n", tmp_path) == []
 
 
 def test_checked_deck_keeps_the_deck_after_its_node_sets():
@@ -86,7 +95,7 @@ def test_no_node_to_set_fails():
 
 def test_deck_without_control_fails():
     with pytest.raises(ValueError):
-        bench.seed_deck("* title\nr1 a 0 1k\n.end\n", "h.spice", "n.spice")
+        bench.seed_deck("* title\nr1 a 0 1k\n.end\n", "h.spice", "n.spice", 1.8)
 
 
 def test_deck_without_title_fails():
@@ -102,3 +111,12 @@ def test_printed_keeps_every_step_in_order():
 def test_nothing_printed_fails():
     with pytest.raises(ValueError):
         bench.printed("Note: Simulation executed from .control section\n")
+
+
+def test_header_params_replace_the_decks_defaults():
+    header = "* ff_hot iload=2e-05\n.temp 85\n.param vdd=1.98\n.param ILOAD=2e-05\n.include x.spice\n"
+    names = bench.header_params(header)
+    assert names == {"vdd", "iload"}
+    body = "* title\n.param iload=0\n.param other = 3\nr1 a 0 {iload}\n"
+    assert bench.without_params(body, names) == "* title\n.param other = 3\nr1 a 0 {iload}\n"
+    assert bench.without_params(body, set()) == body
