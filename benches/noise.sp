@@ -31,8 +31,8 @@ ifr09  xdut.xbody.vbg09 xdut.vflt09 dc 0 ac 0
 
 .control
 * The checked_op bench gives every circuit node a node set from a power-up
-* transient, so the op and every noise run below solve a plain Newton point
-* next to it. The transient fallback is off, so a point that does not
+* transient with the bypasses closed, so the op and every noise run below
+* solve a plain Newton point next to it. The transient fallback is off, so a point that does not
 * converge stops the run instead of handing the last step of a transient to
 * the noise analysis.
 optran 1 1 1 0 300u 0
