@@ -111,12 +111,12 @@ C {devices/lab_pin.sym} 340 1040 0 0 {name=l65 lab=vbpc}
 C {devices/lab_pin.sym} 380 1070 0 1 {name=l66 lab=steer09}
 C {devices/lab_pin.sym} 380 1040 0 1 {name=l67 lab=vdda}
 T {cascode, 8 units} 420 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=MGS L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1040 0 0 {name=MGS L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 1010 0 1 {name=l68 lab=steer09}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l69 lab=en09}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l70 lab=ibuf09}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l71 lab=vssa}
-T {to ibuf09; an NMOS, because ibuf09 sits near 0.7 V} 780 1030 0 0 0.2 0.2 {}
+T {to ibuf09, LVT: its source sits near 0.75 V above its body, which holds a standard device nearly off at ss and -40 C} 780 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1040 0 0 {name=MGD L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1010 0 1 {name=l72 lab=steer09}
 C {devices/lab_pin.sym} 1060 1040 0 0 {name=l73 lab=en09b}
