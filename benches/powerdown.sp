@@ -29,6 +29,8 @@ vbyp09 byp09_s 0     pwl(0 0 2u {vccd})
 * VDDA, thousands of volts off its rail, where the body coefficient of
 * res_xhigh_po makes its resistance negative.
 tran 10n 20u uic
+
+* powerdown measure begin
 * A failed measure keeps its old value, so each starts from a sentinel.
 let ipd_avg = 1
 let vref_pd = 1
@@ -55,6 +57,7 @@ let vref_pd_mv = vref_pd*1e3
 let vref09_pd_mv = vref09_pd*1e3
 let vflt_pd_mv = vflt_pd*1e3
 let vflt09_pd_mv = vflt09_pd*1e3
+* powerdown measure end
 print ipd_na vref_pd_mv vref09_pd_mv vflt_pd_mv vflt09_pd_mv
 .endc
 .end
