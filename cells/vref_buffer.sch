@@ -213,13 +213,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 280 0 0 {name=C1 model=cap_mim_m3_1 W=44 
 C {devices/lab_pin.sym} 3740 250 0 1 {name=l121 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 3740 310 0 1 {name=l122 sig_type=std_logic lab=out}
 T {3.9 pF into cascode source} 3680 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 560 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 560 0 0 {name=C5 model=cap_mim_m3_1 W=12.25 L=12.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 530 0 1 {name=l135 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3740 590 0 1 {name=l136 sig_type=std_logic lab=casb}
-T {0.2 pF supply feed-forward} 3680 610 0 0 0.2 0.2 {}
+T {0.3 pF supply feed-forward} 3680 610 0 0 0.2 0.2 {}
 T {C5 draws from casb, through M10, the current that the ground capacitance of the
 output-device gate needs to follow a falling VDDA, so the first stage does not have
-to. Without it VREF sat 0.9 mV low while VDDA fell at 0.21 V/us (ss_cold).} 3680 1080 0 0 0.2 0.2 {}
+to. Without it VREF sat 0.9 mV low while VDDA fell at 0.21 V/us (ss_cold). At 0.3 pF
+the first excursion of a 0.39 V/us fall stays within 0.8 mV at ff_hot.} 3680 1080 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4080 280 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 4080 250 0 1 {name=l123 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 4080 310 0 1 {name=l124 sig_type=std_logic lab=vssa}
