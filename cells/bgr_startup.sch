@@ -443,12 +443,12 @@ C {devices/lab_pin.sym} 1820 3010 0 1 {name=l530 lab=vdda}
 C {devices/lab_pin.sym} 1780 3040 0 0 {name=l531 lab=u2}
 C {devices/lab_pin.sym} 1820 3070 0 1 {name=l532 lab=u2}
 C {devices/lab_pin.sym} 1820 3040 0 1 {name=l533 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MUP4[3:0] L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MUP4 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l534 lab=vdda}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l535 lab=u2}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l536 lab=w}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l537 lab=vdda}
-T {4 copies of MU2's current} 60 3290 0 0 0.2 0.2 {}
+T {copy of MU2's current} 60 3290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 3300 0 0 {name=MUN1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 3270 0 1 {name=l538 lab=z}
 C {devices/lab_pin.sym} 340 3300 0 0 {name=l539 lab=z}
@@ -465,7 +465,21 @@ C {devices/lab_pin.sym} 1060 3300 0 0 {name=l547 lab=en}
 C {devices/lab_pin.sym} 1100 3330 0 1 {name=l548 lab=w}
 C {devices/lab_pin.sym} 1100 3300 0 1 {name=l549 lab=vdda}
 T {holds w high in power-down} 1140 3290 0 0 0.2 0.2 {}
-T {w falls once vtf exceeds re by n VT ln 32, about 0.12 V at -40 C and 0.16 V at 85 C, which the
-copy reaches only near its full current. Below that core_ok stays low: in a slow supply ramp
-vtf passes the divider tap near 1.0 to 1.25 V, when the vbg and dead-core detectors have
-already let go, and the supply comparator alone would then raise core_ok.} 0 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 3300 0 0 {name=MUP5[2:0] L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 3270 0 1 {name=l700 lab=ws}
+C {devices/lab_pin.sym} 1420 3300 0 0 {name=l701 lab=u2}
+C {devices/lab_pin.sym} 1460 3330 0 1 {name=l702 lab=w}
+C {devices/lab_pin.sym} 1460 3300 0 1 {name=l703 lab=vdda}
+T {3 more copies while core_ok is low} 1500 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MUS L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 3270 0 1 {name=l704 lab=vdda}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l705 lab=okn}
+C {devices/lab_pin.sym} 1820 3330 0 1 {name=l706 lab=ws}
+C {devices/lab_pin.sym} 1820 3300 0 1 {name=l707 lab=vdda}
+T {off once okn is high} 1860 3290 0 0 0.2 0.2 {}
+T {While core_ok is low, w falls once vtf exceeds re by n VT ln 32, about 0.12 V at -40 C and
+0.16 V at 85 C, which the copy reaches only near its full current. Below that core_ok stays low:
+in a slow supply ramp vtf passes the divider tap near 1.0 to 1.25 V, when the vbg and dead-core
+detectors have already let go, and the supply comparator alone would then raise core_ok.
+Once core_ok is high, MUS drops three of the four copies and the threshold falls to n VT ln 8,
+so the dip of vtf while the amplifier finishes the start (0.15 V at ff, 85 C) does not drop it.} 0 3400 0 0 0.2 0.2 {}
