@@ -22,7 +22,7 @@ vt1    t1_s   0      0
 vt2    t2_s   0      0
 vt3    t3_s   0      {vccd}
 
-* Ramp times and levels, read by the detector measure
+* Ramp times and levels, read by the measures
 .csparam t_scan     = 20u
 .csparam t_scan_end = 130u
 .csparam v_scan     = 0.85
