@@ -130,16 +130,93 @@ C {devices/lab_pin.sym} 700 1040 0 0 {name=l308 lab=vob}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l309 lab=dh}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l310 lab=vdda}
 T {shorts RH once VDDA is good} 660 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1080 1040 0 0 {name=RT W=0.69 L=354 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 1010 0 1 {name=l311 lab=dh}
-C {devices/lab_pin.sym} 1060 1040 0 0 {name=l312 lab=vssa}
-C {devices/lab_pin.sym} 1080 1070 0 1 {name=l313 lab=vdiv}
-T {7 units of L=50 and one of L=4} 1020 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1440 1040 0 0 {name=RB W=0.69 L=650 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 1010 0 1 {name=l314 lab=vdiv}
-C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
-C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=dbot}
-T {13 units of L=50} 1380 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2200 1300 0 0 {name=RT1 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1270 0 1 {name=l600 lab=rt1}
+C {devices/lab_pin.sym} 2180 1300 0 0 {name=l601 lab=vssa}
+C {devices/lab_pin.sym} 2200 1330 0 1 {name=l602 lab=vdiv}
+C {sky130_fd_pr/res_xhigh_po.sym} 2320 1300 0 0 {name=RT2 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2320 1270 0 1 {name=l603 lab=rt2}
+C {devices/lab_pin.sym} 2300 1300 0 0 {name=l604 lab=vssa}
+C {devices/lab_pin.sym} 2320 1330 0 1 {name=l605 lab=rt1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2440 1300 0 0 {name=RT3 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2440 1270 0 1 {name=l606 lab=rt3}
+C {devices/lab_pin.sym} 2420 1300 0 0 {name=l607 lab=vssa}
+C {devices/lab_pin.sym} 2440 1330 0 1 {name=l608 lab=rt2}
+C {sky130_fd_pr/res_xhigh_po.sym} 2560 1300 0 0 {name=RT4 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 1270 0 1 {name=l609 lab=rt4}
+C {devices/lab_pin.sym} 2540 1300 0 0 {name=l610 lab=vssa}
+C {devices/lab_pin.sym} 2560 1330 0 1 {name=l611 lab=rt3}
+C {sky130_fd_pr/res_xhigh_po.sym} 2680 1300 0 0 {name=RT5 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2680 1270 0 1 {name=l612 lab=rt5}
+C {devices/lab_pin.sym} 2660 1300 0 0 {name=l613 lab=vssa}
+C {devices/lab_pin.sym} 2680 1330 0 1 {name=l614 lab=rt4}
+C {sky130_fd_pr/res_xhigh_po.sym} 2800 1300 0 0 {name=RT6 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 1270 0 1 {name=l615 lab=rt6}
+C {devices/lab_pin.sym} 2780 1300 0 0 {name=l616 lab=vssa}
+C {devices/lab_pin.sym} 2800 1330 0 1 {name=l617 lab=rt5}
+C {sky130_fd_pr/res_xhigh_po.sym} 2920 1300 0 0 {name=RT7 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2920 1270 0 1 {name=l618 lab=rt7}
+C {devices/lab_pin.sym} 2900 1300 0 0 {name=l619 lab=vssa}
+C {devices/lab_pin.sym} 2920 1330 0 1 {name=l620 lab=rt6}
+C {sky130_fd_pr/res_xhigh_po.sym} 3040 1300 0 0 {name=RT8 W=0.69 L=4 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3040 1270 0 1 {name=l621 lab=dh}
+C {devices/lab_pin.sym} 3020 1300 0 0 {name=l622 lab=vssa}
+C {devices/lab_pin.sym} 3040 1330 0 1 {name=l623 lab=rt7}
+T {RT: 7 units of L=50 and one of L=4, from vdiv up to dh} 2160 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2200 1460 0 0 {name=RB1 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1430 0 1 {name=l624 lab=rb1}
+C {devices/lab_pin.sym} 2180 1460 0 0 {name=l625 lab=vssa}
+C {devices/lab_pin.sym} 2200 1490 0 1 {name=l626 lab=dbot}
+C {sky130_fd_pr/res_xhigh_po.sym} 2320 1460 0 0 {name=RB2 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2320 1430 0 1 {name=l627 lab=rb2}
+C {devices/lab_pin.sym} 2300 1460 0 0 {name=l628 lab=vssa}
+C {devices/lab_pin.sym} 2320 1490 0 1 {name=l629 lab=rb1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2440 1460 0 0 {name=RB3 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2440 1430 0 1 {name=l630 lab=rb3}
+C {devices/lab_pin.sym} 2420 1460 0 0 {name=l631 lab=vssa}
+C {devices/lab_pin.sym} 2440 1490 0 1 {name=l632 lab=rb2}
+C {sky130_fd_pr/res_xhigh_po.sym} 2560 1460 0 0 {name=RB4 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2560 1430 0 1 {name=l633 lab=rb4}
+C {devices/lab_pin.sym} 2540 1460 0 0 {name=l634 lab=vssa}
+C {devices/lab_pin.sym} 2560 1490 0 1 {name=l635 lab=rb3}
+C {sky130_fd_pr/res_xhigh_po.sym} 2680 1460 0 0 {name=RB5 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2680 1430 0 1 {name=l636 lab=rb5}
+C {devices/lab_pin.sym} 2660 1460 0 0 {name=l637 lab=vssa}
+C {devices/lab_pin.sym} 2680 1490 0 1 {name=l638 lab=rb4}
+C {sky130_fd_pr/res_xhigh_po.sym} 2800 1460 0 0 {name=RB6 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 1430 0 1 {name=l639 lab=rb6}
+C {devices/lab_pin.sym} 2780 1460 0 0 {name=l640 lab=vssa}
+C {devices/lab_pin.sym} 2800 1490 0 1 {name=l641 lab=rb5}
+C {sky130_fd_pr/res_xhigh_po.sym} 2920 1460 0 0 {name=RB7 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2920 1430 0 1 {name=l642 lab=rb7}
+C {devices/lab_pin.sym} 2900 1460 0 0 {name=l643 lab=vssa}
+C {devices/lab_pin.sym} 2920 1490 0 1 {name=l644 lab=rb6}
+C {sky130_fd_pr/res_xhigh_po.sym} 3040 1460 0 0 {name=RB8 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3040 1430 0 1 {name=l645 lab=rb8}
+C {devices/lab_pin.sym} 3020 1460 0 0 {name=l646 lab=vssa}
+C {devices/lab_pin.sym} 3040 1490 0 1 {name=l647 lab=rb7}
+C {sky130_fd_pr/res_xhigh_po.sym} 3160 1460 0 0 {name=RB9 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3160 1430 0 1 {name=l648 lab=rb9}
+C {devices/lab_pin.sym} 3140 1460 0 0 {name=l649 lab=vssa}
+C {devices/lab_pin.sym} 3160 1490 0 1 {name=l650 lab=rb8}
+C {sky130_fd_pr/res_xhigh_po.sym} 3280 1460 0 0 {name=RB10 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3280 1430 0 1 {name=l651 lab=rb10}
+C {devices/lab_pin.sym} 3260 1460 0 0 {name=l652 lab=vssa}
+C {devices/lab_pin.sym} 3280 1490 0 1 {name=l653 lab=rb9}
+C {sky130_fd_pr/res_xhigh_po.sym} 3400 1460 0 0 {name=RB11 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 1430 0 1 {name=l654 lab=rb11}
+C {devices/lab_pin.sym} 3380 1460 0 0 {name=l655 lab=vssa}
+C {devices/lab_pin.sym} 3400 1490 0 1 {name=l656 lab=rb10}
+C {sky130_fd_pr/res_xhigh_po.sym} 3520 1460 0 0 {name=RB12 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3520 1430 0 1 {name=l657 lab=rb12}
+C {devices/lab_pin.sym} 3500 1460 0 0 {name=l658 lab=vssa}
+C {devices/lab_pin.sym} 3520 1490 0 1 {name=l659 lab=rb11}
+C {sky130_fd_pr/res_xhigh_po.sym} 3640 1460 0 0 {name=RB13 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3640 1430 0 1 {name=l660 lab=vdiv}
+C {devices/lab_pin.sym} 3620 1460 0 0 {name=l661 lab=vssa}
+C {devices/lab_pin.sym} 3640 1490 0 1 {name=l662 lab=rb12}
+T {RB: 13 units of L=50, from dbot up to vdiv. Drawn as units, the chain also no longer stops} 2160 1520 0 0 0.2 0.2 {}
+T {on a resistor-body overflow in gmin stepping, which one long segment hit at ff and -40 C.} 2160 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1040 0 0 {name=CT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1010 0 1 {name=l321 lab=dh}
 C {devices/lab_pin.sym} 1800 1070 0 1 {name=l322 lab=vdiv}
@@ -366,12 +443,12 @@ C {devices/lab_pin.sym} 1820 3010 0 1 {name=l530 lab=vdda}
 C {devices/lab_pin.sym} 1780 3040 0 0 {name=l531 lab=u2}
 C {devices/lab_pin.sym} 1820 3070 0 1 {name=l532 lab=u2}
 C {devices/lab_pin.sym} 1820 3040 0 1 {name=l533 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MUP4[3:0] L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3300 0 0 {name=MUP4 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l534 lab=vdda}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l535 lab=u2}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l536 lab=w}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l537 lab=vdda}
-T {4 copies of MU2's current} 60 3290 0 0 0.2 0.2 {}
+T {copy of MU2's current} 60 3290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 3300 0 0 {name=MUN1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 3270 0 1 {name=l538 lab=z}
 C {devices/lab_pin.sym} 340 3300 0 0 {name=l539 lab=z}
@@ -388,7 +465,21 @@ C {devices/lab_pin.sym} 1060 3300 0 0 {name=l547 lab=en}
 C {devices/lab_pin.sym} 1100 3330 0 1 {name=l548 lab=w}
 C {devices/lab_pin.sym} 1100 3300 0 1 {name=l549 lab=vdda}
 T {holds w high in power-down} 1140 3290 0 0 0.2 0.2 {}
-T {w falls once vtf exceeds re by n VT ln 32, about 0.12 V at -40 C and 0.16 V at 85 C, which the
-copy reaches only near its full current. Below that core_ok stays low: in a slow supply ramp
-vtf passes the divider tap near 1.0 to 1.25 V, when the vbg and dead-core detectors have
-already let go, and the supply comparator alone would then raise core_ok.} 0 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 3300 0 0 {name=MUP5[2:0] L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 3270 0 1 {name=l700 lab=ws}
+C {devices/lab_pin.sym} 1420 3300 0 0 {name=l701 lab=u2}
+C {devices/lab_pin.sym} 1460 3330 0 1 {name=l702 lab=w}
+C {devices/lab_pin.sym} 1460 3300 0 1 {name=l703 lab=vdda}
+T {3 more copies while core_ok is low} 1500 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3300 0 0 {name=MUS L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 3270 0 1 {name=l704 lab=vdda}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l705 lab=okn}
+C {devices/lab_pin.sym} 1820 3330 0 1 {name=l706 lab=ws}
+C {devices/lab_pin.sym} 1820 3300 0 1 {name=l707 lab=vdda}
+T {off once okn is high} 1860 3290 0 0 0.2 0.2 {}
+T {While core_ok is low, w falls once vtf exceeds re by n VT ln 32, about 0.12 V at -40 C and
+0.16 V at 85 C, which the copy reaches only near its full current. Below that core_ok stays low:
+in a slow supply ramp vtf passes the divider tap near 1.0 to 1.25 V, when the vbg and dead-core
+detectors have already let go, and the supply comparator alone would then raise core_ok.
+Once core_ok is high, MUS drops three of the four copies and the threshold falls to n VT ln 8,
+so the dip of vtf while the amplifier finishes the start (0.15 V at ff, 85 C) does not drop it.} 0 3400 0 0 0.2 0.2 {}
