@@ -34,6 +34,7 @@ quit
 .endc
 .end
 """
+SEED_ONLY = ("byp",)
 BYPASS_SOURCE = re.compile(r"^(vbyp\w*)\s", re.MULTILINE | re.IGNORECASE)
 
 
@@ -126,10 +127,12 @@ def read_raw(text):
     return values
 
 
-def node_sets(voltages):
-    """.nodeset lines for every circuit node. Device-internal nodes and currents have none."""
+def node_sets(voltages, skip=SEED_ONLY):
+    """.nodeset lines for every circuit node. Device-internal nodes and currents have none, and
+    neither have the nodes of the bypass path, whose logic the deck turns from the seed's state:
+    a level receiver's latch held at its other state keeps Newton from converging."""
     lines = [f".nodeset {name}={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith("v(") and "#" not in name]
+             if name.startswith("v(") and "#" not in name and not any(word in name for word in skip)]
     if not lines:
         raise ValueError("no node voltage to set")
     return "\n".join(lines)

@@ -32,15 +32,22 @@ ifr09  xdut.xbody.vbg09 xdut.vflt09 dc 0 ac 0
 .control
 * The checked_op bench gives every circuit node a node set from a power-up
 * transient with the bypasses closed, so the op and every noise run below
-* solve a plain Newton point next to it. The transient fallback is off, so a point that does not
-* converge stops the run instead of handing the last step of a transient to
-* the noise analysis.
+* solve a plain Newton point next to it. The transient fallback is off, so a
+* point that does not converge stops the run instead of handing the last step
+* of a transient to the noise analysis. A noise run's own op can need more
+* than the default 100 Newton iterations from the node sets, and keepopinfo
+* keeps it, so that it can be held against the checked one.
 optran 1 1 1 0 300u 0
+option itl1=1000
+option keepopinfo
 op
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: filter node off its operating point
   quit 1
 end
+let vbg_checked = v(xdut.xbody.vbg)
+let vflt_checked = v(xdut.vflt)
+set checked_plot = $curplot
 
 * Resistance of the whole filter at 10 Hz
 alter vdda acmag = 0
@@ -64,6 +71,12 @@ set total_plot = $curplot
 * The spectrum plot is made just before the integrated one
 setplot previous
 set spectrum_plot = $curplot
+* The noise run's own operating point, the plot made just before its spectrum
+setplot previous
+if abs(v(xdut.xbody.vbg) - {$checked_plot}.vbg_checked) gt 1e-5 or abs(v(xdut.vflt) - {$checked_plot}.vflt_checked) gt 1e-5
+  echo Error: the noise run solved another operating point than the checked one
+  quit 1
+end
 setplot $total_plot
 print noise_uvrms
 alter rfn = 1e15
@@ -92,6 +105,9 @@ if abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg09) lt 0
   echo Error: second filter node off its operating point
   quit 1
 end
+let vbg09_checked = v(xdut.xbody.vbg09)
+let vflt09_checked = v(xdut.vflt09)
+set checked09_plot = $curplot
 
 * Resistance of the second filter at 10 Hz, and its thermal noise added
 alter vdda acmag = 0
@@ -109,6 +125,14 @@ let rval_first = {$ac_plot}.rfilt
 alter rfn = $&rval_first
 noise v(vref09) vdda dec 20 10 100k 1
 let noise09_uvrms = onoise_total*1e6
+set total09_plot = $curplot
+setplot previous
+setplot previous
+if abs(v(xdut.xbody.vbg09) - {$checked09_plot}.vbg09_checked) gt 1e-5 or abs(v(xdut.vflt09) - {$checked09_plot}.vflt09_checked) gt 1e-5
+  echo Error: the second noise run solved another operating point than the checked one
+  quit 1
+end
+setplot $total09_plot
 let filter09_kohm = {$ac09_plot}.rfilt09/1e3
 print noise09_uvrms filter09_kohm
 .endc

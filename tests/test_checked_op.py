@@ -120,3 +120,8 @@ def test_header_params_replace_the_decks_defaults():
     body = "* title\n.param iload=0\n.param other = 3\nr1 a 0 {iload}\n"
     assert bench.without_params(body, names) == "* title\n.param other = 3\nr1 a 0 {iload}\n"
     assert bench.without_params(body, set()) == body
+
+
+def test_bypass_path_gets_no_node_set():
+    voltages = {"v(xdut.xbody.vbg)": 0.99, "v(xdut.xbody.xrx_byp.node_a)": 1.8, "v(byp_s)": 1.62}
+    assert bench.node_sets(voltages) == ".nodeset v(xdut.xbody.vbg)=0.99"
