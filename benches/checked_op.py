@@ -20,13 +20,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from final_value import FIGURE, ROOT, run, stage  # noqa: E402
+from final_value import FIGURE, ROOT, attempt, run, stage  # noqa: E402
 
 # The transient settles the macro from power-up with the bypasses closed, so the filter nodes
 # are tied to their sources through real switches and the filter resistors' bodies have no
 # false state to settle in. The deck then opens them and checks its own point.
 SEED_CONTROL = """.control
-{closing}optran 0 0 0 100n 300u 0
+{closing}optran 0 0 0 {step} 300u 0
 op
 set filetype=ascii
 write seed.raw
@@ -87,11 +87,29 @@ def bypass_sources(body, folder=ROOT / "benches"):
     return names
 
 
-def seed_deck(body, header, netlist, vccd, closed=()):
+# Time steps of the settling transient, tried in turn. One step can stall or fail with
+# "timestep too small" at a corner where another runs through.
+SEED_STEPS = ("100n", "1u", "50n")
+
+
+def seed_deck(body, header, netlist, vccd, closed=(), step=SEED_STEPS[0]):
     """The deck's circuit with a control section that settles it, bypass sources closed."""
     circuit, _ = split_control(body)
     closing = "".join(f"alter {name} dc = {vccd:g}\n" for name in closed)
-    return with_header(circuit + SEED_CONTROL.format(closing=closing), header, netlist)
+    return with_header(circuit + SEED_CONTROL.format(closing=closing, step=step), header, netlist)
+
+
+def seed(directory, body, header, netlist, vccd):
+    """{vector: volts} of the settled circuit, run in directory, with each step of SEED_STEPS in
+    turn until one runs through. Exits when none does."""
+    failures = []
+    for step in SEED_STEPS:
+        (directory / "seed.raw").unlink(missing_ok=True)
+        _, failure = attempt(directory, "seed.sp", seed_deck(body, header, netlist, vccd, bypass_sources(body), step))
+        if not failure:
+            return read_raw((directory / "seed.raw").read_text())
+        failures.append(f"step {step}: {failure}")
+    sys.exit("no settling transient ran through: " + " | ".join(failures))
 
 
 def checked_deck(body, header, netlist, voltages):
@@ -160,8 +178,7 @@ def main(argv):
     vccd = float(os.environ["SIGNOFF_VCCD"])
 
     stage(folder)
-    run(folder, "seed.sp", seed_deck(body, header, netlist, vccd, bypass_sources(body)))
-    voltages = read_raw((folder / "benches" / "seed.raw").read_text())
+    voltages = seed(folder / "benches", body, header, netlist, vccd)
     output = run(folder, Path(argv[0]).name, checked_deck(body, header, netlist, voltages))
     for name, value in printed(output):
         print(f"{name} = {value:.9g}")

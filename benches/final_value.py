@@ -161,17 +161,26 @@ def finals_from(text, codes, prefix="final"):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(folder, deck_name, text):
-    """Runs ngspice on text in folder/benches and returns its output. Exits on any failure."""
-    deck = folder / "benches" / deck_name
+def attempt(directory, deck_name, text):
+    """Runs ngspice on text in directory. Returns (stdout, None), or (stdout, what failed) when
+    ngspice exits non-zero or prints an error line."""
+    deck = directory / deck_name
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     output = done.stdout + done.stderr
     deck.with_suffix(".log").write_text(output)
     errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or errors:
-        sys.exit(f"{deck_name}: ngspice exit code {done.returncode}; {errors[:1]}; see {deck.with_suffix('.log')}")
-    return done.stdout
+        return done.stdout, f"{deck_name}: ngspice exit code {done.returncode}; {errors[:1]}; see {deck.with_suffix('.log')}"
+    return done.stdout, None
+
+
+def run(folder, deck_name, text):
+    """Runs ngspice on text in folder/benches and returns its output. Exits on any failure."""
+    stdout, failure = attempt(folder / "benches", deck_name, text)
+    if failure:
+        sys.exit(failure)
+    return stdout
 
 
 def stage(folder):

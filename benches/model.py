@@ -254,10 +254,8 @@ def main():
 
     # Noise at the corner's temperature, centre code, filter active
     (folder / "model_noise.raw").unlink(missing_ok=True)
-    (folder / "seed.raw").unlink(missing_ok=True)
     body = noise_body()
-    run(folder, "noise_seed", checked_op.seed_deck(body, header, netlist, vccd, checked_op.bypass_sources(body)))
-    voltages = checked_op.read_raw((folder / "seed.raw").read_text())
+    voltages = checked_op.seed(folder, body, header, netlist, vccd)
     stdout, _ = run(folder, "noise", checked_op.checked_deck(body, header, netlist, voltages))
     names, values = noise.read_raw((folder / "model_noise.raw").read_text())
     freq, power = noise.block_densities(names, values)

@@ -125,3 +125,8 @@ def test_header_params_replace_the_decks_defaults():
 def test_bypass_path_gets_no_node_set():
     voltages = {"v(xdut.xbody.vbg)": 0.99, "v(xdut.xbody.xrx_byp.node_a)": 1.8, "v(byp_s)": 1.62}
     assert bench.node_sets(voltages) == ".nodeset v(xdut.xbody.vbg)=0.99"
+
+
+def test_seed_deck_takes_the_step():
+    assert "optran 0 0 0 1u 300u 0" in bench.seed_deck(DECK, "h.spice", "n.spice", 1.8, step="1u")
+    assert bench.SEED_STEPS[0] == "100n" and len(set(bench.SEED_STEPS)) == len(bench.SEED_STEPS)
