@@ -15,13 +15,13 @@ C {devices/opin.sym} -300 160 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=bias}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=en}
 T {Input pair and tail} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=f1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {LVT, 6.25 uA, 640 um2 for flicker} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=4 W=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+T {LVT, 6.25 uA, 1280 um2 for flicker} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=4 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=f2}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=tail}
