@@ -130,93 +130,16 @@ C {devices/lab_pin.sym} 700 1040 0 0 {name=l308 lab=vob}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l309 lab=dh}
 C {devices/lab_pin.sym} 740 1040 0 1 {name=l310 lab=vdda}
 T {shorts RH once VDDA is good} 660 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2200 1300 0 0 {name=RT1 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1270 0 1 {name=l600 lab=rt1}
-C {devices/lab_pin.sym} 2180 1300 0 0 {name=l601 lab=vssa}
-C {devices/lab_pin.sym} 2200 1330 0 1 {name=l602 lab=vdiv}
-C {sky130_fd_pr/res_xhigh_po.sym} 2320 1300 0 0 {name=RT2 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2320 1270 0 1 {name=l603 lab=rt2}
-C {devices/lab_pin.sym} 2300 1300 0 0 {name=l604 lab=vssa}
-C {devices/lab_pin.sym} 2320 1330 0 1 {name=l605 lab=rt1}
-C {sky130_fd_pr/res_xhigh_po.sym} 2440 1300 0 0 {name=RT3 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2440 1270 0 1 {name=l606 lab=rt3}
-C {devices/lab_pin.sym} 2420 1300 0 0 {name=l607 lab=vssa}
-C {devices/lab_pin.sym} 2440 1330 0 1 {name=l608 lab=rt2}
-C {sky130_fd_pr/res_xhigh_po.sym} 2560 1300 0 0 {name=RT4 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2560 1270 0 1 {name=l609 lab=rt4}
-C {devices/lab_pin.sym} 2540 1300 0 0 {name=l610 lab=vssa}
-C {devices/lab_pin.sym} 2560 1330 0 1 {name=l611 lab=rt3}
-C {sky130_fd_pr/res_xhigh_po.sym} 2680 1300 0 0 {name=RT5 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2680 1270 0 1 {name=l612 lab=rt5}
-C {devices/lab_pin.sym} 2660 1300 0 0 {name=l613 lab=vssa}
-C {devices/lab_pin.sym} 2680 1330 0 1 {name=l614 lab=rt4}
-C {sky130_fd_pr/res_xhigh_po.sym} 2800 1300 0 0 {name=RT6 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1270 0 1 {name=l615 lab=rt6}
-C {devices/lab_pin.sym} 2780 1300 0 0 {name=l616 lab=vssa}
-C {devices/lab_pin.sym} 2800 1330 0 1 {name=l617 lab=rt5}
-C {sky130_fd_pr/res_xhigh_po.sym} 2920 1300 0 0 {name=RT7 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2920 1270 0 1 {name=l618 lab=rt7}
-C {devices/lab_pin.sym} 2900 1300 0 0 {name=l619 lab=vssa}
-C {devices/lab_pin.sym} 2920 1330 0 1 {name=l620 lab=rt6}
-C {sky130_fd_pr/res_xhigh_po.sym} 3040 1300 0 0 {name=RT8 W=0.69 L=4 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3040 1270 0 1 {name=l621 lab=dh}
-C {devices/lab_pin.sym} 3020 1300 0 0 {name=l622 lab=vssa}
-C {devices/lab_pin.sym} 3040 1330 0 1 {name=l623 lab=rt7}
-T {RT: 7 units of L=50 and one of L=4, from vdiv up to dh} 2160 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2200 1460 0 0 {name=RB1 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1430 0 1 {name=l624 lab=rb1}
-C {devices/lab_pin.sym} 2180 1460 0 0 {name=l625 lab=vssa}
-C {devices/lab_pin.sym} 2200 1490 0 1 {name=l626 lab=dbot}
-C {sky130_fd_pr/res_xhigh_po.sym} 2320 1460 0 0 {name=RB2 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2320 1430 0 1 {name=l627 lab=rb2}
-C {devices/lab_pin.sym} 2300 1460 0 0 {name=l628 lab=vssa}
-C {devices/lab_pin.sym} 2320 1490 0 1 {name=l629 lab=rb1}
-C {sky130_fd_pr/res_xhigh_po.sym} 2440 1460 0 0 {name=RB3 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2440 1430 0 1 {name=l630 lab=rb3}
-C {devices/lab_pin.sym} 2420 1460 0 0 {name=l631 lab=vssa}
-C {devices/lab_pin.sym} 2440 1490 0 1 {name=l632 lab=rb2}
-C {sky130_fd_pr/res_xhigh_po.sym} 2560 1460 0 0 {name=RB4 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2560 1430 0 1 {name=l633 lab=rb4}
-C {devices/lab_pin.sym} 2540 1460 0 0 {name=l634 lab=vssa}
-C {devices/lab_pin.sym} 2560 1490 0 1 {name=l635 lab=rb3}
-C {sky130_fd_pr/res_xhigh_po.sym} 2680 1460 0 0 {name=RB5 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2680 1430 0 1 {name=l636 lab=rb5}
-C {devices/lab_pin.sym} 2660 1460 0 0 {name=l637 lab=vssa}
-C {devices/lab_pin.sym} 2680 1490 0 1 {name=l638 lab=rb4}
-C {sky130_fd_pr/res_xhigh_po.sym} 2800 1460 0 0 {name=RB6 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1430 0 1 {name=l639 lab=rb6}
-C {devices/lab_pin.sym} 2780 1460 0 0 {name=l640 lab=vssa}
-C {devices/lab_pin.sym} 2800 1490 0 1 {name=l641 lab=rb5}
-C {sky130_fd_pr/res_xhigh_po.sym} 2920 1460 0 0 {name=RB7 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2920 1430 0 1 {name=l642 lab=rb7}
-C {devices/lab_pin.sym} 2900 1460 0 0 {name=l643 lab=vssa}
-C {devices/lab_pin.sym} 2920 1490 0 1 {name=l644 lab=rb6}
-C {sky130_fd_pr/res_xhigh_po.sym} 3040 1460 0 0 {name=RB8 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3040 1430 0 1 {name=l645 lab=rb8}
-C {devices/lab_pin.sym} 3020 1460 0 0 {name=l646 lab=vssa}
-C {devices/lab_pin.sym} 3040 1490 0 1 {name=l647 lab=rb7}
-C {sky130_fd_pr/res_xhigh_po.sym} 3160 1460 0 0 {name=RB9 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3160 1430 0 1 {name=l648 lab=rb9}
-C {devices/lab_pin.sym} 3140 1460 0 0 {name=l649 lab=vssa}
-C {devices/lab_pin.sym} 3160 1490 0 1 {name=l650 lab=rb8}
-C {sky130_fd_pr/res_xhigh_po.sym} 3280 1460 0 0 {name=RB10 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3280 1430 0 1 {name=l651 lab=rb10}
-C {devices/lab_pin.sym} 3260 1460 0 0 {name=l652 lab=vssa}
-C {devices/lab_pin.sym} 3280 1490 0 1 {name=l653 lab=rb9}
-C {sky130_fd_pr/res_xhigh_po.sym} 3400 1460 0 0 {name=RB11 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3400 1430 0 1 {name=l654 lab=rb11}
-C {devices/lab_pin.sym} 3380 1460 0 0 {name=l655 lab=vssa}
-C {devices/lab_pin.sym} 3400 1490 0 1 {name=l656 lab=rb10}
-C {sky130_fd_pr/res_xhigh_po.sym} 3520 1460 0 0 {name=RB12 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3520 1430 0 1 {name=l657 lab=rb12}
-C {devices/lab_pin.sym} 3500 1460 0 0 {name=l658 lab=vssa}
-C {devices/lab_pin.sym} 3520 1490 0 1 {name=l659 lab=rb11}
-C {sky130_fd_pr/res_xhigh_po.sym} 3640 1460 0 0 {name=RB13 W=0.69 L=50 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3640 1430 0 1 {name=l660 lab=vdiv}
-C {devices/lab_pin.sym} 3620 1460 0 0 {name=l661 lab=vssa}
-C {devices/lab_pin.sym} 3640 1490 0 1 {name=l662 lab=rb12}
-T {RB: 13 units of L=50, from dbot up to vdiv. Drawn as units, the chain also no longer stops} 2160 1520 0 0 0.2 0.2 {}
-T {on a resistor-body overflow in gmin stepping, which one long segment hit at ff and -40 C.} 2160 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1080 1040 0 0 {name=RT W=0.69 L=354 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 1010 0 1 {name=l311 lab=dh}
+C {devices/lab_pin.sym} 1060 1040 0 0 {name=l312 lab=vssa}
+C {devices/lab_pin.sym} 1080 1070 0 1 {name=l313 lab=vdiv}
+T {7 units of L=50 and one of L=4} 1020 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1440 1040 0 0 {name=RB W=0.69 L=650 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 1010 0 1 {name=l314 lab=vdiv}
+C {devices/lab_pin.sym} 1420 1040 0 0 {name=l315 lab=vssa}
+C {devices/lab_pin.sym} 1440 1070 0 1 {name=l316 lab=dbot}
+T {13 units of L=50} 1380 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1040 0 0 {name=CT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1010 0 1 {name=l321 lab=dh}
 C {devices/lab_pin.sym} 1800 1070 0 1 {name=l322 lab=vdiv}
