@@ -33,7 +33,6 @@ vt3    t3_s   0      {vccd}
 .csparam t_end      = 784u
 .csparam slew       = 2500
 .csparam v_top      = 1.98
-.csparam vdd_level  = {vdd}
 .csparam ok_level   = {vccd/2}
 
 .control
@@ -53,6 +52,11 @@ if vbg_top lt 0 or vflt_top lt 0 or abs(vflt_top - vbg_top) gt 2e-3
   quit 1
 end
 
+* The edge is read from both ends of the supply range in one run, since the
+* ramp is the same whichever supply the part runs from, and each margin is
+* printed and judged.
+foreach supply_end 1.62 1.98
+let vdd_level = $supply_end
 * detector measure begin
 * Sentinels stay at -1 when a measure fails, because a failed measure keeps
 * its old value. core_ok must be low on the low plateau, rise exactly once on
@@ -136,6 +140,7 @@ let edge_margin_mv = (trip_fall_v - edge_v) * 1e3
 let hysteresis_mv = (trip_rise_v - trip_fall_v) * 1e3
 * detector measure end
 print trip_rise_v trip_fall_v edge_v edge_margin_mv hysteresis_mv
+end
 
 * ----------------------------------------------------------------------------
 * Supply comparator input device and brown-out

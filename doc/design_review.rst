@@ -280,3 +280,174 @@ N1 to N7). The table below gives each case in the same form.
      - minor
      - See C8.
      - load_step
+
+4. Review of the landed macro
+=============================
+
+The macro as landed, with its model, sequencer flow and datasheet, was read
+device by device and run at single points, corners and skews that CI does not
+run. The table below gives each case in the same form. D4 and D5 concern the
+cells that are drawn next, and their cover is the layout of those cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The supply comparator's input device MC1 sits in triode at its own
+       trip (35 mV of drain-source voltage against a saturation voltage of
+       62 mV at ss, -40 C, VDDA 1.56 V), so its offset moves with corner and
+       temperature; the edge margin at ss_cold and 1.98 V failed in 11 of 30
+       samples.
+     - serious
+     - LVT loads on the comparator, so MC1 keeps 0.43 V or more above
+       saturation at its trips; the detector rows judged at both ends of the
+       supply range.
+     - detector (detector_comparator_margin, detector_below_supply,
+       detector_above_edge and their mismatch rows, including ss_cold at
+       1.98 V over 30 samples)
+   * - D2
+     - VREF moves 2.2 mV/V with VDDA at ss_cold, and the supply rejection is
+       a flat 53 dB from DC to 100 kHz.
+     - serious
+     - The amplifier's output device is cascoded and its folding cascodes
+       lengthened, so the supply no longer reaches vbg through the
+       amplifier's output conductance; the path that remains at 10 kHz runs
+       through the buffer's input device and the bypass gates (note
+       bgr_amp: supply path into vbg). ready_holds met on a fourth attempt.
+     - line (line_regulation), psr (psr, psr_dc_stretch, psr_stretch),
+       sequence (ready_holds)
+   * - D3
+     - The noise figure is read at the last step of a power-up transient,
+       which reads up to 3.7 uV low at -40 C, so the margin to 40 uV is 2 to
+       3 uV.
+     - serious
+     - Every noise run is solved at a Newton operating point seeded from the
+       transient with the bypasses closed, and checked against it. The
+       figure at ff_hot and 85 C reads 36.05 uV there. The 35 uV margin is
+       an own row (section 5 of the datasheet gives its attempts).
+     - noise (noise, noise09, noise_margin, noise09_margin) at every corner
+       and both temperatures; the crossings
+   * - D4
+     - Twelve wire-load capacitors sit inside leaf schematics, and the
+       buffer's compensation capacitor is one MIM wider than the generator
+       draws.
+     - serious
+     - Moved to the level above, and the capacitor drawn as units, when each
+       cell is drawn. The buffer's compensation capacitor is still one unit.
+     - not yet covered: the four cells' configurations, listed in
+       signoff/pending
+   * - D5
+     - res_high_po at W = 1 um is not one of the kit's fitted widths.
+     - minor
+     - New resistors use the kit's widths; the drawn core keeps its units.
+     - not yet covered: the cells drawn next
+   * - D6
+     - The bypass PMOS MS1 sits at threshold at ss_cold, 2.5 to 3.95 kOhm
+       over the codes, and the rc_filter note that every junction on vflt is
+       at zero bias is false.
+     - minor
+     - Comments corrected; the bypass resistance is printed at every code.
+     - bypass (bypass_resistance, reported)
+   * - D7
+     - At ff, 85 C and VDDA 1.00 V only the starved comparator holds core_ok
+       low while vbg is 39 % low.
+     - minor
+     - A reference current detector on the core's trim-free copy holds
+       core_ok low until that copy carries its current (note bgr_startup:
+       core_ok in a brown-out).
+     - detector (detector_brownout: VDDA from 0.85 to 1.40 V at every
+       corner)
+   * - D8
+     - In power-down foldb rests at 1.77 V through a forward-biased drain
+       junction into a floating well.
+     - minor
+     - M38 and M39 pull both folding nodes to VDDA in power-down; M40 holds
+       the NMOS cascode gate low, which also stops a restart at VDDA after a
+       short dip (note vref_buffer: output at VDDA after a short
+       power-down).
+     - powerdown, wakeup, en09 (ready09_valid_en09, vref_glitch_en09)
+   * - D9
+     - The second output's noise margin is that of D3.
+     - minor
+     - The same noise bench and check on VREF09.
+     - noise (noise09, noise09_margin)
+   * - D10
+     - A project document gives commands with a scratch path of the machine.
+     - minor
+     - The scratch corners are records/crossings.toml, and the commands run
+       from the project's root.
+     - the crossings document
+
+5. Review of the second output
+==============================
+
+Section 7 of the plan was reviewed before design work. The table below gives
+each case in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With a shared, open bypass, the second buffer's start draws 35 to
+       40 fC from vflt09, 1.7 to 2.0 mV that decays through 1 MOhm.
+     - serious
+     - byp09 of its own, closed with byp and while the second buffer starts.
+     - sequencer (sequencer_bench); en09 (ready09_valid_en09)
+   * - V2
+     - At ss_cold the second buffer reaches its window 3.5 to 4.5 us after
+       EN09 (7.5 us measured), so READY09 after 20 cycles comes first.
+     - serious
+     - 120 cycles of byp09 before READY09 is counted (note sequence: bypass
+       count with both filters on the core).
+     - en09 (wakeup09, ready09_valid_en09); sequencer
+   * - V3
+     - Switching the second buffer's bias leg on vbp moves VREF by 0.21 to
+       0.32 mV at each EN09 edge.
+     - serious
+     - The leg stays on while EN is high and is steered into a dump while
+       EN09 is low.
+     - en09 (vref_glitch_en09)
+   * - V4
+     - Two copies of the landed buffer take about 148 uA, and a 180 uA row
+       would pass a doubled buffer.
+     - serious
+     - supply_current_both at most 150 uA, stretch 140 uA; the second leg
+       carries 8 units.
+     - supply (supply_current, supply_current_both and its stretch row)
+   * - V5
+     - A 50 ns EN09 dip between clock edges collapses VREF09, and a plain
+       synchroniser lets READY09 back over a dead output.
+     - serious
+     - The EN09 synchroniser and count clear asynchronously, and READY09 is
+       gated by the raw EN09.
+     - sequencer (50 ns dip between edges); en09 (50 ns dip on transistors)
+   * - V6
+     - Both filters on the core double its settling time constant at
+       ss_cold.
+     - minor
+     - 120 cycles of bypass for both outputs (note sequence: bypass count
+       with both filters on the core).
+     - wakeup (ready_valid, ready09_valid)
+   * - V7
+     - The tap ratio's sigma is about 0.06 % (0.6 mV).
+     - minor
+     - None needed.
+     - trim (drift09_after_trim_mismatch); wakeup (vref09_corners)
+   * - V8
+     - The plan's area and CPU time were low.
+     - minor
+     - Budgets restated from measured run times; the new benches start from
+       a checked operating point.
+     - the CI run's time in the README
