@@ -8,9 +8,9 @@ vbp must follow VDDA exactly so that the mirrors keep their current. The amplifi
 
 ## 2. Fix
 
-M11 and M12, LVT NMOS cascodes with their gates on o1, hold the drains of M9 and M10 about 0.12 V (ss_cold) to 0.16 V (ff_hot) above their sources, and M5 and M6 go to L = 4 um, W = 40 um. The amplifier's input error falls to 0.04 mV/V and vbg's to 0.25 mV/V at ss_cold. The line move is now 0.14 mV at tt, 0.14 mV at ss_cold and 0.17 mV at ff_hot, and the supply rejection at DC is 65.4 to 69.6 dB over the corners at -40 and 85 C. The core loop keeps a phase margin of 67.1 degrees or more, the noise at ff_hot and 85 C falls from 35.9 to 35.7 uVrms, and the headroom edge at ss_cold moves from 1.401 to 1.364 V, because the smaller line slope no longer adds to the knee.
+M11 and M12, LVT NMOS cascodes with their gates on o1, hold the drains of M9 and M10 about 0.12 V (ss_cold) to 0.16 V (ff_hot) above their sources, and M5 and M6 go to L = 4 um, W = 40 um. The amplifier's input error falls to 0.04 mV/V and vbg's to 0.25 mV/V at ss_cold. The line move is now 0.14 mV at tt, 0.14 mV at ss_cold and 0.17 mV at ff_hot, and the supply rejection at DC is 65.4 to 69.6 dB over the corners at -40 and 85 C. The core loop keeps a phase margin of 67.1 degrees or more, the noise at ff_hot and 85 C reads 35.4 uVrms against 35.9 before, and the headroom edge at ss_cold moves from 1.401 to 1.364 V, because the smaller line slope no longer adds to the knee.
 
-At 10 kHz the supply rejection rose from 52.8 to 56.7 dB at worst and stays below the 60 dB aim. There the split read 0.94 to 0.98 mV/V from the buffer's supply, 0.27 to 0.29 mV/V from the core and 0.14 to 0.19 mV/V from the filter at ss_cold and ff_hot. Of the buffer's share, 0.65 to 0.70 mV/V appears on vflt itself. The input device M1 of vref_buffer has its drain on foldb, which follows VDDA through the PMOS cascode bias, and its gate-drain capacitance injects into the filter node, which above the filter corner has only its 20 pF to ground. The filter's share comes the same way through the gates of its bypass devices, which sit at VDDA while the bypass is open. Both paths lie in vref_buffer and rc_filter. A cut needs foldb held still against VSSA, for example by a cascode bias of M7 and M8 referred to VSSA, which also serves the VDDA dip of ready_holds. Neither was changed here.
+At 10 kHz the supply rejection rose from 53.7 to 56.9 dB at worst (with the 0.3 pF C5 of vref_buffer) and stays below the 60 dB aim. There the split read 0.94 to 0.98 mV/V from the buffer's supply, 0.27 to 0.29 mV/V from the core and 0.14 to 0.19 mV/V from the filter at ss_cold and ff_hot. Of the buffer's share, 0.65 to 0.70 mV/V appears on vflt itself. The input device M1 of vref_buffer has its drain on foldb, which follows VDDA through the PMOS cascode bias, and its gate-drain capacitance injects into the filter node, which above the filter corner has only its 20 pF to ground. The filter's share comes the same way through the gates of its bypass devices, which sit at VDDA while the bypass is open. Both paths lie in vref_buffer and rc_filter. A cut needs foldb held still against VSSA, for example by a cascode bias of M7 and M8 referred to VSSA, which also serves the VDDA dip of ready_holds. Neither was changed here.
 
 ## 3. Run that showed it
 

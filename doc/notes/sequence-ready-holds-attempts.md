@@ -23,7 +23,7 @@ sequence at tt, ss_cold and ff_hot, and the sequence deck cut to a 70 us run at 
 
 ## 4. Fourth attempt
 
-A short deck of the sequence bench (VDDA up in 20 us, the dip at 45 us, 60 us in all) showed that at ff_hot the figure of 1.085 mV was not set where READY falls. VREF dropped 1.10 mV within 70 ns of the start of the fall, while VDDA had moved only 28 mV, in the buffer's own response to the supply edge. With the amplifier's line path cut and the comparator's offset gone, the falling trip at ff_hot moved from 1.576 to 1.563 V, and the error where READY falls grew to 1.18 mV, 0.82 mV of it on vflt from the input device's gate-drain capacitance. A larger divider capacitor (2 to 4 pF in place of CT) made READY fall at 1.64 to 1.66 V but left the first excursion. A C5 of 0.3 pF answers both: its current while VDDA falls at a steady rate offsets the drift of vflt as well as the first excursion. It overshoots by 0.5 mV at the start of the dip at every corner, short of the 0.9 mV that 0.4 pF gave. The sequence bench then gives the figures below (commit 6c6e1a7, `signoff sim signoff/sitreftrim.toml sequence --corner ff_hot,ss_cold,tt --samples 0 -j 2`), and ready_holds is met.
+A short deck of the sequence bench (VDDA up in 20 us, the dip at 45 us, 60 us in all) showed that at ff_hot the figure of 1.085 mV was not set where READY falls. VREF dropped 1.10 mV within 70 ns of the start of the fall, while VDDA had moved only 28 mV, in the buffer's own response to the supply edge. With the amplifier's line path cut and the comparator's offset gone, the falling trip at ff_hot moved from 1.576 to 1.563 V, and the error where READY falls grew to 1.18 mV, 0.82 mV of it on vflt from the input device's gate-drain capacitance. A larger divider capacitor (2 to 4 pF in place of CT) made READY fall at 1.64 to 1.66 V but left the first excursion. A C5 of 0.3 pF answers both: its current while VDDA falls at a steady rate offsets the drift of vflt as well as the first excursion. It overshoots by 0.5 mV at the start of the dip at every corner, short of the 0.9 mV that 0.4 pF gave. The sequence bench then gives the figures below (commits 6c6e1a7 and aaf85bc alike, `signoff sim signoff/sitreftrim.toml sequence --corner ff_hot,ss_cold,tt --samples 0 -j 2`), and ready_holds is met.
 
 | Corner | Slow ramp (mV) | Dip (mV) | TRIM change (mV) | ready_holds (mV) |
 |---|---|---|---|---|
