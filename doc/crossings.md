@@ -55,7 +55,7 @@ Every row holds at every crossing except where section 4 says otherwise. The sup
 
 ## 4. Listed
 
-**Headroom edge at ss_cold with VDDA at 1.98 V, in mismatch samples.** On the circuit of section 2 the falling trip of core_ok (1.555 V) lay 5.7 mV above the edge (1.549 V), the supply at which VREF has moved 1 mV from its value at 1.98 V, and 11 of 30 mismatch samples fell below it (worst sample 27 at -16.1 mV). The edge was set by the slope of VREF against VDDA, about 2.2 mV/V at ss and -40 C, which came from the error amplifier (note bgr_amp: supply path into vbg through the amplifier's output conductance). With that path cut and the supply comparator's loads changed (note bgr_startup: supply comparator input in triode at its trip), the same testbench over 30 samples at this crossing gives an edge margin from 132.8 to 178.0 mV (worst sample 18) and a rising trip from 1.529 to 1.557 V. The case is now a row: every detector row is judged at 1.62 and 1.98 V, and the mismatch rows at every corner.
+**Headroom edge at ss_cold with VDDA at 1.98 V, in mismatch samples.** On the circuit of section 2 the falling trip of core_ok (1.555 V) lay 5.7 mV above the edge (1.549 V), the supply at which VREF has moved 1 mV from its value at 1.98 V, and 11 of 30 mismatch samples fell below it (worst sample 27 at -16.1 mV). The edge was set by the slope of VREF against VDDA, about 2.2 mV/V at ss and -40 C, which came from the error amplifier (note bgr_amp: supply path into vbg through the amplifier's output conductance). With that path cut and the supply comparator's loads changed (note bgr_startup: supply comparator input in triode at its trip), the same testbench over 30 samples at this crossing gives an edge margin from 134.7 to 174.0 mV (worst sample 17) and a rising trip from 1.529 to 1.559 V, and core_ok stays low in the brown-out of every sample. The case is now a row: every detector row is judged at 1.62 and 1.98 V, and the mismatch rows at every corner.
 
 **Supply current at ff_hot.** 170.7 uA at 1.62 V and 172.4 uA at 1.98 V against 140 uA, which the specification sets at typical only. Not mended.
 
@@ -68,6 +68,6 @@ From the project's root, with the scratch configuration /tmp/m/cross.toml (`incl
     signoff sim signoff/sitreftrim.toml trim noise psr load_step wakeup supply powerdown core_loop buffer_loop startup leakage detector --corner ff_hot --at vdd=1.62 --samples 0 -j 2
     signoff sim signoff/sitreftrim.toml detector --corner ss_cold --at vdd=1.98 --samples 30 -j 7
 
-The 30-sample figures of section 4 after the change come from `signoff sim signoff/sitreftrim.toml detector --corner ss_cold --at vdd=1.98 --samples 30 -j 2` on the circuit and testbench of commit 69423c7.
+The 30-sample figures of section 4 after the change come from `signoff sim signoff/sitreftrim.toml detector --corner ss_cold --at vdd=1.98 --samples 30 -j 2` on the circuit and testbench of commit aaf85bc, with `--at vdd=1.62,1.98`.
 
 Each run ended with its table of rows; none is a sign-off. The powerdown figures come from the same commands, for powerdown alone, after the mend of section 3. The sequence testbench was not run at the crossings.
