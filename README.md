@@ -1,22 +1,24 @@
 # sitreftrim
 
-sitreftrim is a buffered 1.0 V bandgap reference hard macro on SKY130 for successive-approximation converters. Its temperature coefficient is trimmed by a 4-bit PTAT current gain factor, so the zero-drift point moves without a trimmed resistor. The macro has a power-down pin and a sequenced wake-up with a READY flag.
+sitreftrim is a buffered 1.0 V bandgap reference hard macro on SKY130 for successive-approximation converters, with a second buffered output at 0.9 V for 1.2 V converters. Its temperature coefficient is trimmed by a 4-bit PTAT current gain factor, so the zero-drift point moves without a trimmed resistor, and one trim code serves both outputs. The macro has power-down pins for the macro and for the second output, and a sequenced wake-up with a READY flag for each output.
 
 ## 1. Block diagram
 
-A current-mode core on a 24:1 pnp_05v5 pair sets a PTAT current, which mirror legs copy into an output branch beside a CTAT branch through a third pnp. Four binary trim legs steer PTAT current into that branch or away from it. The branch voltage passes a 1 MOhm, 20 pF filter and a two-stage buffer drives it onto VREF. A sequencer in the VCCD domain closes a bypass across the filter resistor while the core comes up, opens it after a counted time, and then raises READY.
+A current-mode core on a 24:1 pnp_05v5 pair sets a PTAT current, which mirror legs copy into an output branch beside a CTAT branch through a third pnp. Four binary trim legs steer PTAT current into that branch or away from it. The branch voltage vbg passes a 1 MOhm, 20 pF filter and a two-stage buffer drives it onto VREF. Rb, the branch's resistor to VSSA, is a chain of 60 equal units tapped at 54, so the tap carries nine tenths of vbg, and a second filter and buffer drive it onto VREF09. A sequencer in the VCCD domain closes each filter's bypass while the core comes up (and the second one again while the second buffer starts), opens it after a counted time, and then raises READY and READY09.
 
 ```
              +--------------+   vbg    +-----------+   vflt   +-------------+   VREF
   EN ------->| bgr_core     |--------->| rc_filter |--------->| vref_buffer |------> 20 pF, 0 to 20 uA
              | bgr_amp      |          | 1M, 20p   |          | two stages  |
              | bgr_startup  |          +-----+-----+          +-------------+
-             | bias_gen     |--core_ok--+    | bypass
-             +------+-------+           |    |
-                    ^               +---v----+---+
-             ptat_trim <-- trim ----| sequencer  |<---- CLK (10 MHz), EN, TRIM[3:0]
-                                    | (VCCD)     |----> READY
-                                    +------------+
+             | bias_gen     | vbg09    +-----------+  vflt09  +-------------+   VREF09
+             |              |--------->| rc_filter |--------->| vref_buffer |------> 20 pF, 0 to 20 uA
+             +------+-------+          +-----+-----+          +------+------+
+                    ^    core_ok-----+       | bypass, bypass09       ^ EN and EN09
+             ptat_trim <-- trim ---+-v-------+--+
+                                   | sequencer  |<---- CLK (10 MHz), EN, EN09, TRIM[3:0]
+                                   | (VCCD)     |----> READY, READY09
+                                   +------------+
 ```
 
 The pins are listed below.
@@ -25,13 +27,16 @@ The pins are listed below.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
 | VCCD, VSSD | supply | sequencer supply, 1.62 to 1.98 V |
-| EN | input | high enables, low powers down with VREF held low |
+| EN | input | high enables, low powers down with VREF and VREF09 held low |
+| EN09 | input | high enables VREF09 while EN is high |
 | CLK | input | 10 MHz sequencer clock while EN is high |
 | TRIM[3:0] | input | trim code, 1000 is the centre |
 | VREF | output | 1.0 V reference |
+| VREF09 | output | 0.9 V reference, held low while EN09 or EN is low |
 | READY | output | high while VREF is within 0.1 % of its final value |
+| READY09 | output | high while VREF09 is within 0.1 % of its final value, never before READY |
 
-EN must be low while VCCD powers up.
+EN must be low while VCCD powers up. With EN09 low the macro is the 1.0 V reference alone, and the second buffer draws no current; its filter stays charged, so VREF09 comes up about 9 us after EN09 rises.
 
 ## 2. Results
 

@@ -6,12 +6,12 @@ CI judges the macro at three corners: tt (1.8 V, 27 C), ss_cold (ss transistors,
 
 | Case | Transistors | Resistors and capacitors | VDDA (V) | Temperature (C) | How it was run |
 |---|---|---|---|---|---|
-| ss_lowrc | ss | low | 1.62 | -40, and 85 where a row asks | scratch corner in a copy of the configuration |
-| ff_highrc | ff | high | 1.98 | 85, and -40 where a row asks | scratch corner in a copy of the configuration |
+| ss_lowrc | ss | low | 1.62 | -40, and 85 where a row asks | corner of records/crossings.toml |
+| ff_highrc | ff | high | 1.98 | 85, and -40 where a row asks | corner of records/crossings.toml |
 | ss_cold at 1.98 V | ss | high | 1.98 | -40, and 85 where a row asks | `--corner ss_cold --at vdd=1.98` |
 | ff_hot at 1.62 V | ff | low | 1.62 | 85, and -40 where a row asks | `--corner ff_hot --at vdd=1.62` |
 
-The scratch corners were two [[corner]] entries in a copy of signoff/sitreftrim.toml kept outside the project, each with VCCD at 1.62 V as at the configuration's extreme corners. The line and resistor_noise testbenches set no supply of the corner's (line sweeps VDDA from 1.62 to 1.98 V itself), so they were run at the two scratch corners only.
+The two passive crossings are [[corner]] entries of records/crossings.toml, which includes signoff/sitreftrim.toml, each with VCCD at 1.62 V as at the configuration's extreme corners. The line and resistor_noise testbenches set no supply of the corner's (line sweeps VDDA from 1.62 to 1.98 V itself), so they were run at the two scratch corners only.
 
 ## 2. Results
 
@@ -45,6 +45,17 @@ Each figure is the worst over the temperatures that its row asks for. The runs w
 
 Every row holds at every crossing except where section 4 says otherwise. The supply current is judged at tt only, where it was 124.6 uA in the same kind of run; at ff_hot it reaches 172.4 uA at 1.98 V and 170.7 uA at 1.62 V, because the PTAT branches carry more current with low resistors at 85 C.
 
+### 2.1 The circuit with the second output
+
+The circuit with the second output, the amplifier's cut supply path and the new supply detector was run at the crossings for noise, on both outputs, with every noise run at its checked Newton operating point. The table below gives the worst of -40 and 85 C at each crossing, in uVrms. The other testbenches were not run again at the crossings on this circuit, and the figures of section 2 belong to the earlier circuit.
+
+| Row | Limit | ss_lowrc | ff_highrc | ss_cold at 1.98 V | ff_hot at 1.62 V |
+|---|---|---|---|---|---|
+| noise | at most 40 | 32.68 | 35.21 | 32.39 | 35.36 |
+| noise09 | at most 40 | 31.56 | 33.56 | 31.56 | 33.56 |
+
+The own row noise_margin, 35 uV, is missed at ff_highrc and at ff_hot with VDDA at 1.62 V, as it is at ff_hot itself (note noise: margin to 40 uV). noise09_margin holds at every crossing.
+
 ## 3. Mended
 
 | Case | Testbench | What was seen | Mend | Kept as |
@@ -55,19 +66,26 @@ Every row holds at every crossing except where section 4 says otherwise. The sup
 
 ## 4. Listed
 
-**Headroom edge at ss_cold with VDDA at 1.98 V, in mismatch samples.** On the circuit of section 2 the falling trip of core_ok (1.555 V) lay 5.7 mV above the edge (1.549 V), the supply at which VREF has moved 1 mV from its value at 1.98 V, and 11 of 30 mismatch samples fell below it (worst sample 27 at -16.1 mV). The edge was set by the slope of VREF against VDDA, about 2.2 mV/V at ss and -40 C, which came from the error amplifier (note bgr_amp: supply path into vbg through the amplifier's output conductance). With that path cut and the supply comparator's loads changed (note bgr_startup: supply comparator input in triode at its trip), the same testbench over 30 samples at this crossing gives an edge margin from 134.7 to 174.0 mV (worst sample 17) and a rising trip from 1.529 to 1.559 V, and core_ok stays low in the brown-out of every sample. The case is now a row: every detector row is judged at 1.62 and 1.98 V, and the mismatch rows at every corner.
+**Headroom edge at ss_cold with VDDA at 1.98 V, in mismatch samples.** On the circuit of section 2 the falling trip of core_ok (1.555 V) lay 5.7 mV above the edge (1.549 V), the supply at which VREF has moved 1 mV from its value at 1.98 V, and 11 of 30 mismatch samples fell below it (worst sample 27 at -16.1 mV). The edge was set by the slope of VREF against VDDA, about 2.2 mV/V at ss and -40 C, which came from the error amplifier (note bgr_amp: supply path into vbg through the amplifier's output conductance). With that path cut and the supply comparator's loads changed (note bgr_startup: supply comparator input in triode at its trip), the same testbench over 30 samples at this crossing gives an edge margin from 134.7 to 174.0 mV (worst sample 17) and a rising trip from 1.529 to 1.559 V, and core_ok stays low in the brown-out of every sample. The case is now a row: the detector testbench reads the edge from both 1.62 and 1.98 V in each run, and the mismatch rows run at tt and ss_cold.
 
 **Supply current at ff_hot.** 170.7 uA at 1.62 V and 172.4 uA at 1.98 V against 140 uA, which the specification sets at typical only. Not mended.
 
 ## 5. Runs
 
-From the project's root, with the scratch configuration /tmp/m/cross.toml (`include = "signoff/sitreftrim.toml"` and the corners ss_lowrc and ff_highrc of section 1):
+From the project's root:
 
-    signoff sim /tmp/m/cross.toml trim noise resistor_noise psr load_step wakeup supply powerdown core_loop buffer_loop startup leakage detector line --corner ss_lowrc,ff_highrc --samples 0 -j 4
+    signoff sim records/crossings.toml trim noise resistor_noise psr load_step wakeup supply powerdown core_loop buffer_loop startup leakage detector line --corner ss_lowrc,ff_highrc --samples 0 -j 4
     signoff sim signoff/sitreftrim.toml trim noise psr load_step wakeup supply powerdown core_loop buffer_loop startup leakage detector --corner ss_cold --at vdd=1.98 --samples 0 -j 2
     signoff sim signoff/sitreftrim.toml trim noise psr load_step wakeup supply powerdown core_loop buffer_loop startup leakage detector --corner ff_hot --at vdd=1.62 --samples 0 -j 2
     signoff sim signoff/sitreftrim.toml detector --corner ss_cold --at vdd=1.98 --samples 30 -j 7
 
 The 30-sample figures of section 4 after the change come from `signoff sim signoff/sitreftrim.toml detector --corner ss_cold --at vdd=1.98 --samples 30 -j 2` on the circuit and testbench of commit aaf85bc, with `--at vdd=1.62,1.98`.
+
+The noise figures of section 2.1 come from
+
+    signoff sim records/crossings.toml noise --corner ss_lowrc,ff_highrc --samples 0 -j 2
+    signoff sim signoff/sitreftrim.toml noise --corner ss_cold,ff_hot --at vdd=1.98,1.62 --samples 0 -j 2
+
+on the circuit of the CI run that README.md names.
 
 Each run ended with its table of rows; none is a sign-off. The powerdown figures come from the same commands, for powerdown alone, after the mend of section 3. The sequence testbench was not run at the crossings.

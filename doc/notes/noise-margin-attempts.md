@@ -32,7 +32,7 @@ The table below gives each attempt with the worst VREF figure, at ff_hot and 85 
 
 A fourth change, the amplifier's folding sources at L = 20 um, left the power-up transient that seeds the noise bench stalled at ff_hot and 85 C, and was dropped before a figure came out. Moving the buffer's folding current into its input pair, as the review suggested, needs the compensation capacitor to grow with the input pair's transconductance, and then the cascode branch, at about the input device's current, slews the compensation node too slowly for the load step of the second buffer, whose bias leg carries 0.8 of the first one's current to meet supply_current_both.
 
-The best figure is 35.28 uV for VREF at ff_hot and 85 C. noise_margin stays in the pending list, and noise09_margin is met. The specification's noise row is met with 4.7 uV of margin.
+The best figure is 35.28 uV for VREF at ff_hot and 85 C, and 35.36 uV at the crossing of ff_hot with VDDA at 1.62 V (the document sitreftrim at the crossings of the specification's ranges). noise_margin stays in the pending list, and noise09_margin is met, at 33.56 uV at worst. The specification's noise row is met with 4.6 uV of margin.
 
 ## 3. Run that showed it
 
