@@ -8,11 +8,18 @@ point too, and its drift is printed at the code that the search picks for VREF. 
 the centre code at the production trim's test temperatures that the grid lacks, and the
 bench prints the code and drift of the production trim beside those of the search.
 
+Each temperature starts from node sets on every circuit node, taken from a seed: an op of the
+centre code at the nearest of SEED_TEMPS, solved first in a run of its own. Newton then converges in
+about twenty iterations at every code, where the few node sets of the seed run take some six hundred
+through gmin stepping. The trim inputs, their level receivers and the trim legs' switches have no
+node set, since they follow the code.
+
 --step sets the temperature step in C. CI runs 12.5 C; 5 C is the fine grid of the
 trim-fine make target."""
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +28,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sitreftrim import trim  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+from checked_op import node_sets, read_raw  # noqa: E402
 
 TEMP_RANGE = (-40.0, 85.0)
 CI_STEP = 12.5
@@ -31,6 +41,18 @@ BAD_POINT = (f"abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt {VFLT_ERROR} or v(xdut.x
              f" or v(xdut.xbody.vbg) gt {VBG_WINDOW[1]}"
              f" or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt {VFLT_ERROR}")
 SETTLE = "300u"
+
+# Seed temperatures. Node sets from 22.5 C give Newton about 20 iterations from -15 to 85 C but some
+# 900 at -40 C; those from -40 C serve -40 to 10 C.
+SEED_TEMPS = (-40.0, 22.5)
+
+# Nodes that follow the trim code: the trim pins, their level receivers and the trim legs
+TRIM_NODE = re.compile(r"^v\(t[0-3](_s)?\)$|^v\(xdut\.xbody\.t[0-3]_a\)$|\.xrx_t[0-3]\.|\.xtrim\.")
+
+# The seed run's few node sets, on the loop's nodes
+SEED_SETS = """.nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65
++        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5
++        v(xdut.xbody.vbg09)=0.9 v(xdut.vflt09)=0.9 v(vref09)=0.9"""
 
 # Nodes written at every point, both filter nodes and their sources among them for the check
 PROBES = {"vref": "v(vref)", "vflt": "v(xdut.vflt)", "vbg": "v(xdut.xbody.vbg)",
@@ -57,7 +79,8 @@ def temperatures(step):
     return [low + index * step for index in range(round(count) + 1)]
 
 
-def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES, tester=True):
+def circuit(header, netlist, vccd, sets=SEED_SETS):
+    """Lines of the bench's circuit, up to its control section, with node sets sets."""
     lines = [
         "* sitreftrim trim sweep",
         f'.include "{header}"',
@@ -82,33 +105,73 @@ def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES, tester=T
     lines += [
         "",
         "* The bandgap has more than one operating point. A .dc sweep of",
-        "* temperature applies node sets at its first point only, so every",
-        "* temperature is a separate op, each steered by them. Gmin stepping",
-        "* can still land on a false state (vbg or vflt off), and such a point",
-        "* is solved again by source stepping, or else settled by a 300 us",
+        "* temperature starts each point from scratch, with the node sets at its first",
+        "* point only, so every temperature is a separate op, each steered by them.",
+        "* Gmin stepping can still land on a false state (vbg or vflt off), and such a",
+        "* point is solved again by source stepping, or else settled by a 300 us",
         "* power-up transient whose last point is taken.",
-        ".nodeset v(xdut.xbody.vbg)=1.0 v(xdut.vflt)=1.0 v(vref)=1.0 v(xdut.va)=0.65",
-        "+        v(xdut.vb)=0.65 v(xdut.vbp)=0.65 v(xdut.xbody.vbpc)=0.5",
-        "+        v(xdut.xbody.vbg09)=0.9 v(xdut.vflt09)=0.9 v(vref09)=0.9",
+        sets,
         "",
         ".option klu",
         "",
-        "* Most points fail plain Newton iteration and go to dynamic gmin stepping.",
-        "* With the default factor of 10 about a third of them fail that too and",
-        "* fall back to true gmin stepping, which takes most of the run. A factor",
-        "* of 3 reaches the same points, to 1 nV, without the fallback.",
+        "* Most points from the few node sets fail plain Newton iteration and go to",
+        "* dynamic gmin stepping. With the default factor of 10 about a third of them",
+        "* fail that too and fall back to true gmin stepping, which takes most of the",
+        "* run. A factor of 3 reaches the same points, to 1 nV, without the fallback.",
         ".option gminfactor=3",
         "",
+        "* Newton stops once a step moves every node by less than reltol of its",
+        "* voltage. From the seed's node sets it stops after a few steps, and with",
+        "* the configuration's 1e-4 (100 uV at 1 V) a point read up to 20 uV off, a",
+        "* 20 ppm notch in a curve read to a fraction of a ppm. At 1e-6 every point",
+        "* agrees to 1 uV with the same point solved from the few node sets.",
+        ".option reltol=1e-6",
+        "",
+    ]
+    return lines
+
+
+def deck(header, netlist, vccd, temps, codes=trim.CODES, probes=PROBES, tester=(), sets=SEED_SETS):
+    """The sweep of codes at temps, and of the centre code at the tester temperatures tester, each
+    point appended to points.dat or tester.dat."""
+    lines = circuit(header, netlist, vccd, sets) + [
         ".control",
         "set appendwrite",
         "set wr_singlescale",
     ]
     for code in codes:
         lines += sweep(code, vccd, temps, "points", probes)
-    if tester:
-        lines += sweep(trim.CENTRE, vccd, extra_temps(temps), "tester", probes)
+    lines += sweep(trim.CENTRE, vccd, list(tester), "tester", probes)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def seed_deck(header, netlist, vccd, temps=SEED_TEMPS):
+    """Ops of the centre code at each of temps, from the few node sets, written to seed_N.raw."""
+    lines = circuit(header, netlist, vccd) + [".control", "set filetype=ascii"]
+    lines += [f"alter vt{bit} dc = {vccd if trim.CENTRE >> bit & 1 else 0}" for bit in range(4)]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp = {temp:g}", "op", f"write seed_{index}.raw", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def seed_sets(voltages):
+    """Node sets of a seed, without the nodes that follow the trim code. Raises ValueError for a
+    seed whose filter nodes or tap are off their operating point."""
+    try:
+        vflt, vbg = voltages["v(xdut.vflt)"], voltages["v(xdut.xbody.vbg)"]
+        vflt09, vbg09 = voltages["v(xdut.vflt09)"], voltages["v(xdut.xbody.vbg09)"]
+    except KeyError as missing:
+        raise ValueError(f"the seed has no {missing}") from None
+    if off_point(vflt, vbg) or off_tap(vflt09, vbg09, vbg):
+        raise ValueError(f"the seed is off its operating point: vflt {vflt:.4g} V, vbg {vbg:.4g} V")
+    return node_sets({name: value for name, value in voltages.items() if not TRIM_NODE.search(name)})
+
+
+def nearest_seed(temp, seeds=SEED_TEMPS):
+    """Index of the seed temperature nearest temp, the lower one on a tie."""
+    return min(range(len(seeds)), key=lambda index: (abs(seeds[index] - temp), seeds[index]))
 
 
 def extra_temps(temps):
@@ -200,18 +263,41 @@ def main():
 
     # Same compatibility mode as the deck benches, and one thread a run
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vccd, temps))
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"ngspice failed with exit code {done.returncode}; see trim.log")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    logs = []
 
-    lines = done.stdout.splitlines()
+    def ngspice(name, text):
+        (folder / name).write_text(text)
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+        logs.append(f"* {name}\n{done.stdout}{done.stderr}")
+        (folder / "trim.log").write_text("".join(logs))
+        if done.returncode != 0:
+            sys.exit(f"ngspice failed on {name} with exit code {done.returncode}; see trim.log")
+        return done.stdout.splitlines()
+
+    # Seeds. One that is off its point leaves its temperatures with the few node sets.
+    for index in range(len(SEED_TEMPS)):
+        (folder / f"seed_{index}.raw").unlink(missing_ok=True)
+    ngspice("trim_seed.sp", seed_deck(header, netlist, vccd))
+    sets = []
+    for index, temp in enumerate(SEED_TEMPS):
+        try:
+            sets.append(seed_sets(read_raw((folder / f"seed_{index}.raw").read_text())))
+        except (OSError, ValueError) as error:
+            print(f"note: no seed at {temp:g} C ({error}); its temperatures start from the few node sets")
+            sets.append(SEED_SETS)
+
+    extra = extra_temps(temps)
+    lines = []
+    for index, temp in enumerate(SEED_TEMPS):
+        group = [t for t in temps if nearest_seed(t) == index]
+        tester = [t for t in extra if nearest_seed(t) == index]
+        if group or tester:
+            lines += ngspice(f"trim_{index}.sp", deck(header, netlist, vccd, group, tester=tester, sets=sets[index]))
     print(f"op_retries = {sum(line.startswith('retry ') for line in lines)}")
     print(f"op_settled = {sum(line.startswith('settle ') for line in lines)}")
 
     points = read_points((folder / "points.dat").read_text(), temps)
-    extra = extra_temps(temps)
     if extra:
         points_extra = read_points((folder / "tester.dat").read_text(), extra, (trim.CENTRE,))
     else:

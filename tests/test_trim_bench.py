@@ -153,7 +153,7 @@ def centre_line(code, temp, volts=1.0):
 def test_ci_grid_adds_room_at_the_centre_code():
     temps = bench.temperatures(bench.CI_STEP)
     assert bench.extra_temps(temps) == [25.0]
-    text = bench.deck("header.spice", "netlist.spice", 1.8, temps)
+    text = bench.deck("header.spice", "netlist.spice", 1.8, temps, tester=[25.0])
     assert text.count("foreach temp_c") == 17
     assert text.count("wrdata points.dat") == 16
     assert text.count("wrdata tester.dat") == 1
@@ -213,3 +213,58 @@ def test_deck_checks_both_filters():
     text = bench.deck("header.spice", "netlist.spice", 1.8, FINE)
     assert "abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 0.002" in text
     assert "xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog" in text
+
+
+# ----------------------------------------------------------------------------
+# Seeds
+# ----------------------------------------------------------------------------
+
+def seed_voltages(vbg=1.0, vflt=1.0, tap=0.9):
+    return {"v(vref)": vbg, "v(xdut.vflt)": vflt, "v(xdut.xbody.vbg)": vbg,
+            "v(xdut.vflt09)": tap, "v(xdut.xbody.vbg09)": tap, "v(xdut.va)": 0.65,
+            "v(t3)": 1.8, "v(t3_s)": 1.8, "v(xdut.xbody.t3_a)": 1.8, "v(xdut.xbody.xrx_t3.node_a)": 0.0,
+            "v(xdut.xbody.xtrim.steer3)": 0.998, "v(xdut.xbody.xfilt.xr1.t1)": vbg,
+            "i(vdda)": -1e-4}
+
+
+def test_seed_sets_leave_out_the_trim_nodes():
+    text = bench.seed_sets(seed_voltages())
+    assert ".nodeset v(xdut.va)=0.65" in text
+    assert ".nodeset v(xdut.xbody.xfilt.xr1.t1)=1" in text
+    for name in ("v(t3)", "v(t3_s)", "t3_a", "xrx_t3", "xtrim", "i(vdda)"):
+        assert name not in text
+
+
+@pytest.mark.parametrize("voltages", [seed_voltages(vflt=0.99), seed_voltages(vbg=0.3, vflt=0.3),
+                                      seed_voltages(tap=0.5)])
+def test_seed_off_its_point(voltages):
+    with pytest.raises(ValueError, match="off its operating point"):
+        bench.seed_sets(voltages)
+
+
+def test_seed_without_its_nodes():
+    voltages = seed_voltages()
+    del voltages["v(xdut.vflt09)"]
+    with pytest.raises(ValueError, match="no"):
+        bench.seed_sets(voltages)
+
+
+def test_nearest_seed():
+    assert [bench.nearest_seed(t, (-40.0, 22.5)) for t in (-40, -27.5, -15, -2.5, 10, 25, 85)] == [0, 0, 0, 1, 1, 1, 1]
+    # a tie goes to the lower seed, in either order of the seeds
+    assert bench.nearest_seed(-8.75, (-40.0, 22.5)) == 0
+    assert bench.nearest_seed(-8.75, (22.5, -40.0)) == 1
+
+
+def test_seed_deck_writes_one_raw_a_seed():
+    text = bench.seed_deck("header.spice", "netlist.spice", 1.8)
+    assert text.count("\nop\n") == 2
+    assert "option temp = -40\nop\nwrite seed_0.raw" in text
+    assert "option temp = 22.5\nop\nwrite seed_1.raw" in text
+    assert "alter vt3 dc = 1.8" in text and "alter vt0 dc = 0" in text
+
+
+def test_deck_takes_the_seed_sets():
+    text = bench.deck("header.spice", "netlist.spice", 1.8, [10.0], sets=".nodeset v(xdut.va)=0.6")
+    assert ".nodeset v(xdut.va)=0.6" in text
+    assert "v(xdut.xbody.vbpc)=0.5" not in text

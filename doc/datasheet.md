@@ -1,37 +1,40 @@
 # sitreftrim datasheet
 
-Buffered 1.0 V bandgap reference hard macro for SKY130, with a 4-bit trim of its temperature coefficient, power-down and a sequenced wake-up.
+Buffered 1.0 V bandgap reference hard macro for SKY130, with a second buffered output at 0.9 V, a 4-bit trim of its temperature coefficient, power-down and a sequenced wake-up.
 
 ## 1. Description
 
-sitreftrim gives a buffered 1.0 V reference to successive-approximation converters. A current-mode bandgap core on a 24:1 pnp_05v5 pair sets a PTAT current, and mirror legs copy it into an output branch beside a CTAT branch through a third pnp. Four binary legs add PTAT current to that branch or steer it away, so the trim moves the zero-drift point without a trimmed resistor. The branch voltage passes a 1 MOhm, 20 pF filter, and a two-stage Miller-compensated buffer drives it onto VREF with 20 pF and up to 20 uA of load. A small sequencer in the VCCD domain closes a bypass across the filter resistor while the core starts, opens it after a counted time and then raises READY.
+sitreftrim gives a buffered 1.0 V reference to successive-approximation converters, and a buffered 0.9 V reference to 1.2 V converters on the same chip. A current-mode bandgap core on a 24:1 pnp_05v5 pair sets a PTAT current, and mirror legs copy it into an output branch beside a CTAT branch through a third pnp. Four binary legs add PTAT current to that branch or steer it away, so the trim moves the zero-drift point without a trimmed resistor. The branch voltage vbg passes a 1 MOhm, 20 pF filter, and a two-stage Miller-compensated buffer drives it onto VREF with 20 pF and up to 20 uA of load. The branch's resistor to VSSA is a chain of 60 equal units tapped at 54, so the tap vbg09 is nine tenths of vbg whatever the resistors' spread and temperature coefficient, and carries its trimmed drift. A second filter and a second buffer of the same cells drive it onto VREF09. A small sequencer in the VCCD domain closes each filter's bypass while the core starts, opens it after a counted time and then raises READY and READY09.
 
 ```
              +--------------+   vbg    +-----------+   vflt   +-------------+   VREF
   EN ------->| bgr_core     |--------->| rc_filter |--------->| vref_buffer |------> 20 pF, 0 to 20 uA
              | bgr_amp      |          | 1M, 20p   |          | two stages  |
              | bgr_startup  |          +-----+-----+          +-------------+
-             | bias_gen     |--core_ok--+    | bypass
-             +------+-------+           |    |
-                    ^               +---v----+---+
-             ptat_trim <-- trim ----| sequencer  |<---- CLK (10 MHz), EN, TRIM[3:0]
-                                    | (VCCD)     |----> READY
-                                    +------------+
+             | bias_gen     | vbg09    +-----------+  vflt09  +-------------+   VREF09
+             |              |--------->| rc_filter |--------->| vref_buffer |------> 20 pF, 0 to 20 uA
+             +------+-------+          +-----+-----+          +------+------+
+                    ^    core_ok-----+       | bypass, bypass09       ^ EN and EN09
+             ptat_trim <-- trim ---+-v-------+--+
+                                   | sequencer  |<---- CLK (10 MHz), EN, EN09, TRIM[3:0]
+                                   | (VCCD)     |----> READY, READY09
+                                   +------------+
 ```
 
-The macro contains the blocks below. bgr_core (the pnp array, R1, Ra, Rb and the core mirror) is drawn in common centroid and simulated from its extracted layout. The other cells are simulated from their schematics with estimated wire loads.
+The macro contains the blocks below. bgr_core (the pnp array, R1, Ra, Rb with its tap and the core mirror) is drawn in common centroid and simulated from its extracted layout. The other cells are simulated from their schematics with estimated wire loads.
 
 | Block | Function |
 |---|---|
-| bgr_core | Q1 of one unit at the centre of a 5x5 pnp array, Q2 of 24 units around it, Q3 of 8 units, R1, Ra and Rb of one res_high_po unit, cascoded PMOS mirror of 96, 96 and 72 units |
-| bgr_amp | folded-cascode error amplifier with an nfet_01v8_lvt input pair |
-| bgr_startup | start-up injector that turns itself off, and the supply detector that gives core_ok |
-| bias_gen | amplifier and buffer biases copied from the PTAT mirror |
+| bgr_core | Q1 of one unit at the centre of a 5x5 pnp array, Q2 of 24 units around it, Q3 of 6 units, R1, Ra (12 units) and Rb (60 units, tapped at 54) of one res_high_po unit, cascoded PMOS mirror of 96, 96 and 72 units |
+| bgr_amp | folded-cascode error amplifier with an nfet_01v8_lvt input pair and a cascoded output |
+| bgr_startup | start-up injector that turns itself off, and the supply and reference detectors that give core_ok |
+| bias_gen | amplifier and buffer biases copied from the PTAT mirror; the second buffer's leg is steered into a dump while EN09 is low |
 | ptat_trim | four binary trim legs (1, 2, 4 and 8 units) steered into vbg or into a dump |
-| rc_filter | 1 MOhm res_xhigh_po, 20 pF cap_mim_m3_1, bypass switch, power-down pull-down |
-| vref_buffer | unity-gain two-stage buffer, LVT NMOS input, PMOS common-source output |
+| rc_filter | 1 MOhm res_xhigh_po, 20 pF cap_mim_m3_1, bypass switch, power-down pull-down (two instances) |
+| vref_buffer | unity-gain two-stage buffer, LVT NMOS input, PMOS common-source output (two instances) |
+| enable_and | enable of the second buffer, high while EN and EN09 are both high |
 | level_rx | receivers between the VCCD and VDDA domains |
-| sequencer | bypass count, READY and trim latch, SystemVerilog, 10 MHz |
+| sequencer | two bypass counts, READY, READY09 and trim latch, SystemVerilog, 10 MHz |
 
 ## 2. Pins
 
@@ -41,13 +44,24 @@ The pins are listed below.
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.62 to 1.98 V | analog supply and ground |
 | VCCD, VSSD | supply | 1.62 to 1.98 V | sequencer supply and ground |
-| EN | input | VCCD | high enables, low powers down with VREF held low |
+| EN | input | VCCD | high enables, low powers down with VREF and VREF09 held low |
+| EN09 | input | VCCD | high enables VREF09 while EN is high |
 | CLK | input | VCCD | 10 MHz sequencer clock, running while EN is high |
-| TRIM[3:0] | input | VCCD | trim code, binary, 1000 is the centre code |
+| TRIM[3:0] | input | VCCD | trim code, binary, 1000 is the centre code; serves both outputs |
 | VREF | output | VDDA | 1.0 V reference |
+| VREF09 | output | VDDA | 0.9 V reference, held low while EN09 or EN is low |
 | READY | output | VCCD | high only while VREF is within 0.1 % of its final value |
+| READY09 | output | VCCD | high only while VREF09 is within 0.1 % of its final value, never while READY is low |
 
-EN must be low while VCCD powers up. TRIM must be a steady code, changed only as a whole; a change restarts the sequence.
+EN must be low while VCCD powers up. TRIM must be a steady code, changed only as a whole; a change restarts the sequence of both outputs.
+
+The macro has three modes, set by EN and EN09.
+
+| EN | EN09 | Mode |
+|---|---|---|
+| low | any | power-down: both outputs held low, both bypasses closed |
+| high | low | VREF alone: the second buffer is off and draws no current, its filter stays charged on the tap |
+| high | high | both outputs |
 
 ## 3. Conditions
 
@@ -182,13 +196,15 @@ Characterisation and the sign-off benches search all 16 codes over full curves f
 
 With EN low the sequencer is held in reset without a clock, the bypass is closed, TRIM is forced to 1111 on the analog side, the core and its biases are off and VREF is pulled low.
 
-When EN rises the core starts and core_ok rises once vbg is up and VDDA is above the supply detector's trip (at most 1.61 V rising). EN and core_ok reach the counter through two-flop synchronisers. The bypass opens at the clock edge 2 + N1 after both are high, and READY rises N2 edges later, with N1 = 80 and N2 = 20 (8 us and 2 us at 10 MHz). READY falls in the same instant as any of the following, and the sequence restarts with the bypass closed:
+When EN rises the core starts and core_ok rises once vbg is up, the core's trim-free copy carries its current and VDDA is above the supply detector's trip (at most 1.61 V rising). EN and core_ok reach the counter through two-flop synchronisers. The bypass opens at the clock edge 2 + N1 after both are high, and READY rises N2 edges later, with N1 = 120 and N2 = 20 (12 us and 2 us at 10 MHz). N1 covers the core's settling with both filter capacitors on it. READY falls in the same instant as any of the following, and both outputs' sequences restart with their bypasses closed:
 
 - EN falls.
 - core_ok falls, however briefly.
 - TRIM changes.
 
-If CLK stops, the bypass stays closed and READY stays low.
+The second output has its own count. byp09 is closed whenever the bypass is, and whenever EN09 is low, so the second filter charges with the first at every wake-up whatever EN09 does. Once the sequence runs with EN09 high (synchronised by two flops), the second count starts. byp09 opens N4 edges later, and never before the bypass, and READY09 rises N5 edges after byp09 opens, with N4 = 120 and N5 = 20. N4 covers the second buffer's start, about 7.5 us at ss_cold. With EN09 high when EN rises, both counts run together and READY09 rises with READY. When EN09 rises later, READY09 rises about 14.2 us after it. EN09 low clears its synchroniser and the second count at once, drops READY09 in the same instant and holds VREF09 low, and leaves READY alone. The second buffer's bias leg stays on while EN is high and is steered into a dump while EN09 is low, so VREF does not move with EN09.
+
+If CLK stops, both bypasses stay closed and both READY flags stay low.
 
 The wake-up testbench runs the whole macro with the sequencer in d_cosim from EN rising with VDDA already up. The table below gives its figures in the CI run of commit 8671046, on transistors with the extracted core. Settling is to within 0.1 % of the output's final value, which is solved apart with the bypass open.
 
@@ -211,10 +227,11 @@ A Python model (sitreftrim/model.py) gives the output as the equations of the ci
 Mirror and trim legs feed the output node, which the CTAT branch and Rb load:
 
     Iout = (m_out + code m_lsb) I
-    Iout = vbg / Rb + I3,    vbg = I3 Ra + VEB3(I3 / 8)
+    Iout = vbg / Rb + I3,    vbg = I3 Ra + VEB3(I3 / 6)
     VREF = vbg + Vbuf
+    VREF09 = (54 / 60) vbg + Vbuf09
 
-Each VEB is the diode law of one emitter unit at its own current density, VEB = n VT ln(I / Is(T)) + I Rs (1 + tcs (T - 27 C)), with Is(T) = Is (T/T0)^(XTI/n) exp(EG / (n VT) (T/T0 - 1)). R1, Ra and Rb are 5/3, 12.25 and 61 units of one res_high_po unit, R(T) = R0 (1 + tc1 dT + tc2 dT^2). The offsets Vos and Vbuf and the ratios m_out and m_lsb are quadratics in temperature. The level and slope of Vos are then fitted to the core loop's output at the centre code, so that they hold the loop's own pnp and resistor mismatch, which the unit fits cannot see.
+Each VEB is the diode law of one emitter unit at its own current density, VEB = n VT ln(I / Is(T)) + I Rs (1 + tcs (T - 27 C)), with Is(T) = Is (T/T0)^(XTI/n) exp(EG / (n VT) (T/T0 - 1)). R1, Ra and Rb are 5/3, 12 and 60 units of one res_high_po unit, with the tap at 54 units of Rb, R(T) = R0 (1 + tc1 dT + tc2 dT^2). The offsets Vos, Vbuf and Vbuf09 and the ratios m_out and m_lsb are quadratics in temperature. The level and slope of Vos are then fitted to the core loop's output at the centre code, so that they hold the loop's own pnp and resistor mismatch, which the unit fits cannot see.
 
 The model bench fits it at each corner from block runs through the sign-off command: one emitter unit of pnp_05v5 at the current density of Q1, Q2 and Q3, one res_high_po unit, the core loop at the centre code and the trim legs at the loop's bias. The model then picks its own trim code, and its output over temperature at that code is held against the transistors'.
 
