@@ -123,12 +123,27 @@ datasheet:
 	$(PYTHON) tools/datasheet_tables.py rows $(CONFIG) build/signoff/sitreftrim/spec/values.csv > build/characteristics.md
 	$(PYTHON) tools/datasheet_tables.py model build/signoff/sitreftrim/spec/model > build/model_tables.md
 
+# The configurations run side by side on the 8 cores: the macro's benches on
+# six, the drawn core's checks and start-up bench on two. Each run's output is
+# printed whole once all have ended.
+CONFIGS          := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES_sitreftrim := 6
+cores             = $(or $(CORES_$(basename $(notdir $(1)))),2)
+
 signoff: all
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@rm -f $(CONFIGS:signoff/%.toml=build/logs/%.rc)
+	@$(foreach config,$(CONFIGS),\
+	    (signoff run -j $(call cores,$(config)) $(config) > build/logs/$(basename $(notdir $(config))).log 2>&1; \
+	     echo $$? > build/logs/$(basename $(notdir $(config))).rc) & ) wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	echo "Pending items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: pytest signoff
 

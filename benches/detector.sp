@@ -42,7 +42,11 @@ save v(vdda) v(vref) v(core_ok) v(xdut.vflt) v(xdut.xbody.vbg)
 * The run starts from every node at 0 V (uic). With VDDA at 0 the operating
 * point is ill-posed, and the filter resistor's voltage-coefficient model
 * lets Newton land on a state hundreds of volts off that never recovers.
-tran 50n 784u uic
+* The step is held to 250 ns, 0.6 mV of the ramp; the 'when' measures
+* interpolate between points. Against a 25 ns step, at tt, ss_cold and
+* ff_hot, the trips agree to 0.8 mV and the edge to 0.02 mV (the note on the
+* detector bench's time step).
+tran 250n 784u uic
 let vbg_top = -1
 let vflt_top = -1
 meas tran vbg_top avg v(xdut.xbody.vbg) from=492u to=512u

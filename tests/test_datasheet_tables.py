@@ -36,6 +36,16 @@ def test_samples_have_their_own_column():
     assert drift[6].rstrip(" |") == "18.4"
 
 
+def test_samples_of_a_second_corner_have_a_column_of_their_own(tmp_path):
+    text = (CASES / "values_small.csv").read_text() + "drift,ss_cold sample 4,21.5,ppm/C,schematic\n"
+    (tmp_path / "values.csv").write_text(text)
+    table = tables.table(tables.read_rows(CASES / "rows_small.toml"), tables.read_values(tmp_path / "values.csv"))
+    head, _, *rows = table.splitlines()
+    assert head.endswith("| 30 samples at tt | 30 samples at ss_cold |")
+    drift = next(row for row in rows if row.startswith("| Drift after trim |")).split(" | ")
+    assert drift[6:] == ["18.4", "21.5 |"]
+
+
 def test_a_row_without_limit_shows_its_range_and_a_missing_row_says_so():
     assert lines()["Output, reported"][3:5] == ["0.9989", "0.9963"]
     assert lines()["Not run"][3] == "not measured"

@@ -47,7 +47,8 @@ def read_rows(config):
 
 
 def read_values(path):
-    """{row: {column: [values]}}, the column being a corner or 'samples'. Raises ValueError on a bad line."""
+    """{row: {column: [values]}}, the column being a corner or a corner's samples ('tt samples'). Raises
+    ValueError on a bad line."""
     values = {}
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
@@ -68,7 +69,7 @@ def read_values(path):
             words = where.split()
             if not words or words[0] not in CORNERS:
                 raise ValueError(f"{path}: line {number}: no corner in {where!r}")
-            column = "samples" if len(words) > 1 and words[1] == "sample" else words[0]
+            column = f"{words[0]} samples" if len(words) > 1 and words[1] == "sample" else words[0]
             values.setdefault(row, {}).setdefault(column, []).append(value)
     if not values:
         raise ValueError(f"{path}: no values")
@@ -106,11 +107,14 @@ def limit(row):
 
 
 def table(rows, values):
-    lines = ["| Characteristic | Limit | Unit | tt | ss_cold | ff_hot | 30 samples |",
-             "|---|---|---|---|---|---|---|"]
+    """One column for each corner, and one for the mismatch samples of each corner that has them."""
+    sampled = [corner for corner in CORNERS if any(f"{corner} samples" in row for row in values.values())]
+    heads = [*CORNERS, *(f"30 samples at {corner}" for corner in sampled)]
+    lines = ["| Characteristic | Limit | Unit | " + " | ".join(heads) + " |",
+             "|---|---|---|" + "---|" * len(heads)]
     for row in rows:
         measured = values.get(row["name"], {})
-        columns = [cell(row, measured.get(column, [])) for column in (*CORNERS, "samples")]
+        columns = [cell(row, measured.get(column, [])) for column in (*CORNERS, *(f"{c} samples" for c in sampled))]
         if not any(columns):
             columns[0] = "not measured"
         lines.append(f"| {row['about']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(columns) + " |")
