@@ -11,24 +11,18 @@ vdda   vdda   0      dc 1.62
 xdut   vdda 0 vccd en en09 byp byp09 t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 .control
-* Each operating point comes from a 300 us power-up transient (optran) with
-* the start-up circuit acting, because gmin stepping can settle on a false
-* state of the bandgap, such as vbp at ground with vbg at 1.75 V. Where the
-* transient itself ends on a false state of the filter's res_xhigh_po body
-* (ff transistors with high resistors, or ss at 1.98 V and 85 C), the point
-* is solved again by Newton iteration, and the point at 1.98 V is solved the same way.
-optran 0 0 0 1u 300u 0
+* The checked_op bench sets every node from a power-up transient at 1.62 V
+* with the bypasses closed, so the point below is a plain Newton solution next
+* to it, and the point at 1.98 V is solved by Newton from the one at 1.62 V.
+* The transient fallback is off, so a point that does not converge stops the
+* run instead of handing the last step of a transient to the measure.
+optran 1 1 1 0 300u 0
 
 * ----------------------------------------------------------------------------
 * Low and high supply
 * ----------------------------------------------------------------------------
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 1u 300u 0
-  op
-end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3
   echo Error: filter node off its operating point at 1.62 V
   quit 1
 end
@@ -45,12 +39,7 @@ set low_plot = $curplot
 
 alter vdda dc = 1.98
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 1u 300u 0
-  op
-end
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
+if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3
   echo Error: filter node off its operating point at 1.98 V
   quit 1
 end

@@ -79,7 +79,7 @@ def run(folder, name, text, strict=True):
 def loop_points(folder, name, header, netlist, vccd, temps, code):
     """{probe: array over temps} of the whole analog part at one code, bypass closed."""
     (folder / "points.dat").unlink(missing_ok=True)
-    _, errors = run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES, tester=False), strict=False)
+    _, errors = run(folder, name, sweep.deck(header, netlist, vccd, temps, codes=[code], probes=PROBES), strict=False)
     rows = sweep.read_points((folder / "points.dat").read_text(), temps, codes=[code], probes=PROBES)
     (folder / "points.dat").rename(folder / f"{name}.dat")
     rows.sort(key=lambda row: row[1])
@@ -192,7 +192,7 @@ def noise_body():
             line = f'.include "{(ROOT / "benches" / line.split()[1]).resolve()}"'
         out.append(line)
         if line.strip() == "print noise_uvrms":
-            out += ["setplot noise1", "set filetype=ascii", "write model_noise.raw", "quit"]
+            out += ["setplot $spectrum_plot", "set filetype=ascii", "write model_noise.raw", "quit"]
             anchor += 1
     if anchor != 1:
         raise ValueError("the noise deck has no single 'print noise_uvrms' line to stop after")

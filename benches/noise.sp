@@ -73,10 +73,16 @@ setplot previous
 set spectrum_plot = $curplot
 * The noise run's own operating point, the plot made just before its spectrum
 setplot previous
-if abs(v(xdut.xbody.vbg) - {$checked_plot}.vbg_checked) gt 1e-5 or abs(v(xdut.vflt) - {$checked_plot}.vflt_checked) gt 1e-5
+* opcheck measure begin
+* An 'if' does not read a vector of another plot (it warns and takes the
+* condition as false), so each distance is a vector of its own first.
+let op_moved = abs(v(xdut.xbody.vbg) - {$checked_plot}.vbg_checked)
+let op_moved_flt = abs(v(xdut.vflt) - {$checked_plot}.vflt_checked)
+if op_moved gt 1e-5 or op_moved_flt gt 1e-5
   echo Error: the noise run solved another operating point than the checked one
   quit 1
 end
+* opcheck measure end
 setplot $total_plot
 print noise_uvrms
 alter rfn = 1e15
@@ -128,7 +134,9 @@ let noise09_uvrms = onoise_total*1e6
 set total09_plot = $curplot
 setplot previous
 setplot previous
-if abs(v(xdut.xbody.vbg09) - {$checked09_plot}.vbg09_checked) gt 1e-5 or abs(v(xdut.vflt09) - {$checked09_plot}.vflt09_checked) gt 1e-5
+let op09_moved = abs(v(xdut.xbody.vbg09) - {$checked09_plot}.vbg09_checked)
+let op09_moved_flt = abs(v(xdut.vflt09) - {$checked09_plot}.vflt09_checked)
+if op09_moved gt 1e-5 or op09_moved_flt gt 1e-5
   echo Error: the second noise run solved another operating point than the checked one
   quit 1
 end

@@ -61,3 +61,22 @@ def test_blocks_refuse_a_repeated_temperature():
     text = block_text([-40.0, 27.0, 27.0])
     with pytest.raises(ValueError, match="block points"):
         bench.read_blocks(text, TEMPS)
+
+
+def test_loop_deck_holds_one_code_and_no_tester_points(tmp_path, monkeypatch):
+    # The loop run goes through the trim bench's deck: one sweep at the code asked for, none at the
+    # tester temperatures. The run is stopped once the deck is written.
+    decks = {}
+
+    def stop(folder, name, text, strict=True):
+        decks[name] = text
+        raise RuntimeError("deck written")
+
+    monkeypatch.setattr(bench, "run", stop)
+    with pytest.raises(RuntimeError, match="deck written"):
+        bench.loop_points(tmp_path, "loop_centre", "header.spice", "netlist.spice", 1.8, TEMPS, 5)
+    text = decks["loop_centre"]
+    assert "alter vt0 dc = 1.8" in text and "alter vt2 dc = 1.8" in text
+    assert "alter vt1 dc = 0" in text and "alter vt3 dc = 0" in text
+    assert text.count("foreach temp_c -40 27 85") == 1
+    assert "tester.dat" not in text

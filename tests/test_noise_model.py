@@ -139,7 +139,9 @@ def test_noise_deck_stops_after_the_first_run():
     body = bench.noise_body()
     deck = bench.checked_op.checked_deck(body, "/header.spice", "/cells.spice", {"v(vref)": 1.0}).splitlines()
     stop = deck.index("print noise_uvrms")
-    assert deck[stop + 1:stop + 5] == ["setplot noise1", "set filetype=ascii", "write model_noise.raw", "quit"]
+    assert deck[stop + 1:stop + 5] == ["setplot $spectrum_plot", "set filetype=ascii", "write model_noise.raw", "quit"]
+    # The plot written is the one that the noise deck records as its spectrum, before the stop.
+    assert "set spectrum_plot = $curplot" in deck[:stop]
     assert deck[1:3] == ['.include "/header.spice"', '.include "/cells.spice"']
     assert ".nodeset v(vref)=1" in deck
     assert all(line.split()[1].startswith('"/') for line in deck if line.startswith(".include"))
