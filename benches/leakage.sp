@@ -17,20 +17,17 @@ vt3    t3_s   0      {vccd}
 xdut   vdda 0 vccd en en byp byp t0 t1 t2 t3 core_ok vref vref09 sitreftrim_analog
 
 .control
-* Both points come from a 300 us power-up transient (optran), which leaves
-* the open filter some 15 time constants to settle. Where the transient ends
-* on a false state of the filter's res_xhigh_po body, the point is solved
-* again by Newton iteration.
-optran 0 0 0 1u 300u 0
+* The checked_op bench sets every node from a power-up transient with the
+* bypasses closed, so the closed point below is a plain Newton solution next
+* to it, and the open point is solved by Newton from the closed one. The
+* transient fallback is off, so a point that does not converge stops the run
+* instead of handing the last step of a transient to the measure. With the
+* bypass open the filter capacitor carries no current at DC, so the open
+* point holds the whole drop of the leakage across the filter resistor.
+optran 1 1 1 0 300u 0
 
 * Bypass closed, as the trim bench solves its points
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 1u 300u 0
-  op
-  optran 0 0 0 1u 300u 0
-end
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: closed-bypass point off its operating point
   quit 1
@@ -41,12 +38,6 @@ set closed_plot = $curplot
 * Bypass open, as in use
 alter vbyp dc = 0
 op
-if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
-  echo Note: power-up transient off its operating point, solved again by Newton iteration
-  optran 1 1 1 1u 300u 0
-  op
-  optran 0 0 0 1u 300u 0
-end
 if abs(v(xdut.vflt) - v(xdut.xbody.vbg)) gt 2e-3 or abs(v(xdut.vflt09) - v(xdut.xbody.vbg09)) gt 2e-3 or v(xdut.xbody.vbg) lt 0.9 or v(xdut.xbody.vbg) gt 1.1
   echo Error: open-bypass point off its operating point
   quit 1

@@ -16,3 +16,8 @@ transient fallback off, checks both filter nodes, and solves the point at 1.98 V
 `signoff sim signoff/sitreftrim.toml line --corner ss_cold --samples 0` then gave 0.134 mV, with no error
 line. The old bench's 0.156 mV at that corner held 0.021 mV of filter-node move, the mark of a point that had
 not settled; the new one gives 0.0000004 mV there.
+
+**Same change in the leakage bench.** The leakage bench had the same transient-then-Newton path, and signoff
+noted that one of its points converged only by ngspice's transient fallback. It now runs through checked_op.py
+too, solving the open-bypass point by Newton from the closed one: `signoff sim signoff/sitreftrim.toml leakage
+--corner ff_hot --samples 0` gave a shift of 7.88 uV, against 7.92 uV from the transient path.
