@@ -113,7 +113,7 @@ The crossings of the specification's ranges that CI does not run (ss transistors
 | rtl/ | the sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking testbench and its reset test |
 | flow/ | the sequencer's OpenROAD flow script, constraints and report reader |
-| benches/ | ngspice decks, one for each figure's prefix; the trim, model and sequencer command benches; checked_op.py, which runs the noise, supply rejection, loop and bypass decks from a checked Newton operating point |
+| benches/ | ngspice decks, one for each figure's prefix; the trim, model and sequencer command benches; checked_op.py, which runs the noise, supply rejection, load step, loop, bypass, line and leakage decks from a checked Newton operating point |
 | sitreftrim/ | the model of the output and its noise, the trim search and the production trim, in Python |
 | layout/ | Magic Tcl scripts that draw bgr_core and extract it |
 | tools/ | the merge of the extracted core's parallel units, the model records, and the datasheet scripts |
