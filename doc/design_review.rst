@@ -328,9 +328,12 @@ cells that are drawn next, and their cover is the layout of those cells.
        3 uV.
      - serious
      - Every noise run is solved at a Newton operating point seeded from the
-       transient with the bypasses closed, and checked against it. The
-       figure at ff_hot and 85 C reads 36.05 uV there. The 35 uV margin is
-       an own row (section 5 of the datasheet gives its attempts).
+       transient with the bypasses closed, and its own point is held within
+       10 uV of that one (a check that at first could not fail; note noise
+       bench: an operating-point check that could not fail). In the CI run
+       of commit 062d108 the figure at ff_hot and 85 C is 35.28 uV. The
+       35 uV margin is an own row, pending after three attempts (note
+       noise: margin to 40 uV).
      - noise (noise, noise09, noise_margin, noise09_margin) at every corner
        and both temperatures; the crossings
    * - D4
