@@ -6,6 +6,8 @@
 # the checked one, kept in another plot. It is spliced into a divider whose
 # nodes carry the macro's names, solved once, then again after a known move.
 
+import pytest
+
 from spliced import measure_block, run_deck
 
 CIRCUIT = """* divider with the macro's node names
@@ -32,29 +34,18 @@ def run_check(tmp_path, change):
     return run_deck(tmp_path, "opcheck.sp", CIRCUIT + control)
 
 
-def test_same_point_passes(tmp_path):
-    result, _ = run_check(tmp_path, "")
+# The same point, and a 4 uV move of vbg and vflt under the check's 10 uV
+@pytest.mark.parametrize("change", ["", "alter vin dc = 1.000008\n"])
+def test_a_point_within_the_check_passes(tmp_path, change):
+    result, _ = run_check(tmp_path, change)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "opcheck passed" in result.stdout
 
 
-def test_a_moved_core_node_fails(tmp_path):
-    # vbg moves by 5 mV, vflt with it: the check must stop the run.
-    result, _ = run_check(tmp_path, "alter vin dc = 1.01\n")
+# vbg moves by 5 mV with vflt; then vflt alone by 50 uV, as rd loses 0.2 Ohm
+@pytest.mark.parametrize("change", ["alter vin dc = 1.01\n", "alter r.xdut.rd resistance = 999.8\n"])
+def test_a_moved_point_fails(tmp_path, change):
+    result, _ = run_check(tmp_path, change)
     assert result.returncode != 0
     assert "opcheck passed" not in result.stdout
-    assert "another operating point" in result.stdout
-
-
-def test_a_small_move_passes(tmp_path):
-    # 4 uV at vbg and vflt, under the check's 10 uV
-    result, _ = run_check(tmp_path, "alter vin dc = 1.000008\n")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "opcheck passed" in result.stdout
-
-
-def test_a_moved_filter_node_alone_fails(tmp_path):
-    # Only vflt moves, by 50 uV, as rd loses 0.2 Ohm.
-    result, _ = run_check(tmp_path, "alter r.xdut.rd resistance = 999.8\n")
-    assert result.returncode != 0
     assert "another operating point" in result.stdout
