@@ -19,8 +19,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from final_value import FIGURE, ROOT, attempt, run, stage  # noqa: E402
+from sitreftrim import noise  # noqa: E402
 
 # The transient settles the macro from power-up with the bypasses closed, so the filter nodes
 # are tied to their sources through real switches and the filter resistors' bodies have no
@@ -122,27 +124,15 @@ def checked_deck(body, header, netlist, voltages):
 
 def read_raw(text):
     """{vector: value} of an ASCII raw file of one operating point. Raises ValueError otherwise."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise ValueError(f"not an ASCII raw file: {error}") from None
-    if points != 1:
-        raise ValueError(f"{points} points where an operating point has one")
-    names = [line.split()[1] for line in lines[start:start + count]]
-    fields = [line.split() for line in lines[values_at:values_at + count]]
-    if len(fields) != count or len(names) != count:
-        raise ValueError("the raw file is cut short")
-    values = {}
-    for name, field in zip(names, fields):
-        value = float(field[-1])
+    names, values = noise.read_raw(text)
+    if values.shape[0] != 1:
+        raise ValueError(f"{values.shape[0]} points where an operating point has one")
+    point = {}
+    for name, value in zip(names, values[0]):
         if not math.isfinite(value):
             raise ValueError(f"{name} is {value}")
-        values[name] = value
-    return values
+        point[name] = float(value)
+    return point
 
 
 def node_sets(voltages, skip=SEED_ONLY):
