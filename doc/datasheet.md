@@ -188,7 +188,7 @@ The layout of bgr_core, drawn by layout/bgr_core.tcl (45534 um2 in the same run)
 
 ## 6. Trim
 
-The trim code sets the share of PTAT current in the output branch. Each LSB adds about 0.21 uA, 1.1 % of the output branch current, which moves VREF by about 4.8 mV at tt (3.7 mV at ss_cold and -40 C, 5.7 mV at ff_hot and 85 C, from code 1000 to 1001 in the sequence bench) and its temperature coefficient by about 16.7 ppm/C. Codes 0000 to 1111 span about -130 to +106 ppm/C about the centre code 1000.
+The trim code sets the share of PTAT current in the output branch. In the CI run of section 4, each LSB adds 0.88 % of the core's PTAT current, 1.1 % of the output branch current at the centre code (the model bench's fitted ratios at tt), which moves VREF by about 4.8 mV at tt (3.7 mV at ss_cold and -40 C, 5.7 mV at ff_hot and 85 C, from code 1000 to 1001 in the sequence bench) and its temperature coefficient by at most 16.8 ppm/C over the corners (trim bench). Codes 0000 to 1111 span about -130 to +106 ppm/C about the centre code 1000.
 
 ### 6.1 Production trim
 
