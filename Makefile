@@ -42,29 +42,36 @@ build/subckt/%.spice: build/netlist/%.spice
 	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $<; } > $@
 
 # ----------------------------------------------------------------------------
-# Layout of the drawn core
+# Layouts of the drawn cells
 # ----------------------------------------------------------------------------
+# Each drawn cell has its own script, layout/CELL.tcl, beside the shared
+# helpers and the extraction.
 
-layout: build/layout/bgr_core.gds build/extracted/bgr_core_merged.spice
+DRAWN     := $(filter-out common extract,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
+
+layout: $(LAYOUTS) $(EXTRACTED)
 
 # Magic returns 0 even when the script stops on an error, so the old GDS is
 # removed first and a missing one fails the rule.
-build/layout/bgr_core.gds: layout/bgr_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/bgr_core.log 2>&1 \
-	    || { tail -20 build/layout/bgr_core.log; exit 1; }
-	@test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	    || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # Benches simulate Magic's flat extraction with each group of parallel units
-# as one instance, which runs about 14 times faster than the flat units.
-build/extracted/bgr_core_merged.spice: build/layout/bgr_core.gds layout/extract.tcl tools/merge_parallel.py build/netlist/bgr_core.spice
+# as one instance, which runs about 14 times faster than the flat units on the
+# core.
+build/extracted/%_merged.spice: build/layout/%.gds layout/extract.tcl tools/merge_parallel.py build/netlist/%.spice
 	@mkdir -p build/extracted
-	@rm -f build/extracted/bgr_core_flat.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/extracted/extract.log 2>&1 \
-	    || { tail -20 build/extracted/extract.log; exit 1; }
-	@test -s build/extracted/bgr_core_flat.spice
-	$(PYTHON) tools/merge_parallel.py build/extracted/bgr_core_flat.spice build/netlist/bgr_core.spice $@
+	@rm -f build/extracted/$*_flat.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/extracted/$*.log 2>&1 \
+	    || { tail -20 build/extracted/$*.log; exit 1; }
+	@test -s build/extracted/$*_flat.spice || { tail -20 build/extracted/$*.log; exit 1; }
+	$(PYTHON) tools/merge_parallel.py build/extracted/$*_flat.spice build/netlist/$*.spice $@
 
 # ----------------------------------------------------------------------------
 # Sequencer object for d_cosim

@@ -21,7 +21,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from final_value import FIGURE, ROOT, attempt, run, stage  # noqa: E402
+from final_value import FIGURE, ROOT, attempt, run, signoff_files, stage  # noqa: E402
 from sitreftrim import noise  # noqa: E402
 
 # The transient settles the macro from power-up with the bypasses closed, so the filter nodes
@@ -163,7 +163,7 @@ def main(argv):
     if len(argv) != 1:
         sys.exit("usage: checked_op.py DECK")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = signoff_files(folder)
     body = without_params((ROOT / argv[0]).read_text(), header_params(Path(header).read_text()))
     vccd = float(os.environ["SIGNOFF_VCCD"])
 

@@ -83,12 +83,26 @@ if rises09 lt 3
 end
 let ready09_error_mv = vecmax(abs(v(vref09) - vfinal09) * ready09_high) * 1e3
 
+* overshoot09 measure begin
+* VREF09's peak above its final value after every EN09 rise and the dip.
+* VREF09 is held low before the first rise, so masking the earlier points to
+* 0 V cannot raise the peak.
+if vfinal09 lt 0.45 or vfinal09 gt 1.35
+  echo Error: no plausible final value for the overshoot
+  quit 1
+end
+let overshoot09_mv = (vecmax(v(vref09) * (time gt t_rise1)) - vfinal09) * 1e3
+if overshoot09_mv lt 0
+  let overshoot09_mv = 0
+end
+* overshoot09 measure end
+
 * Largest move of VREF from its value just before the first EN09 edge
 let before_from = t_rise1 - 1u
 let before_to = t_rise1 - 0.1u
 meas tran vref_before avg v(vref) from=$&before_from to=$&before_to
 let vref_glitch_mv = vecmax(abs(v(vref) - vref_before) * (time gt t_rise1 - 0.1u)) * 1e3
 * en09 measure end
-print wakeup09_us ready09_error_mv vref_glitch_mv
+print wakeup09_us ready09_error_mv vref_glitch_mv overshoot09_mv
 .endc
 .end

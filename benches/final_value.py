@@ -25,6 +25,8 @@ VBG_WINDOW = (0.9, 1.1)
 SETTLE_US = 400
 RAMP_US = 10
 BYPASS_US = 60
+LEAF_CELLS = ("bgr_core", "bgr_amp", "bgr_startup", "bias_gen", "ptat_trim", "rc_filter", "vref_buffer",
+              "level_rx", "enable_and")
 
 
 # ----------------------------------------------------------------------------
@@ -183,6 +185,23 @@ def run(folder, deck_name, text):
     return stdout
 
 
+def signoff_files(folder):
+    """The model header and the cell netlist of the run. A configuration that lists some of the
+    leaf cells gives only those in $SIGNOFF_NETLIST, so the others are added from build/subckt, as
+    schematics, in a copy written to folder. Raises FileNotFoundError for a cell that is in
+    neither."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
+    text = netlist.read_text()
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    missing = [cell for cell in LEAF_CELLS if cell not in defined]
+    if not missing:
+        return header, str(netlist)
+    parts = [text] + [(ROOT / "build" / "subckt" / f"{cell}.spice").read_text() for cell in missing]
+    complete = folder / "cells_complete.spice"
+    complete.write_text("\n".join(parts))
+    return header, str(complete)
+
+
 def stage(folder):
     """The hand-written cells and the bench includes, laid out as in the project, with $ROOT set."""
     for source in list((ROOT / "cells").glob("*.spice")) + list((ROOT / "benches" / "include").glob("*.inc")):
@@ -198,7 +217,7 @@ def main(argv):
     body = (ROOT / argv[0]).read_text()
     codes = [parse_code(word) for word in argv[1:]]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = signoff_files(folder)
     vdd, vccd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCCD"])
 
     stage(folder)

@@ -35,6 +35,7 @@ _spec.loader.exec_module(sweep)
 
 sys.path.insert(0, str(ROOT / "benches"))
 import checked_op  # noqa: E402
+from final_value import signoff_files  # noqa: E402
 
 STEP = 12.5
 SEARCH_STEP = 1.0
@@ -227,7 +228,7 @@ def residual_uv(diode, current, veb, temp):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = signoff_files(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")

@@ -31,6 +31,7 @@ from sitreftrim import trim  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 from checked_op import node_sets, read_raw  # noqa: E402
+from final_value import signoff_files  # noqa: E402
 
 TEMP_RANGE = (-40.0, 85.0)
 CI_STEP = 12.5
@@ -263,7 +264,7 @@ def main():
 
     # Same compatibility mode as the deck benches, and one thread a run
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = signoff_files(folder)
     logs = []
 
     def ngspice(name, text):

@@ -10,9 +10,11 @@
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
+* EN rises at 2 us, and dips for 50 ns between clock edges at 30.02 us, with
+* READY high, while the core stays up.
 vdda    vdda    0     {vdd}
 vccd    vccd    0     {vccd}
-ven     en_s    0     pwl(0 0 2u 0 2.001u {vccd})
+ven     en_s    0     pwl(0 0 2u 0 2.001u {vccd} 30.02u {vccd} 30.021u 0 30.07u 0 30.071u {vccd})
 ven09   en09_s  0     {vccd}
 vclk    clk_s   0     pulse(0 {vccd} 0 1n 1n 49n 100n)
 vtrim0  trim0_s 0     0
@@ -29,24 +31,25 @@ vtrim3  trim3_s 0     {vccd}
 .csparam vccd_level = {vccd}
 .csparam vfinal = {final_1000}
 .csparam vfinal09 = {final09_1000}
+.csparam t_dip = 30.02u
 
 .control
 save v(vref) v(ready) v(en) v(xdut.byp) v(xdut.core_ok) v(xdut.xanalog.vflt) v(xdut.xanalog.xbody.vbg)
 +    v(vref09) v(ready09) v(xdut.byp09) v(xdut.xanalog.vflt09) v(xdut.xanalog.xbody.vbg09)
-tran 5n 40u 0 50n
-meas tran vref_end avg v(vref) from=38u to=40u
-meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=38u to=40u
-meas tran vflt_end avg v(xdut.xanalog.vflt) from=38u to=40u
-meas tran vref09_end avg v(vref09) from=38u to=40u
-meas tran vbg09_end avg v(xdut.xanalog.xbody.vbg09) from=38u to=40u
-meas tran vflt09_end avg v(xdut.xanalog.vflt09) from=38u to=40u
+tran 5n 60u 0 50n
+meas tran vref_end avg v(vref) from=28u to=30u
+meas tran vbg_end avg v(xdut.xanalog.xbody.vbg) from=58u to=60u
+meas tran vflt_end avg v(xdut.xanalog.vflt) from=58u to=60u
+meas tran vref09_end avg v(vref09) from=28u to=30u
+meas tran vbg09_end avg v(xdut.xanalog.xbody.vbg09) from=58u to=60u
+meas tran vflt09_end avg v(xdut.xanalog.vflt09) from=58u to=60u
 if abs(vflt_end - vbg_end) gt 2e-3 or abs(vflt09_end - vbg09_end) gt 2e-3
   echo Error: filter node off its operating point
   quit 1
 end
 
-* Bypass timing: closed from the start until N1 cycles after EN and core_ok
-* are both high.
+* Bypass timing after the wake from rest: closed from the start until N1
+* cycles after EN and core_ok are both high.
 * The logic first runs at 0 s, with every bridge output starting from 0 and
 * taking a 1 ns edge, so the check starts at 10 ns.
 let half = vccd_level/2
@@ -59,26 +62,29 @@ if closed_min lt half or bypass_cycles lt 120
   echo Error: bypass open before N1 cycles of EN and core_ok
   quit 1
 end
-if open_s gt 30u
-  echo Error: bypass still closed 10 us before the end
+if open_s gt 25u
+  echo Error: bypass still closed 5 us before the EN dip
   quit 1
 end
 
-* Settling and READY
+* Settling from rest, and READY after both wakes
 let ready_high = v(ready) gt half
-if vecmax(ready_high) lt 1
-  echo Error: READY never rose
+let rest = time lt t_dip
+let restart = time gt t_dip + 0.1u
+if vecmax(ready_high * rest) lt 1 or vecmax(ready_high * restart) lt 1
+  echo Error: READY did not rise after the wake from rest and after the EN dip
   quit 1
 end
 let outside = abs(v(vref) - vfinal) gt 1e-3*vfinal
-let settle_us = (vecmax(outside * time) - 2u) * 1e6
+let settle_us = (vecmax(outside * rest * time) - 2u) * 1e6
 let ready_error_mv = vecmax(abs(v(vref) - vfinal) * ready_high) * 1e3
 let vref_v = vref_end
 let ready_us = (vecmin(time + 1 - ready_high) - 2u) * 1e6
 
 * overshoot measure begin
-* VREF's peak after EN (2 us) above its final value. VREF is held low before
-* EN, so masking the earlier points to 0 V cannot raise the peak.
+* VREF's peak above its final value after EN (2 us) and after the EN dip.
+* VREF is held low before EN, so masking the earlier points to 0 V cannot
+* raise the peak.
 if vfinal lt 0.5 or vfinal gt 1.5
   echo Error: no plausible final value for the overshoot
   quit 1
@@ -98,7 +104,7 @@ if vecmax(ready09_high) lt 1
   quit 1
 end
 let outside09 = abs(v(vref09) - vfinal09) gt 1e-3*vfinal09
-let settle09_us = (vecmax(outside09 * time) - 2u) * 1e6
+let settle09_us = (vecmax(outside09 * rest * time) - 2u) * 1e6
 let ready09_error_mv = vecmax(abs(v(vref09) - vfinal09) * ready09_high) * 1e3
 let vref09_v = vref09_end
 let ready09_us = (vecmin(time + 1 - ready09_high) - 2u) * 1e6

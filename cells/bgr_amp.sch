@@ -15,13 +15,13 @@ C {devices/opin.sym} -300 160 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=bias}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=en}
 T {Input pair and tail} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1[3:0] L=4 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=f1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {LVT, 6.25 uA, 1280 um2 for flicker} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2 L=4 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+T {LVT, 6.25 uA, 1280 um2 for flicker, four 80 um units for the binned models} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M2[3:0] L=4 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=f2}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=tail}
@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} 1060 260 0 0 {name=l30 lab=pc}
 C {devices/lab_pin.sym} 1100 290 0 1 {name=l31 lab=out}
 C {devices/lab_pin.sym} 1100 260 0 1 {name=l32 lab=vdda}
 T {matched to M5} 1140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=R7 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=R7 W=1.41 L=212 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 230 0 1 {name=l33 lab=o1x}
 C {devices/lab_pin.sym} 1420 260 0 0 {name=l34 lab=vssa}
 C {devices/lab_pin.sym} 1440 290 0 1 {name=l35 lab=vssa}
-T {mirror degeneration, 50 kOhm, 60 mV at tt} 1480 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 260 0 0 {name=R8 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+T {mirror degeneration, 49 kOhm at W=1.41, 60 mV at tt} 1480 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 260 0 0 {name=R8 W=1.41 L=212 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 230 0 1 {name=l37 lab=outx}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=vssa}
 C {devices/lab_pin.sym} 1800 290 0 1 {name=l39 lab=vssa}
@@ -168,15 +168,3 @@ C {devices/lab_pin.sym} 1780 1040 0 0 {name=l86 lab=enb}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l87 lab=vssa}
 C {devices/lab_pin.sym} 1820 1040 0 1 {name=l88 lab=vssa}
 T {Wire loads} 0 1220 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1300 0 0 {name=C_out m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l89 lab=out}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l90 lab=vssa}
-T {wire load estimate} 40 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 1300 0 0 {name=C_f1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 360 1270 0 1 {name=l91 lab=f1}
-C {devices/lab_pin.sym} 360 1330 0 1 {name=l92 lab=vssa}
-T {wire load estimate} 400 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 1300 0 0 {name=C_f2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 1270 0 1 {name=l93 lab=f2}
-C {devices/lab_pin.sym} 720 1330 0 1 {name=l94 lab=vssa}
-T {wire load estimate} 760 1290 0 0 0.2 0.2 {}

@@ -94,10 +94,6 @@ C {devices/lab_pin.sym} 1060 520 0 0 {name=l50 lab=enb}
 C {devices/lab_pin.sym} 1100 550 0 1 {name=l51 lab=vssa}
 C {devices/lab_pin.sym} 1100 520 0 1 {name=l52 lab=vssa}
 T {Wire loads} 0 700 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 780 0 0 {name=C_vbpc m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l53 lab=vbpc}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l54 lab=vssa}
-T {wire load estimate} 40 770 0 0 0.2 0.2 {}
 T {Second buffer leg} 0 960 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MGM[7:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l60 lab=vdda}

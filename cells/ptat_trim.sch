@@ -167,13 +167,3 @@ C {devices/lab_pin.sym} 1220 780 0 1 {name=l113 lab=vssa}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l114 lab=vssa}
 
 T {=== wire loads ===} 1600 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1600 0 0 0 {name=C1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 -30 0 1 {name=l121 lab=vbp}
-C {devices/lab_pin.sym} 1600 30 0 1 {name=l122 lab=vssa}
-C {devices/capa.sym} 1700 0 0 0 {name=C2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l123 lab=vbpc}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l124 lab=vssa}
-C {devices/capa.sym} 1800 0 0 0 {name=C3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l125 lab=vbg}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l126 lab=vssa}
-T {wire load estimate} 1600 60 0 0 0.2 0.2 {}

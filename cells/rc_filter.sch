@@ -158,10 +158,3 @@ C {devices/lab_pin.sym} 1420 750 0 1 {name=ld24 lab=vssa}
 T {en to en_inv} 1460 660 0 0 0.2 0.2 {}
 
 T {=== wire loads ===} 1800 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1800 0 0 0 {name=CW1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=lw1 lab=vbg}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=lw2 lab=vssa}
-C {devices/capa.sym} 1900 0 0 0 {name=CW2 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -30 0 1 {name=lw3 lab=vflt}
-C {devices/lab_pin.sym} 1900 30 0 1 {name=lw4 lab=vssa}
-T {wire load estimate} 1800 60 0 0 0.2 0.2 {}

@@ -14,8 +14,11 @@ xbody     vdda vssa vccd en en09 byp byp09 t0 t1 t2 t3 core_ok
 xamp      vdda vssa vb va vbp ibias_amp en_a                  bgr_amp
 xbuf      vdda vssa vflt vref vref ibuf en_a                  vref_buffer
 xbuf09    vdda vssa vflt09 vref09 vref09 ibuf09 en09_a        vref_buffer
-cw_vref   vref   vssa  100f
-cw_vref09 vref09 vssa  100f
+
+* Wire load estimates of the nets between cells
+cw_vref   vref   vssa  150f
+cw_vref09 vref09 vssa  150f
+cw_vbp    vbp    vssa  130f
 .ends sitreftrim_analog
 
 .subckt sitreftrim_body vdda vssa vccd en en09 byp byp09 t0 t1 t2 t3 core_ok
@@ -51,12 +54,16 @@ xfilt     vdda vssa vbg vflt byp_a en_a                       rc_filter
 xfilt09   vdda vssa vbg09 vflt09 byp09_a en_a                 rc_filter
 
 * ----------------------------------------------------------------------------
-* Wire load estimates
+* Wire load estimates of the nets between cells
 * ----------------------------------------------------------------------------
-* vbp, vbpc, vbg and vbg09 carry the drawn core's extracted capacitance instead.
-cw_vflt   vflt   vssa  40f
+* Each drawn cell brings its own wiring in its extraction. These stand for the
+* straps between the cells until the analog part is assembled.
+cw_vbpc   vbpc   vssa  130f
+cw_vbg    vbg    vssa  80f
+cw_vbg09  vbg09  vssa  50f
+cw_vflt   vflt   vssa  90f
 cw_ibuf   ibuf   vssa  40f
-cw_vflt09 vflt09 vssa  40f
+cw_vflt09 vflt09 vssa  90f
 cw_ibuf09 ibuf09 vssa  40f
 
 .ends sitreftrim_body

@@ -51,8 +51,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=M35 L=0.5 W=1 nf=1 ad=0.29 as=0.
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l22 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l23 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1000 0 0 0 {name=l24 sig_type=std_logic lab=en}
-T {output device off} 960 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l24 sig_type=std_logic lab=rel}
+T {output device off until rel} 960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 0 0 0 {name=M38 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -30 0 1 {name=l137 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1380 30 0 1 {name=l138 sig_type=std_logic lab=folda}
@@ -102,12 +102,12 @@ C {devices/lab_pin.sym} 360 590 0 1 {name=l38 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 360 560 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 320 560 0 0 {name=l40 sig_type=std_logic lab=vbp}
 T {PMOS unit diode, W=2 L=8} 280 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 560 0 0 {name=M23 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 680 560 0 0 {name=M23 L=8 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 530 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 700 590 0 1 {name=l42 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 700 560 0 1 {name=l43 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 660 560 0 0 {name=l44 sig_type=std_logic lab=vbp}
-T {1 unit} 620 610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 560 0 0 {name=l44 sig_type=std_logic lab=vbpc}
+T {copies M25, so vbnc leads vbp} 620 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 840 0 0 {name=M24 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 810 0 1 {name=l45 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l46 sig_type=std_logic lab=vssa}
@@ -231,10 +231,10 @@ C {devices/lab_pin.sym} 3420 870 0 1 {name=l118 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3420 840 0 1 {name=l119 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3380 840 0 0 {name=l120 sig_type=std_logic lab=ibias}
 T {3 units of M20, 7.5 uA} 3340 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 280 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 280 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 250 0 1 {name=l121 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 3740 310 0 1 {name=l122 sig_type=std_logic lab=out}
-T {3.9 pF into cascode source} 3680 330 0 0 0.2 0.2 {}
+T {4 x 0.98 pF, 2 x 2 array, into cascode source} 3680 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 560 0 0 {name=C5 model=cap_mim_m3_1 W=12.25 L=12.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 530 0 1 {name=l135 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3740 590 0 1 {name=l136 sig_type=std_logic lab=casb}
@@ -243,25 +243,55 @@ T {C5 draws from casb, through M10, the current that the ground capacitance of t
 output-device gate needs to follow a falling VDDA, so the first stage does not have
 to. Without it VREF sat 0.9 mV low while VDDA fell at 0.21 V/us (ss_cold). At 0.3 pF
 the first excursion of a 0.39 V/us fall stays within 0.8 mV at ff_hot.} 3680 1080 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4080 280 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4080 250 0 1 {name=l123 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 4080 310 0 1 {name=l124 sig_type=std_logic lab=vssa}
-T {wire load estimate} 4020 330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4080 560 0 0 {name=C3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4080 530 0 1 {name=l125 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 4080 590 0 1 {name=l126 sig_type=std_logic lab=vssa}
-T {wire load estimate} 4020 610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4080 840 0 0 {name=C4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4080 810 0 1 {name=l127 sig_type=std_logic lab=casb}
-C {devices/lab_pin.sym} 4080 870 0 1 {name=l128 sig_type=std_logic lab=vssa}
-T {wire load estimate} 4020 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 1120 0 0 {name=R1 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 1120 0 0 {name=R1 W=1.41 L=113.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 1090 0 1 {name=l129 sig_type=std_logic lab=dega}
 C {devices/lab_pin.sym} 1680 1120 0 0 {name=l130 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1700 1150 0 1 {name=l131 sig_type=std_logic lab=vssa}
 T {26 kOhm, 0.11 V at 4 uA} 1640 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2040 1120 0 0 {name=R2 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2040 1120 0 0 {name=R2 W=1.41 L=113.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2040 1090 0 1 {name=l132 sig_type=std_logic lab=degb}
 C {devices/lab_pin.sym} 2020 1120 0 0 {name=l133 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2040 1150 0 1 {name=l134 sig_type=std_logic lab=vssa}
 T {matches R1} 1980 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4740 0 0 0 {name=M41 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4760 -30 0 1 {name=l149 sig_type=std_logic lab=mira}
+C {devices/lab_pin.sym} 4760 30 0 1 {name=l150 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 4760 0 0 1 {name=l151 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 4720 0 0 0 {name=l152 sig_type=std_logic lab=enb}
+T {mirror gate low} 4680 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 560 0 0 {name=M42 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4420 530 0 1 {name=l153 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4420 590 0 1 {name=l154 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 4420 560 0 1 {name=l155 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 4380 560 0 0 {name=l156 sig_type=std_logic lab=vbn}
+T {one tail unit, sinks 2x M43} 4340 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 280 0 0 {name=M43 L=8 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4420 250 0 1 {name=l157 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4420 310 0 1 {name=l158 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4420 280 0 1 {name=l159 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4380 280 0 0 {name=l160 sig_type=std_logic lab=vbp}
+T {M25 size, half of M22; W=1 has no valid ss bin} 4340 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4740 280 0 0 {name=M44 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4760 250 0 1 {name=l161 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4760 310 0 1 {name=l162 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4760 280 0 1 {name=l163 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4720 280 0 0 {name=l164 sig_type=std_logic lab=en}
+T {hold high while off} 4680 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5080 280 0 0 {name=M45 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5100 250 0 1 {name=l165 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 5100 310 0 1 {name=l166 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 5100 280 0 1 {name=l167 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 5060 280 0 0 {name=l168 sig_type=std_logic lab=hold}
+T {release inverter} 5020 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 560 0 0 {name=M46 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5100 530 0 1 {name=l169 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 5100 590 0 1 {name=l170 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 5100 560 0 1 {name=l171 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 5060 560 0 0 {name=l172 sig_type=std_logic lab=hold}
+T {release inverter} 5020 610 0 0 0.2 0.2 {}
+T {M35 keeps the output device off until the tail bias is up. While the bias
+nodes come up, the folding current charges mira before the NMOS cascodes
+conduct, and the mirror then pulls the output gate down and VREF overshoots.
+M42 pulls hold low only once vbn carries the tail bias, and rel then lets the
+loop take the gate with every branch biased. M23 copies vbpc, which settles
+within 0.3 us of en, so the cascodes conduct before the folding sources.} 4340 1080 0 0 0.2 0.2 {}

@@ -1,21 +1,23 @@
 # ----------------------------------------------------------------------------
-# extract.tcl: flat extraction of the drawn core for simulation
+# extract.tcl: flat extraction of a drawn cell for simulation
 # ----------------------------------------------------------------------------
+# The cell is named by the environment variable CELL.
 
 crashbackups stop
 drc off
-gds read build/layout/bgr_core.gds
-if {[cellname list exists bgr_core] eq 0} {
-    puts "Error: no cell bgr_core in build/layout/bgr_core.gds"
+set cell $::env(CELL)
+gds read build/layout/$cell.gds
+if {[cellname list exists $cell] eq 0} {
+    puts "Error: no cell $cell in build/layout/$cell.gds"
     quit -noprompt
 }
 
 # Flat copy
-load bgr_core
+load $cell
 select top cell
 expand
-flatten -dotoplabels bgr_core_flat
-load bgr_core_flat
+flatten -dotoplabels ${cell}_flat
+load ${cell}_flat
 
 # Devices and every coupling capacitance, no wire resistance
 cd build/extracted
@@ -27,6 +29,6 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o bgr_core_flat.spice
+ext2spice -o ${cell}_flat.spice
 puts "EXTRACTION DONE"
 quit -noprompt

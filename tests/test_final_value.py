@@ -127,3 +127,50 @@ def test_final_deck_checks_the_second_filter():
     text = bench.final_deck("h.spice", "n.spice", 1.98, 1.62, [8])
     assert "let final09_1000 = v(vref09)" in text
     assert "abs(v(xdut.vflt09) - v(xdut.xbody.vbg09))" in text
+
+
+# ----------------------------------------------------------------------------
+# Cells of a configuration that lists some of them
+# ----------------------------------------------------------------------------
+
+def given_netlist(tmp_path, monkeypatch, text):
+    netlist = tmp_path / "given.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return netlist
+
+
+def subckt_names(path):
+    return [line.split()[1].lower() for line in Path(path).read_text().splitlines()
+            if line.lower().startswith(".subckt")]
+
+
+def test_cells_left_out_come_from_schematics(tmp_path, monkeypatch):
+    given_netlist(tmp_path, monkeypatch, ".subckt vref_buffer a b\n.ends\n")
+    _, netlist = bench.signoff_files(tmp_path)
+    names = subckt_names(netlist)
+    assert sorted(names) == sorted(bench.LEAF_CELLS)
+    assert names.count("vref_buffer") == 1
+    assert names[0] == "vref_buffer"
+
+
+def test_every_cell_given_keeps_the_netlist(tmp_path, monkeypatch):
+    text = "".join(f".SUBCKT {cell} a b\n.ends\n" for cell in bench.LEAF_CELLS)
+    given = given_netlist(tmp_path, monkeypatch, text)
+    assert bench.signoff_files(tmp_path)[1] == str(given)
+    assert not (tmp_path / "cells_complete.spice").exists()
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(FileNotFoundError):
+        bench.signoff_files(tmp_path)
+
+
+def test_missing_schematic_fails(tmp_path, monkeypatch):
+    given_netlist(tmp_path, monkeypatch, ".subckt vref_buffer a b\n.ends\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        bench.signoff_files(tmp_path)
