@@ -287,7 +287,7 @@ N1 to N7). The table below gives each case in the same form.
 The macro as landed, with its model, sequencer flow and datasheet, was read
 device by device and run at single points, corners and skews that CI does not
 run. The table below gives each case in the same form. D4 and D5 concern the
-cells that are drawn next, and their cover is the layout of those cells.
+cells drawn after it, and their cover is the layout of those cells.
 
 .. list-table::
    :header-rows: 1
@@ -341,15 +341,20 @@ cells that are drawn next, and their cover is the layout of those cells.
        buffer's compensation capacitor is one MIM wider than the generator
        draws.
      - serious
-     - Moved to the level above, and the capacitor drawn as units, when each
-       cell is drawn. The buffer's compensation capacitor is still one unit.
-     - not yet covered: the four cells' configurations, listed in
-       signoff/pending
+     - The estimates on nets between cells moved to the analog part
+       (sitreftrim_analog), those on nodes inside a cell went with its
+       extraction, and the buffer's compensation capacitor is a 2 by 2 array
+       of 22 um units.
+     - lvs and pex of bgr_amp, ptat_trim, rc_filter and vref_buffer in their
+       own configurations; every row of signoff/sitreftrim.toml on the
+       extracted cells
    * - D5
      - res_high_po at W = 1 um is not one of the kit's fitted widths.
      - minor
-     - New resistors use the kit's widths; the drawn core keeps its units.
-     - not yet covered: the cells drawn next
+     - bgr_amp's R7 and R8 and vref_buffer's R1 and R2 are drawn at
+       W = 1.41 um, with lengths of 212 and 113.3 um that keep their values
+       at tt (49.1 and 26.4 kOhm); the drawn core keeps its units.
+     - lvs of bgr_amp and vref_buffer; core_loop and buffer_loop
    * - D6
      - The bypass PMOS MS1 sits at threshold at ss_cold, 2.5 to 3.95 kOhm
        over the codes, and the rc_filter note that every junction on vflt is
@@ -454,3 +459,57 @@ each case in the same form.
      - Budgets restated from measured run times; the new benches start from
        a checked operating point.
      - the CI run's time in the README
+
+6. Review of the landed second output
+=====================================
+
+The macro with its second output, as landed, was run again from a clean clone,
+with held-out runs of the detector's mismatch rows at ff_hot, the second
+output's transients at the three corners, and an integrator's deck on the
+kit's binned library. The table below gives each case in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The detector's mismatch rows ran at tt and ss_cold only, with a reason
+       that the edge lies closest at ss_cold. At ff_hot over the same 30
+       samples the rising trip reaches 1.5999 V and the falling-edge margin
+       107.95 mV, the worst of the three corners.
+     - serious
+     - Both mismatch rows run at every corner again. Centring the rising
+       trip belongs to the drawing of the start-up cell.
+     - detector (detector_below_supply_mismatch,
+       detector_above_edge_mismatch) at tt, ss_cold and ff_hot over 30
+       samples
+   * - E2
+     - The wake-up bench prints ready09_error_mv without as_printed, so a
+       good figure of 0.0055 mV at ss_cold and 1.98 V reads as not
+       measured.
+     - minor
+     - The figure is listed as printed.
+     - wakeup (ready09_valid)
+   * - E3
+     - At each EN09 rise the second buffer starts against a settled input
+       and VREF09 overshoots by up to 115 mV at ff_hot; after a 50 ns EN dip
+       VREF overshoots by 54 mV.
+     - serious
+     - The output gate is held at VDDA until the tail bias is up, and the
+       NMOS cascodes are biased before the folding sources (note
+       vref_buffer: overshoot when the buffer starts against a settled
+       input). The wake-up bench dips EN for 50 ns with READY high.
+     - en09 (own row wakeup09_overshoot, at most 45 mV); wakeup
+       (wakeup_overshoot after a wake from rest and after the EN dip)
+   * - E4
+     - bgr_amp's input devices (W = 320 um) have no bin in the kit's binned
+       library, so a client deck on it stops before its operating point.
+     - serious
+     - Each input device is four instances of W = 80 um, nf = 8.
+     - tests/test_kit_library.py: an operating point of the whole macro,
+       sequencer included, on the kit's binned library at tt
