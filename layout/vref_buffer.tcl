@@ -1,0 +1,632 @@
+# ----------------------------------------------------------------------------
+# vref_buffer.tcl: layout of the two-stage VREF buffer
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+set track_pitch  0.56
+set spine_pitch  0.8
+set slot_gap     0.5
+set res_pitch    2.2
+
+# Each row keeps its tracks here until the spines are drawn.
+set tracks {}
+set spines {}
+set spine_y {}
+
+# ------------------------------- Unit cells ---------------------------------
+
+# The generator centres a unit on its bounding box, so the channel of a unit
+# with its gate contact on top sits 0.155 um (NMOS) or 0.18 um (PMOS) low.
+proc mos_unit {name device w l nf} {
+    global geo
+    unit_cell $name sky130_fd_pr__$device [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set pmos [string match pfet* $device]
+    set shift [expr {$pmos ? -0.18 : -0.155}]
+    set pitch [expr {$l + 0.29}]
+    set geo($name) [dict create kind [expr {$pmos ? "p" : "n"}] l $l nf $nf pitch $pitch \
+        top [expr {$w / 2.0 + $shift}] bottom [expr {-$w / 2.0 + $shift}] \
+        pad [expr {$w / 2.0 + $shift + ($pmos ? 0.32 : 0.275)}] \
+        half [expr {$nf * $pitch / 2.0 + 0.145}]]
+}
+
+proc res_unit {name l} {
+    global geo
+    unit_cell $name sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l nx 1 guard 0]
+    set geo($name) [dict create kind r l $l top [expr {$l / 2.0 + 2.05}] \
+        bottom [expr {-$l / 2.0 - 2.05}] pad 2.1 half 0.905]
+}
+
+begin_layout
+mos_unit pmirror  pfet_01v8     2    8   1
+mos_unit pbias    pfet_01v8     1.1  8   1
+mos_unit pswitch  pfet_01v8     1    0.5 1
+mos_unit pcascode pfet_01v8     20   0.5 2
+mos_unit poutput  pfet_01v8     10   0.5 6
+mos_unit ninput   nfet_01v8_lvt 10   3   2
+mos_unit ninputd  nfet_01v8_lvt 10   3   1
+mos_unit ncascode nfet_01v8     20   0.5 2
+mos_unit ncascd   nfet_01v8     20   0.5 1
+mos_unit nmirror  nfet_01v8     8    8   1
+mos_unit ntail    nfet_01v8     1    4   1
+mos_unit nbias    nfet_01v8     2    4   1
+mos_unit nquarter nfet_01v8     0.5  4   1
+mos_unit nlong    nfet_01v8     0.5  20  1
+mos_unit nsmall   nfet_01v8     0.5  0.5 1
+mos_unit nswitch  nfet_01v8     1    0.5 1
+mos_unit nslow    nfet_01v8     1    1   1
+mos_unit nwide    nfet_01v8     2    0.5 1
+res_unit rdeg 14.1625
+unit_cell ccomp sky130_fd_pr__cap_mim_m3_1 {w 22 l 22 nx 1 ny 1}
+unit_cell cfeed sky130_fd_pr__cap_mim_m3_1 {w 12.25 l 12.25 nx 1 ny 1}
+
+load vref_buffer -silent
+
+# --------------------------------- Helpers ----------------------------------
+
+proc drop {x y_from y_to} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y_from, $y_to)}] [expr {$x + 0.115}] [expr {max($y_from, $y_to)}]
+    via1 $x $y_to
+}
+
+proc add_track {region net y x} {
+    global row_tracks
+    dict lappend row_tracks [list $region $net $y] $x
+}
+
+# A strip of tap under the tracks of a row: n-tap in PMOS rows
+proc tap_strip {kind x1 x2 y} {
+    if {$kind eq "p"} {set diffusion nsubdiff; set contact nsc} else {set diffusion psubdiff; set contact psc}
+    place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    paint li
+    paint $diffusion
+    place [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    paint $contact
+}
+
+# A tap tied up or down to a track, in metal as wide as the via
+proc tie {x y_tap y_track} {
+    rect metal1 [expr {$x - 0.18}] [expr {min($y_tap, $y_track) - 0.13}] [expr {$x + 0.18}] [expr {max($y_tap, $y_track) + 0.13}]
+    place [expr {$x - 0.085}] [expr {$y_tap - 0.085}] [expr {$x + 0.085}] [expr {$y_tap + 0.085}]
+    sky130::mcon_draw
+    via1 $x $y_track
+}
+
+# Joins a strip to the gate contact of its own finger (dummies and diodes).
+proc bridge {x_strip x_gate y_top y_pad} {
+    set x1 [expr {min($x_strip - 0.115, $x_gate)}]
+    set x2 [expr {max($x_strip + 0.115, $x_gate)}]
+    rect metal1 $x1 [expr {$y_top - 0.3}] $x2 [expr {$y_pad + 0.115}]
+}
+
+# ---------------------------------- Rows ------------------------------------
+
+# A row places units side by side with their channels aligned at the top.
+# Gate contacts go up to gate tracks, the first of them on the contacts
+# themselves; sources and drains go down to channel tracks. A slot is
+# {unit gate contacts ?ring net?}, a resistor slot {unit top bottom}, and
+# {gap width} leaves space. Returns the lowest y of the row.
+proc row {name region kind x0 ytop slots {first_nets {}}} {
+    global geo track_pitch slot_gap res_pitch row_tracks rows
+
+    # gate nets, the most used first
+    set count [dict create]
+    foreach slot $slots {
+        lassign $slot unit gate contacts
+        if {$unit eq "gap" || [dict get $geo($unit) kind] eq "r"} continue
+        if {[lsort -unique $contacts] eq [list $gate]} continue
+        dict incr count $gate [dict get $geo($unit) nf]
+    }
+    set gates [lmap pair [lsort -integer -decreasing -index 1 [lmap {k v} $count {list $k $v}]] {lindex $pair 0}]
+    set gate_rise [expr {max(0, [llength $gates] - 1) * $track_pitch}]
+
+    # Channels are aligned at the top, with the first gate track 0.3 um
+    # under ytop.
+    set y_top [expr {$ytop - 0.3 - $gate_rise - 0.32}]
+    set y_pad0 [expr {$y_top + 0.275}]
+
+    # placement
+    set x $x0
+    set placed {}
+    set y_bottom $y_top
+    foreach slot $slots {
+        lassign $slot unit gate contacts ring
+        if {$unit eq "gap"} {set x [expr {$x + $gate}]; continue}
+        set half [dict get $geo($unit) half]
+        set margin [expr {$ring ne "" ? 1.6 : 0}]
+        if {[dict get $geo($unit) kind] eq "r"} {
+            set xc [expr {$x + $res_pitch / 2.0}]
+            set yc [expr {$y_top - 0.6 - [dict get $geo($unit) top]}]
+            set x [expr {$x + $res_pitch}]
+        } else {
+            set xc [expr {$x + $margin + $half}]
+            set yc [expr {$y_top - [dict get $geo($unit) top]}]
+            set x [expr {$xc + $half + $margin + $slot_gap}]
+        }
+        instance $unit $xc $yc
+        lappend placed [list $unit $gate $contacts $ring $xc $yc]
+        set y_bottom [expr {min($y_bottom, $yc + [dict get $geo($unit) bottom])}]
+    }
+    set x_end [expr {$x - $slot_gap}]
+
+    # channel nets in order of first use
+    set channel $first_nets
+    foreach item $placed {
+        lassign $item unit gate contacts ring
+        if {[dict get $geo($unit) kind] eq "r"} {
+            if {$contacts ni $channel && ![string match r?_* $contacts]} {lappend channel $contacts}
+            continue
+        }
+        foreach net [concat $contacts $ring] {
+            if {$net ne $gate && $net ni $channel} {lappend channel $net}
+        }
+        if {[lsort -unique $contacts] eq [list $gate] && $gate ni $channel} {lappend channel $gate}
+    }
+    foreach item $placed {
+        lassign $item unit gate contacts
+        if {[dict get $geo($unit) kind] eq "r" && [string match r?_* $contacts] && $contacts ni $channel} {
+            lappend channel $contacts
+        }
+    }
+    set tie [expr {$kind eq "p" ? "vdda" : "vssa"}]
+    if {$tie ni $channel} {lappend channel $tie}
+    set track_y {}
+    set i 0
+    foreach net $channel {
+        dict set track_y $net [expr {$y_bottom - 0.6 - $i * $track_pitch}]
+        incr i
+    }
+    set y_last [expr {$y_bottom - 0.6 - ($i - 1) * $track_pitch}]
+
+    # pins
+    set row_tracks [dict create]
+    set bottoms {}
+    set index 0
+    foreach item $placed {
+        lassign $item unit gate contacts ring xc yc
+        set g $geo($unit)
+        if {[dict get $g kind] eq "r"} {
+            set y_low [expr {$yc + [dict get $g bottom]}]
+            set y_high [expr {$yc + [dict get $g top]}]
+            if {$gate eq $contacts} {
+                # dummy, shorted end to end
+                rect metal1 [expr {$xc - 0.3}] $y_low [expr {$xc + 0.3}] $y_high
+            }
+            lappend bottoms [list $index $contacts $xc $y_low]
+            lappend tops [list $index $gate $xc $y_high]
+            incr index
+            continue
+        }
+        set pitch [dict get $g pitch]
+        set nf [dict get $g nf]
+        set y_pad [expr {$yc + [dict get $g pad]}]
+        set y_strip [expr {$yc + [dict get $g bottom]}]
+        set y_dtop [expr {$yc + [dict get $g top]}]
+        set dummy [expr {[lsort -unique $contacts] eq [list $gate]}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set xf [expr {$xc + ($k - ($nf - 1) / 2.0) * $pitch}]
+            if {$dummy} {
+                bridge [expr {$xf - $pitch / 2.0}] $xf $y_dtop $y_pad
+                continue
+            }
+            set j [lsearch $gates $gate]
+            set yg [expr {$y_pad0 + $j * $track_pitch}]
+            if {$j == 0} {
+                via1 $xf $y_pad
+            } else {
+                rect metal1 [expr {$xf - 0.115}] $y_pad [expr {$xf + 0.115}] $yg
+                via1 $xf $yg
+            }
+            add_track $region $gate $yg $xf
+        }
+        set bridged 0
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xs [expr {$xc + ($j - $nf / 2.0) * $pitch}]
+            set net [lindex $contacts $j]
+            if {!$dummy && $net eq $gate && !$bridged} {
+                set xf [expr {$xs + ($j == 0 ? 1 : -1) * $pitch / 2.0}]
+                bridge $xs $xf $y_dtop $y_pad
+                set bridged 1
+                continue
+            }
+            set yt [dict get $track_y $net]
+            drop $xs $y_strip $yt
+            add_track $region $net $yt $xs
+        }
+
+        # Own well with a tap ring, tied at its lower left corner
+        if {$ring ne ""} {
+            set half [dict get $g half]
+            set xa [expr {$xc - $half - 0.75}]
+            set xb [expr {$xc + $half + 0.75}]
+            set ya [expr {$y_strip - 0.5}]
+            set yb [expr {$y_pad + 0.5}]
+            place $xa $ya $xb $yb
+            sky130::guard_ring_draw nsc nsubdiff
+            rect nwell [expr {$xa - 0.4}] [expr {$ya - 0.4}] [expr {$xb + 0.4}] [expr {$yb + 0.4}]
+            set yt [dict get $track_y $ring]
+            tie $xa $ya $yt
+            add_track $region $ring $yt $xa
+            lappend wells [list [expr {$xa - 0.4}] [expr {$xb + 0.4}]]
+        }
+    }
+
+    # Resistor ends: tops of neighbours are joined, bottoms of neighbours
+    # too where the net goes no further.
+    if {[info exists tops]} {
+        foreach a $tops b [lrange $tops 1 end] {
+            if {$b eq ""} break
+            if {[lindex $a 1] eq [lindex $b 1] && [lindex $a 1] ne [lindex [lindex $bottoms [lindex $a 0]] 1]} {
+                set y [lindex $a 3]
+                rect metal1 [lindex $a 2] [expr {$y - 2.0}] [lindex $b 2] [expr {$y - 0.2}]
+            }
+        }
+        set nets {}
+        foreach item $bottoms {dict lappend nets [lindex $item 1] $item}
+        dict for {net items} $nets {
+            lassign $items a b
+            if {[llength $items] == 2 && [string match r?_* $net] && [lindex $b 0] - [lindex $a 0] == 1} {
+                set y [lindex $a 3]
+                rect metal1 [lindex $a 2] [expr {$y + 0.2}] [lindex $b 2] [expr {$y + 2.0}]
+                continue
+            }
+            foreach item $items {
+                lassign $item index net xs y_low
+                set yt [dict get $track_y $net]
+                drop $xs [expr {$y_low + 1.0}] $yt
+                add_track $region $net $yt $xs
+            }
+        }
+    }
+
+    # Taps under the row, outside own wells, tied at the left end
+    set y_tap [expr {$y_bottom - 0.6 - $track_pitch / 2.0}]
+    set x_tie [expr {$x0 - 0.6}]
+    set spans [list [list [expr {$x0 - 1.0}] [expr {$x_end + 0.5}]]]
+    if {[info exists wells]} {
+        foreach well $wells {
+            lassign $well wa wb
+            set next {}
+            foreach span $spans {
+                lassign $span sa sb
+                if {$wb < $sa || $wa > $sb} {lappend next $span; continue}
+                if {$wa - 1.0 - $sa > 1.0} {lappend next [list $sa [expr {$wa - 1.0}]]}
+                if {$sb - $wb - 1.0 > 1.0} {lappend next [list [expr {$wb + 1.0}] $sb]}
+            }
+            set spans $next
+        }
+    }
+    foreach span $spans {tap_strip $kind {*}$span $y_tap}
+
+    # Rows of tall units get a second strip over their gate tracks, to keep
+    # every diffusion within the latch-up distance of a tap.
+    if {$y_top - $y_bottom > 12.0} {
+        foreach span $spans {tap_strip $kind {*}$span [expr {$ytop - 0.15}]}
+    }
+    if {[lindex $spans 0 0] == $x0 - 1.0} {
+        tie $x_tie $y_tap [dict get $track_y $tie]
+        add_track $region $tie [dict get $track_y $tie] $x_tie
+    }
+
+    set y_low [expr {min($y_last, $y_tap) - 0.4}]
+    if {$kind eq "p"} {
+        rect nwell [expr {$x0 - 1.5}] $y_low [expr {$x_end + 1.0}] $ytop
+    }
+
+    # tracks wait for the spines
+    global tracks
+    dict for {key xs} $row_tracks {
+        lassign $key region net y
+        lappend tracks [list $region $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set rows($name) [list $x0 $x_end $y_low $ytop $track_y]
+    return $y_low
+}
+
+# A spine serves the tracks of its net in the listed regions. Tracks are
+# drawn here, reaching every spine they meet.
+proc draw_spines {} {
+    global tracks spines spine_y
+    set drawn {}
+    foreach track $tracks {
+        lassign $track region net y x1 x2
+        set reach {}
+        foreach spine $spines {
+            lassign $spine snet sx sregions
+            if {$snet eq $net && $region in $sregions} {lappend reach $sx}
+        }
+        set xa [tcl::mathfunc::min $x1 {*}$reach]
+        set xb [tcl::mathfunc::max $x2 {*}$reach]
+        if {$xa == $xb} continue
+        rect metal2 [expr {$xa - 0.18}] [expr {$y - 0.18}] [expr {$xb + 0.18}] [expr {$y + 0.18}]
+        foreach sx $reach {
+            via2 $sx $y
+            dict lappend spine_y [list $net $sx] $y
+        }
+    }
+    dict for {key ys} $spine_y {
+        lassign $key net sx
+        set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        rect metal3 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] $high
+    }
+}
+
+# Stretches a spine to a via from above
+proc spine_reach {net x y} {
+    global spine_y
+    dict lappend spine_y [list $net $x] $y
+}
+
+proc spine_at {net x {regions all}} {
+    global spines
+    lappend spines [list $net $x [concat $regions all]]
+}
+
+# --------------------------------- Mirror -----------------------------------
+
+# M5 (folda) and M6 (foldb) are interleaved about the centre of a 4 x 8 grid,
+# with their bias diodes M22 and M27 next to the centre. The fifth column
+# holds the cascode bias units and dummies.
+set grid [centroid_grid 8 4 {a 14 b 14 p 1 n 1}]
+set slot_of {
+    a     {pmirror vbp  {vdda folda}}
+    b     {pmirror vbp  {vdda foldb}}
+    p     {pmirror vbp  {vdda vbp}}
+    n     {pmirror vbp  {vdda vbn}}
+    dummy {pmirror vdda {vdda vdda}}
+}
+set column_five {
+    {pmirror vdda {vdda vdda}}
+    {pmirror vdda {vdda vdda}}
+    {pbias vbpc {vdda vbpc}}
+    {pbias vbp  {vdda hold}}
+    {pbias vbpc {vdda vbnc}}
+    {pmirror vdda {vdda vdda}}
+    {pmirror vdda {vdda vdda}}
+    {pmirror vdda {vdda vdda}}
+}
+
+set mirror_x 1.0
+set y 0.0
+for {set r 0} {$r < 8} {incr r} {
+    set slots {}
+    foreach leg [lrange $grid [expr {$r * 4}] [expr {$r * 4 + 3}]] {
+        lappend slots [dict get $slot_of $leg]
+    }
+    lappend slots [lindex $column_five $r]
+    set y [row mirror$r mirror p $mirror_x $y $slots {vdda folda foldb}]
+}
+set mirror_bottom $y
+set mirror_right [lindex $rows(mirror0) 1]
+
+# ------------------------------ Spine corridor ------------------------------
+
+# The corridor right of C1 carries the spines of the mirror rows, with out
+# next to the bottom plates of C1 and casb next to C5.
+set corridor {out vbn vbp vbpc vbnc hold folda foldb vdda gate casb}
+set corridor_x 48.7
+foreach net $corridor {
+    set x($net) [expr {$corridor_x + [lsearch $corridor $net] * $spine_pitch}]
+    spine_at $net $x($net) mirror
+}
+set right_x [expr {$x(casb) + 1.0}]
+
+proc via3 {x y} {
+    place [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# ---------------------------- Compensation caps -----------------------------
+
+# C1 is four units over the mirror. The left column is flipped, so the bottom
+# plate contacts of the array face outwards and the top plates (casb) join in
+# the middle. The bottom plates (out) are joined across the gaps, which must
+# be filled whole to keep metal3 clear of the caps, and run into the out spine.
+set unit_x 24.66
+set unit_y 23.2
+set c1_left -0.6
+set c1_top   1.0
+set c1_x0 [expr {$c1_left + 11.93}]
+set c1_y0 [expr {$c1_top - 11.2}]
+set c1_x1 [expr {$c1_x0 + $unit_x}]
+set c1_y1 [expr {$c1_y0 - $unit_y}]
+foreach cx [list $c1_x0 $c1_x1] {
+    foreach cy [list $c1_y0 $c1_y1] {
+        place $cx $cy
+        if {$cx == $c1_x0} {getcell ccomp h child 0 0} else {getcell ccomp child 0 0}
+    }
+    rect metal4 [expr {$cx - 9.0}] [expr {$c1_y1 + 10.7}] [expr {$cx + 9.0}] [expr {$c1_y0 - 10.7}]
+}
+set c1_right  [expr {$c1_x1 + 11.93}]
+set c1_bottom [expr {$c1_y1 - 11.2}]
+rect metal4 [expr {$c1_x0 + 11.4}] [expr {$c1_y1 - 10.7}] [expr {$c1_x1 - 11.4}] [expr {$c1_y0 + 10.7}]
+rect metal3 [expr {$c1_x0 - 11.93}] [expr {$c1_y1 + 11.2}] $c1_right [expr {$c1_y0 - 11.2}]
+rect metal3 [expr {$c1_x0 + 11.93}] $c1_bottom [expr {$c1_x1 - 11.93}] $c1_top
+rect metal3 $c1_right [expr {$c1_bottom + 2.0}] [expr {$x(out) + 0.15}] [expr {$c1_top - 2.0}]
+
+# casb leaves the top plates over the upper right unit's contact
+set tab_x [expr {$c1_x1 + 8.5}]
+rect metal4 $tab_x [expr {$c1_y0 + 10.0}] [expr {$tab_x + 1.5}] [expr {$c1_top + 1.6}]
+rect metal4 $tab_x [expr {$c1_top + 0.8}] [expr {$x(casb) + 0.25}] [expr {$c1_top + 1.6}]
+set casb_top [expr {$c1_top + 1.2}]
+via3 $x(casb) $casb_top
+spine_reach casb $x(casb) $casb_top
+
+# C5 sits right of the corridor. Its top plate (vdda) goes left to the vdda
+# spine, and its bottom plate contact (casb) under it to the casb spine.
+set c5_x [expr {$x(casb) + 1.5 + 7.055}]
+set c5_y [expr {$c1_top - 6.325}]
+place $c5_x $c5_y
+getcell cfeed child 0 0
+rect metal4 [expr {$x(vdda) - 0.25}] [expr {$c5_y - 0.6}] [expr {$c5_x - 6.0}] [expr {$c5_y + 0.6}]
+via3 $x(vdda) $c5_y
+set c5_casb [expr {$c5_y - 6.925}]
+rect metal4 [expr {$c5_x + 6.555}] [expr {$c5_casb - 0.25}] [expr {$c5_x + 7.035}] [expr {$c5_y - 6.0}]
+rect metal4 [expr {$x(casb) - 0.25}] [expr {$c5_casb - 0.25}] [expr {$c5_x + 7.035}] [expr {$c5_casb + 0.25}]
+via3 $x(casb) $c5_casb
+spine_reach casb $x(casb) $c5_casb
+set c5_bottom [expr {$c5_y - 6.325}]
+
+# ------------------------------ Output device -------------------------------
+
+# M13 in its own ring, the PMOS switches under it, both right of the corridor
+set right_row_x [expr {$right_x + 0.5}]
+set y [row output right p $right_row_x [expr {$c5_bottom - 1.6}] {
+    {poutput gate {vdda out vdda out vdda out vdda} vdda}
+} {out vdda}]
+set y [row switches right p $right_row_x $y {
+    {pswitch en   {vdda enb}}
+    {pswitch en   {vdda vbp}}
+    {pswitch en   {vdda vbpc}}
+    {pswitch en   {vdda folda}}
+    {pswitch en   {vdda foldb}}
+    {pswitch en   {vdda hold}}
+    {pswitch rel  {vdda gate}}
+    {pswitch hold {vdda rel}}
+} {vdda}]
+set right_bottom $y
+
+set right_nets {gate out vdda en enb rel hold vbpc vbp folda foldb}
+foreach net $right_nets {
+    set rx($net) [expr {$right_x + 0.2 + [lsearch $right_nets $net] * $spine_pitch}]
+    spine_at $net $rx($net) right
+}
+
+# ------------------------------- Lower rows ---------------------------------
+
+set lower_x 1.0
+set y [expr {min($mirror_bottom, $c1_bottom, $right_bottom) - 1.5}]
+
+# Cascodes in wells of their own beside the NMOS cascode mirror (A B B A) and
+# the degeneration resistors. R1 and R2 are eight units each in pairs,
+# interleaved about the centre (R1 R2 R2 R1 R1 R2 R2 R1), with a dummy at
+# each end.
+set y [row cascodes all n $lower_x $y {
+    {pcascode vbpc {folda mira folda} folda}
+    {pcascode vbpc {foldb gate foldb} foldb}
+    {ncascd   vssa {vssa vssa}}
+    {ncascode vbnc {casa mira casa}}
+    {ncascode vbnc {casb gate casb}}
+    {ncascode vbnc {casb gate casb}}
+    {ncascode vbnc {casa mira casa}}
+    {ncascd   vssa {vssa vssa}}
+    {gap 0.3}
+    {rdeg vssa vssa}
+    {rdeg r1_1 vssa}
+    {rdeg r1_1 r1_2}
+    {rdeg r2_1 vssa}
+    {rdeg r2_1 r2_2}
+    {rdeg r2_3 r2_2}
+    {rdeg r2_3 r2_4}
+    {rdeg r1_3 r1_2}
+    {rdeg r1_3 r1_4}
+    {rdeg r1_5 r1_4}
+    {rdeg r1_5 r1_6}
+    {rdeg r2_5 r2_4}
+    {rdeg r2_5 r2_6}
+    {rdeg r2_7 r2_6}
+    {rdeg r2_7 degb}
+    {rdeg r1_7 r1_6}
+    {rdeg r1_7 dega}
+    {rdeg vssa vssa}
+} {folda foldb mira gate casa casb}]
+
+# Input pair in two rows, A B B A over B A A B, so that gradients along and
+# across the rows cancel. M11 and M12 beside the first row, the bias and
+# output sinks beside the second.
+set y [row pair_upper all n $lower_x $y {
+    {ninputd vssa {vssa vssa}}
+    {ninput  inp  {tail foldb tail}}
+    {ninput  inn  {tail folda tail}}
+    {ninput  inn  {tail folda tail}}
+    {ninput  inp  {tail foldb tail}}
+    {ninputd vssa {vssa vssa}}
+    {gap 1.0}
+    {nmirror vssa {vssa vssa}}
+    {nmirror mira {dega casa}}
+    {nmirror mira {degb casb}}
+    {nmirror vssa {vssa vssa}}
+} {tail folda foldb}]
+
+set y [row pair_lower all n $lower_x $y {
+    {ninputd  vssa  {vssa vssa}}
+    {ninput   inn   {tail folda tail}}
+    {ninput   inp   {tail foldb tail}}
+    {ninput   inp   {tail foldb tail}}
+    {ninput   inn   {tail folda tail}}
+    {ninputd  vssa  {vssa vssa}}
+    {gap 1.0}
+    {nbias    ibias {vssa out}}
+    {nquarter ibias {vssa vbp}}
+    {nbias    ibias {vssa out}}
+    {nbias    ibias {vssa ibias}}
+    {nbias    ibias {vssa out}}
+    {nquarter ibias {vssa vbpc}}
+} {tail folda foldb}]
+
+# Tail units about the tail diode M28 and the release sink M42
+set y [row tail all n $lower_x $y {
+    {ntail vssa {vssa vssa}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa vbn}}
+    {ntail vbn  {vssa hold}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vbn  {vssa tail}}
+    {ntail vssa {vssa vssa}}
+} {vssa tail}]
+
+# NMOS cascode bias and the power-down switches
+set y [row switches_low all n $lower_x $y {
+    {nlong   vbnc  {vssa vbnc}}
+    {nsmall  en    {vssa enb}}
+    {nslow   enb   {vssa ibias}}
+    {nwide   enb   {vssa out}}
+    {nslow   enb   {vssa vbn}}
+    {nswitch enb   {vssa vbnc}}
+    {nswitch enb   {vssa mira}}
+    {nsmall  hold  {vssa rel}}
+} {vssa}]
+set lower_bottom $y
+
+# ------------------------------- Lower spines -------------------------------
+
+set lower_nets {vssa tail inp inn mira casa dega degb ibias}
+set lower_x0 8.0
+foreach net $lower_nets {
+    set x($net) [expr {$lower_x0 + [lsearch $lower_nets $net] * 1.6}]
+    spine_at $net $x($net)
+}
+
+# ------------------------------ Spines and ports ----------------------------
+
+# The output device reaches the corridor in metal 4, next to C1.
+foreach {net row} {out output vdda switches} {
+    set yj [dict get [lindex $rows($row) 4] $net]
+    rect metal4 [expr {$x($net) - 0.25}] [expr {$yj - 0.25}] [expr {$rx($net) + 0.25}] [expr {$yj + 0.25}]
+    via3 $x($net) $yj
+    via3 $rx($net) $yj
+    spine_reach $net $x($net) $yj
+    spine_reach $net $rx($net) $yj
+}
+spine_reach out $x(out) [expr {$c1_bottom + 3.0}]
+
+draw_spines
+
+foreach {net sx} [list vdda $x(vdda) vssa $x(vssa) out $x(out) inp $x(inp) inn $x(inn) \
+        ibias $x(ibias) en $rx(en)] {
+    set ys [dict get $spine_y [list $net $sx]]
+    set yp [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    pin $net metal3 [expr {$sx - 0.2}] [expr {$yp - 0.2}] [expr {$sx + 0.2}] [expr {$yp + 0.2}]
+}
+
+# ---------------------------------- Output ----------------------------------
+
+write_gds vref_buffer
