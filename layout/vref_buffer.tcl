@@ -449,9 +449,9 @@ rect metal3 $c1_right [expr {$c1_bottom + 2.0}] [expr {$x(out) + 0.15}] [expr {$
 set tab_x [expr {$c1_x1 + 8.5}]
 rect metal4 $tab_x [expr {$c1_y0 + 10.0}] [expr {$tab_x + 1.5}] [expr {$c1_top + 1.6}]
 rect metal4 $tab_x [expr {$c1_top + 0.8}] [expr {$x(casb) + 0.25}] [expr {$c1_top + 1.6}]
-set casb_top [expr {$c1_top + 1.2}]
-via3 $x(casb) $casb_top
-spine_reach casb $x(casb) $casb_top
+set tab_y [expr {$c1_top + 1.2}]
+via3 $x(casb) $tab_y
+spine_reach casb $x(casb) $tab_y
 
 # C5 sits right of the corridor. Its top plate (vdda) goes left to the vdda
 # spine, and its bottom plate contact (casb) under it to the casb spine.
