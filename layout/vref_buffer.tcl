@@ -8,6 +8,7 @@ set track_pitch  0.56
 set spine_pitch  0.8
 set slot_gap     0.5
 set res_pitch    2.2
+set ring_margin  1.6
 
 # Each row keeps its tracks here until the spines are drawn.
 set tracks {}
@@ -69,12 +70,12 @@ proc drop {x y_from y_to} {
     via1 $x $y_to
 }
 
-proc add_track {region net y x} {
-    global row_tracks
-    dict lappend row_tracks [list $region $net $y] $x
+proc via3 {x y} {
+    place [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
 }
 
-# A strip of tap under the tracks of a row: n-tap in PMOS rows
+# A strip of tap under the tracks of a row, n-tap in PMOS rows
 proc tap_strip {kind x1 x2 y} {
     if {$kind eq "p"} {set diffusion nsubdiff; set contact nsc} else {set diffusion psubdiff; set contact psc}
     place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
@@ -84,7 +85,8 @@ proc tap_strip {kind x1 x2 y} {
     paint $contact
 }
 
-# A tap tied up or down to a track, in metal as wide as the via
+# The metal of a tap tie is as wide as the via over its whole height, since
+# the narrower drop left notches between the contact and the via.
 proc tie {x y_tap y_track} {
     rect metal1 [expr {$x - 0.18}] [expr {min($y_tap, $y_track) - 0.13}] [expr {$x + 0.18}] [expr {max($y_tap, $y_track) + 0.13}]
     place [expr {$x - 0.085}] [expr {$y_tap - 0.085}] [expr {$x + 0.085}] [expr {$y_tap + 0.085}]
@@ -92,220 +94,78 @@ proc tie {x y_tap y_track} {
     via1 $x $y_track
 }
 
-# Joins a strip to the gate contact of its own finger (dummies and diodes).
+# Joins a strip to the gate contact of its own finger (dummies and diodes)
 proc bridge {x_strip x_gate y_top y_pad} {
     set x1 [expr {min($x_strip - 0.115, $x_gate)}]
     set x2 [expr {max($x_strip + 0.115, $x_gate)}]
     rect metal1 $x1 [expr {$y_top - 0.3}] $x2 [expr {$y_pad + 0.115}]
 }
 
+proc add_track {region net y x} {
+    global row_tracks
+    dict lappend row_tracks [list $region $net $y] $x
+}
+
+proc is_dummy {gate contacts} {
+    expr {[lsort -unique $contacts] eq [list $gate]}
+}
+
+proc is_resistor {unit} {
+    global geo
+    expr {[dict get $geo($unit) kind] eq "r"}
+}
+
 # ---------------------------------- Rows ------------------------------------
 
 # A row places units side by side with their channels aligned at the top.
-# Gate contacts go up to gate tracks, the first of them on the contacts
-# themselves; sources and drains go down to channel tracks. A slot is
-# {unit gate contacts ?ring net?}, a resistor slot {unit top bottom}, and
-# {gap width} leaves space. Returns the lowest y of the row.
+# Gate contacts go up to gate tracks, the first of which runs on the contacts
+# themselves; sources and drains go down to channel tracks under the row.
+# A slot is {unit gate contacts ?well net?}, a resistor {unit top bottom},
+# and {gap width} leaves space. A well net gives the unit a well and a tap
+# ring of its own. Returns the lowest y of the row.
 proc row {name region kind x0 ytop slots {first_nets {}}} {
-    global geo track_pitch slot_gap res_pitch row_tracks rows
+    global geo track_pitch row_tracks rows tracks
 
-    # gate nets, the most used first
-    set count [dict create]
-    foreach slot $slots {
-        lassign $slot unit gate contacts
-        if {$unit eq "gap" || [dict get $geo($unit) kind] eq "r"} continue
-        if {[lsort -unique $contacts] eq [list $gate]} continue
-        dict incr count $gate [dict get $geo($unit) nf]
-    }
-    set gates [lmap pair [lsort -integer -decreasing -index 1 [lmap {k v} $count {list $k $v}]] {lindex $pair 0}]
-    set gate_rise [expr {max(0, [llength $gates] - 1) * $track_pitch}]
+    set gates [gate_order $slots]
+    set y_top [expr {$ytop - 0.3 - max(0, [llength $gates] - 1) * $track_pitch - 0.32}]
+    lassign [place_slots $x0 $y_top $slots] placed x_end y_bottom
 
-    # Channels are aligned at the top, with the first gate track 0.3 um
-    # under ytop.
-    set y_top [expr {$ytop - 0.3 - $gate_rise - 0.32}]
-    set y_pad0 [expr {$y_top + 0.275}]
-
-    # placement
-    set x $x0
-    set placed {}
-    set y_bottom $y_top
-    foreach slot $slots {
-        lassign $slot unit gate contacts ring
-        if {$unit eq "gap"} {set x [expr {$x + $gate}]; continue}
-        set half [dict get $geo($unit) half]
-        set margin [expr {$ring ne "" ? 1.6 : 0}]
-        if {[dict get $geo($unit) kind] eq "r"} {
-            set xc [expr {$x + $res_pitch / 2.0}]
-            set yc [expr {$y_top - 0.6 - [dict get $geo($unit) top]}]
-            set x [expr {$x + $res_pitch}]
-        } else {
-            set xc [expr {$x + $margin + $half}]
-            set yc [expr {$y_top - [dict get $geo($unit) top]}]
-            set x [expr {$xc + $half + $margin + $slot_gap}]
-        }
-        instance $unit $xc $yc
-        lappend placed [list $unit $gate $contacts $ring $xc $yc]
-        set y_bottom [expr {min($y_bottom, $yc + [dict get $geo($unit) bottom])}]
-    }
-    set x_end [expr {$x - $slot_gap}]
-
-    # channel nets in order of first use
-    set channel $first_nets
-    foreach item $placed {
-        lassign $item unit gate contacts ring
-        if {[dict get $geo($unit) kind] eq "r"} {
-            if {$contacts ni $channel && ![string match r?_* $contacts]} {lappend channel $contacts}
-            continue
-        }
-        foreach net [concat $contacts $ring] {
-            if {$net ne $gate && $net ni $channel} {lappend channel $net}
-        }
-        if {[lsort -unique $contacts] eq [list $gate] && $gate ni $channel} {lappend channel $gate}
-    }
-    foreach item $placed {
-        lassign $item unit gate contacts
-        if {[dict get $geo($unit) kind] eq "r" && [string match r?_* $contacts] && $contacts ni $channel} {
-            lappend channel $contacts
-        }
-    }
+    set bars [resistor_bars $placed]
     set tie [expr {$kind eq "p" ? "vdda" : "vssa"}]
-    if {$tie ni $channel} {lappend channel $tie}
     set track_y {}
     set i 0
-    foreach net $channel {
+    foreach net [channel_order $placed $first_nets $bars $tie] {
         dict set track_y $net [expr {$y_bottom - 0.6 - $i * $track_pitch}]
         incr i
     }
     set y_last [expr {$y_bottom - 0.6 - ($i - 1) * $track_pitch}]
 
-    # pins
     set row_tracks [dict create]
-    set bottoms {}
-    set index 0
+    set wells {}
+    set ends {}
     foreach item $placed {
-        lassign $item unit gate contacts ring xc yc
-        set g $geo($unit)
-        if {[dict get $g kind] eq "r"} {
-            set y_low [expr {$yc + [dict get $g bottom]}]
-            set y_high [expr {$yc + [dict get $g top]}]
-            if {$gate eq $contacts} {
-                # dummy, shorted end to end
-                rect metal1 [expr {$xc - 0.3}] $y_low [expr {$xc + 0.3}] $y_high
-            }
-            lappend bottoms [list $index $contacts $xc $y_low]
-            lappend tops [list $index $gate $xc $y_high]
-            incr index
-            continue
-        }
-        set pitch [dict get $g pitch]
-        set nf [dict get $g nf]
-        set y_pad [expr {$yc + [dict get $g pad]}]
-        set y_strip [expr {$yc + [dict get $g bottom]}]
-        set y_dtop [expr {$yc + [dict get $g top]}]
-        set dummy [expr {[lsort -unique $contacts] eq [list $gate]}]
-        for {set k 0} {$k < $nf} {incr k} {
-            set xf [expr {$xc + ($k - ($nf - 1) / 2.0) * $pitch}]
-            if {$dummy} {
-                bridge [expr {$xf - $pitch / 2.0}] $xf $y_dtop $y_pad
-                continue
-            }
-            set j [lsearch $gates $gate]
-            set yg [expr {$y_pad0 + $j * $track_pitch}]
-            if {$j == 0} {
-                via1 $xf $y_pad
-            } else {
-                rect metal1 [expr {$xf - 0.115}] $y_pad [expr {$xf + 0.115}] $yg
-                via1 $xf $yg
-            }
-            add_track $region $gate $yg $xf
-        }
-        set bridged 0
-        for {set j 0} {$j <= $nf} {incr j} {
-            set xs [expr {$xc + ($j - $nf / 2.0) * $pitch}]
-            set net [lindex $contacts $j]
-            if {!$dummy && $net eq $gate && !$bridged} {
-                set xf [expr {$xs + ($j == 0 ? 1 : -1) * $pitch / 2.0}]
-                bridge $xs $xf $y_dtop $y_pad
-                set bridged 1
-                continue
-            }
-            set yt [dict get $track_y $net]
-            drop $xs $y_strip $yt
-            add_track $region $net $yt $xs
-        }
-
-        # Own well with a tap ring, tied at its lower left corner
-        if {$ring ne ""} {
-            set half [dict get $g half]
-            set xa [expr {$xc - $half - 0.75}]
-            set xb [expr {$xc + $half + 0.75}]
-            set ya [expr {$y_strip - 0.5}]
-            set yb [expr {$y_pad + 0.5}]
-            place $xa $ya $xb $yb
-            sky130::guard_ring_draw nsc nsubdiff
-            rect nwell [expr {$xa - 0.4}] [expr {$ya - 0.4}] [expr {$xb + 0.4}] [expr {$yb + 0.4}]
-            set yt [dict get $track_y $ring]
-            tie $xa $ya $yt
-            add_track $region $ring $yt $xa
-            lappend wells [list [expr {$xa - 0.4}] [expr {$xb + 0.4}]]
+        if {[is_resistor [lindex $item 0]]} {
+            lappend ends $item
+        } else {
+            lappend wells {*}[mos_pins $region $item $gates [expr {$y_top + 0.275}] $track_y]
         }
     }
-
-    # Resistor ends: tops of neighbours are joined, bottoms of neighbours
-    # too where the net goes no further.
-    if {[info exists tops]} {
-        foreach a $tops b [lrange $tops 1 end] {
-            if {$b eq ""} break
-            if {[lindex $a 1] eq [lindex $b 1] && [lindex $a 1] ne [lindex [lindex $bottoms [lindex $a 0]] 1]} {
-                set y [lindex $a 3]
-                rect metal1 [lindex $a 2] [expr {$y - 2.0}] [lindex $b 2] [expr {$y - 0.2}]
-            }
-        }
-        set nets {}
-        foreach item $bottoms {dict lappend nets [lindex $item 1] $item}
-        dict for {net items} $nets {
-            lassign $items a b
-            if {[llength $items] == 2 && [string match r?_* $net] && [lindex $b 0] - [lindex $a 0] == 1} {
-                set y [lindex $a 3]
-                rect metal1 [lindex $a 2] [expr {$y + 0.2}] [lindex $b 2] [expr {$y + 2.0}]
-                continue
-            }
-            foreach item $items {
-                lassign $item index net xs y_low
-                set yt [dict get $track_y $net]
-                drop $xs [expr {$y_low + 1.0}] $yt
-                add_track $region $net $yt $xs
-            }
-        }
-    }
+    resistor_pins $region $ends $bars $track_y
 
     # Taps under the row, outside own wells, tied at the left end
     set y_tap [expr {$y_bottom - 0.6 - $track_pitch / 2.0}]
-    set x_tie [expr {$x0 - 0.6}]
-    set spans [list [list [expr {$x0 - 1.0}] [expr {$x_end + 0.5}]]]
-    if {[info exists wells]} {
-        foreach well $wells {
-            lassign $well wa wb
-            set next {}
-            foreach span $spans {
-                lassign $span sa sb
-                if {$wb < $sa || $wa > $sb} {lappend next $span; continue}
-                if {$wa - 1.0 - $sa > 1.0} {lappend next [list $sa [expr {$wa - 1.0}]]}
-                if {$sb - $wb - 1.0 > 1.0} {lappend next [list [expr {$wb + 1.0}] $sb]}
-            }
-            set spans $next
-        }
-    }
+    set spans [tap_spans [expr {$x0 - 1.0}] [expr {$x_end + 0.5}] $wells]
     foreach span $spans {tap_strip $kind {*}$span $y_tap}
-
-    # Rows of tall units get a second strip over their gate tracks, to keep
-    # every diffusion within the latch-up distance of a tap.
-    if {$y_top - $y_bottom > 12.0} {
-        foreach span $spans {tap_strip $kind {*}$span [expr {$ytop - 0.15}]}
-    }
     if {[lindex $spans 0 0] == $x0 - 1.0} {
+        set x_tie [expr {$x0 - 0.6}]
         tie $x_tie $y_tap [dict get $track_y $tie]
         add_track $region $tie [dict get $track_y $tie] $x_tie
+    }
+
+    # Rows of tall units get a second strip over their gate tracks, so that
+    # every diffusion stays within the latch-up distance of a tap.
+    if {$y_top - $y_bottom > 12.0} {
+        foreach span $spans {tap_strip $kind {*}$span [expr {$ytop - 0.15}]}
     }
 
     set y_low [expr {min($y_last, $y_tap) - 0.4}]
@@ -314,7 +174,6 @@ proc row {name region kind x0 ytop slots {first_nets {}}} {
     }
 
     # tracks wait for the spines
-    global tracks
     dict for {key xs} $row_tracks {
         lassign $key region net y
         lappend tracks [list $region $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
@@ -322,6 +181,213 @@ proc row {name region kind x0 ytop slots {first_nets {}}} {
     set rows($name) [list $x0 $x_end $y_low $ytop $track_y]
     return $y_low
 }
+
+# Gate nets of a row's units, the most used first
+proc gate_order {slots} {
+    global geo
+    set count [dict create]
+    foreach slot $slots {
+        lassign $slot unit gate contacts
+        if {$unit eq "gap" || [is_resistor $unit] || [is_dummy $gate $contacts]} continue
+        dict incr count $gate [dict get $geo($unit) nf]
+    }
+    set pairs [lsort -integer -decreasing -index 1 [lmap {net n} $count {list $net $n}]]
+    return [lmap pair $pairs {lindex $pair 0}]
+}
+
+# Places the units of a row. Returns the placed slots with their centres,
+# the right end of the row and the lowest diffusion or resistor end.
+proc place_slots {x0 y_top slots} {
+    global geo slot_gap res_pitch ring_margin
+    set x $x0
+    set placed {}
+    set y_bottom $y_top
+    foreach slot $slots {
+        lassign $slot unit gate contacts well
+        if {$unit eq "gap"} {
+            set x [expr {$x + $gate}]
+            continue
+        }
+        set g $geo($unit)
+        if {[is_resistor $unit]} {
+            set xc [expr {$x + $res_pitch / 2.0}]
+            set yc [expr {$y_top - 0.6 - [dict get $g top]}]
+            set x [expr {$x + $res_pitch}]
+        } else {
+            set margin [expr {$well ne "" ? $ring_margin : 0}]
+            set xc [expr {$x + $margin + [dict get $g half]}]
+            set yc [expr {$y_top - [dict get $g top]}]
+            set x [expr {$xc + [dict get $g half] + $margin + $slot_gap}]
+        }
+        instance $unit $xc $yc
+        lappend placed [list $unit $gate $contacts $well $xc $yc]
+        set y_bottom [expr {min($y_bottom, $yc + [dict get $g bottom])}]
+    }
+    return [list $placed [expr {$x - $slot_gap}] $y_bottom]
+}
+
+# Channel nets: the given ones first, then those of the units in order of
+# use, then the links of the resistor chains that need a track.
+proc channel_order {placed first bars tie} {
+    set channel $first
+    set links {}
+    foreach item $placed {
+        lassign $item unit gate contacts well
+        if {[is_resistor $unit]} {
+            if {![string match r?_* $contacts]} {
+                set nets [list $contacts]
+            } else {
+                set nets {}
+                if {$contacts ni $bars} {lappend links $contacts}
+            }
+        } elseif {[is_dummy $gate $contacts]} {
+            set nets [list $gate]
+        } else {
+            set nets {}
+            foreach net [concat $contacts $well] {
+                if {$net ne $gate} {lappend nets $net}
+            }
+        }
+        foreach net $nets {
+            if {$net ni $channel} {lappend channel $net}
+        }
+    }
+    foreach net [concat $links $tie] {
+        if {$net ni $channel} {lappend channel $net}
+    }
+    return $channel
+}
+
+# Gate contacts up to their tracks and strips down to theirs. A dummy's gate
+# is bridged to its first strip and a diode's to its drain. Returns the span
+# of the unit's own well, if it has one.
+proc mos_pins {region item gates y_gate track_y} {
+    global geo track_pitch
+    lassign $item unit gate contacts well xc yc
+    set g $geo($unit)
+    set pitch [dict get $g pitch]
+    set nf [dict get $g nf]
+    set y_pad [expr {$yc + [dict get $g pad]}]
+    set y_strip [expr {$yc + [dict get $g bottom]}]
+    set y_dtop [expr {$yc + [dict get $g top]}]
+    set dummy [is_dummy $gate $contacts]
+
+    for {set k 0} {$k < $nf} {incr k} {
+        set xf [expr {$xc + ($k - ($nf - 1) / 2.0) * $pitch}]
+        if {$dummy} {
+            bridge [expr {$xf - $pitch / 2.0}] $xf $y_dtop $y_pad
+            continue
+        }
+        set j [lsearch $gates $gate]
+        set yg [expr {$y_gate + $j * $track_pitch}]
+        if {$j == 0} {
+            via1 $xf $y_pad
+        } else {
+            rect metal1 [expr {$xf - 0.115}] $y_pad [expr {$xf + 0.115}] $yg
+            via1 $xf $yg
+        }
+        add_track $region $gate $yg $xf
+    }
+
+    set bridged 0
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xs [expr {$xc + ($j - $nf / 2.0) * $pitch}]
+        set net [lindex $contacts $j]
+        if {!$dummy && $net eq $gate && !$bridged} {
+            bridge $xs [expr {$xs + ($j == 0 ? 1 : -1) * $pitch / 2.0}] $y_dtop $y_pad
+            set bridged 1
+            continue
+        }
+        set yt [dict get $track_y $net]
+        drop $xs $y_strip $yt
+        add_track $region $net $yt $xs
+    }
+
+    if {$well eq ""} {return {}}
+    set half [dict get $g half]
+    set xa [expr {$xc - $half - 0.75}]
+    set xb [expr {$xc + $half + 0.75}]
+    set ya [expr {$y_strip - 0.5}]
+    set yb [expr {$y_pad + 0.5}]
+    place $xa $ya $xb $yb
+    sky130::guard_ring_draw nsc nsubdiff
+    rect nwell [expr {$xa - 0.4}] [expr {$ya - 0.4}] [expr {$xb + 0.4}] [expr {$yb + 0.4}]
+    set yt [dict get $track_y $well]
+    tie $xa $ya $yt
+    add_track $region $well $yt $xa
+    return [list [list [expr {$xa - 0.4}] [expr {$xb + 0.4}]]]
+}
+
+# Links of the resistor chains that join two neighbours at their bottoms
+proc resistor_bars {placed} {
+    set index 0
+    set seen {}
+    foreach item $placed {
+        lassign $item unit top bottom
+        if {![is_resistor $unit]} continue
+        dict lappend seen $bottom $index
+        incr index
+    }
+    set bars {}
+    dict for {net indices} $seen {
+        lassign $indices a b
+        if {[string match r?_* $net] && [llength $indices] == 2 && $b - $a == 1} {lappend bars $net}
+    }
+    return $bars
+}
+
+# Resistor ends. Neighbours with one top net are joined by a bar at their
+# tops, bars join the bottoms listed, and other bottoms go down to their
+# tracks. A dummy is shorted end to end.
+proc resistor_pins {region ends bars track_y} {
+    global geo
+    set previous {}
+    foreach item $ends {
+        lassign $item unit top bottom well xc yc
+        set y_low [expr {$yc + [dict get $geo($unit) bottom]}]
+        set y_high [expr {$yc + [dict get $geo($unit) top]}]
+        if {$top eq $bottom} {
+            rect metal1 [expr {$xc - 0.3}] $y_low [expr {$xc + 0.3}] $y_high
+        }
+        if {$previous ne ""} {
+            lassign $previous top_before bottom_before x_before
+            if {$top eq $top_before && $top ne $bottom} {
+                rect metal1 $x_before [expr {$y_high - 2.0}] $xc [expr {$y_high - 0.2}]
+            }
+            if {$bottom eq $bottom_before && $bottom in $bars} {
+                rect metal1 $x_before [expr {$y_low + 0.2}] $xc [expr {$y_low + 2.0}]
+            }
+        }
+        if {$bottom ni $bars} {
+            set yt [dict get $track_y $bottom]
+            drop $xc [expr {$y_low + 1.0}] $yt
+            add_track $region $bottom $yt $xc
+        }
+        set previous [list $top $bottom $xc]
+    }
+}
+
+# Spans of a tap strip from x1 to x2 that keep clear of the own wells
+proc tap_spans {x1 x2 wells} {
+    set spans [list [list $x1 $x2]]
+    foreach well $wells {
+        lassign $well wa wb
+        set next {}
+        foreach span $spans {
+            lassign $span sa sb
+            if {$wb < $sa || $wa > $sb} {
+                lappend next $span
+                continue
+            }
+            if {$wa - 1.0 - $sa > 1.0} {lappend next [list $sa [expr {$wa - 1.0}]]}
+            if {$sb - $wb - 1.0 > 1.0} {lappend next [list [expr {$wb + 1.0}] $sb]}
+        }
+        set spans $next
+    }
+    return $spans
+}
+
+# ---------------------------------- Spines ----------------------------------
 
 # A spine serves the tracks of its net in the listed regions. Tracks are
 # drawn here, reaching every spine they meet.
@@ -411,11 +477,6 @@ foreach net $corridor {
     spine_at $net $x($net) mirror
 }
 set right_x [expr {$x(casb) + 1.0}]
-
-proc via3 {x y} {
-    place [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via3_draw
-}
 
 # ---------------------------- Compensation caps -----------------------------
 
