@@ -39,27 +39,31 @@ proc res_unit {name l} {
 }
 
 begin_layout
-mos_unit pmirror  pfet_01v8     2    8   1
-mos_unit pbias    pfet_01v8     1.1  8   1
-mos_unit pswitch  pfet_01v8     1    0.5 1
-mos_unit pcascode pfet_01v8     20   0.5 2
-mos_unit poutput  pfet_01v8     10   0.5 6
-mos_unit ninput   nfet_01v8_lvt 10   3   2
-mos_unit ninputd  nfet_01v8_lvt 10   3   1
-mos_unit ncascode nfet_01v8     20   0.5 2
-mos_unit ncascd   nfet_01v8     20   0.5 1
-mos_unit nmirror  nfet_01v8     8    8   1
-mos_unit ntail    nfet_01v8     1    4   1
-mos_unit nbias    nfet_01v8     2    4   1
-mos_unit nquarter nfet_01v8     0.5  4   1
-mos_unit nlong    nfet_01v8     0.5  20  1
-mos_unit nsmall   nfet_01v8     0.5  0.5 1
-mos_unit nswitch  nfet_01v8     1    0.5 1
-mos_unit nslow    nfet_01v8     1    1   1
-mos_unit nwide    nfet_01v8     2    0.5 1
-res_unit rdeg 14.1625
-unit_cell ccomp sky130_fd_pr__cap_mim_m3_1 {w 22 l 22 nx 1 ny 1}
-unit_cell cfeed sky130_fd_pr__cap_mim_m3_1 {w 12.25 l 12.25 nx 1 ny 1}
+
+#        name            device         W     L    nf
+mos_unit pmirror         pfet_01v8      2     8    1
+mos_unit pbias           pfet_01v8      1.1   8    1
+mos_unit pswitch         pfet_01v8      1     0.5  1
+mos_unit pcascode        pfet_01v8      20    0.5  2
+mos_unit poutput         pfet_01v8      10    0.5  6
+mos_unit ninput          nfet_01v8_lvt  10    3    2
+mos_unit ninput_dummy    nfet_01v8_lvt  10    3    1
+mos_unit ncascode        nfet_01v8      20    0.5  2
+mos_unit ncascode_dummy  nfet_01v8      20    0.5  1
+mos_unit nmirror         nfet_01v8      8     8    1
+mos_unit ntail           nfet_01v8      1     4    1
+mos_unit nbias           nfet_01v8      2     4    1
+mos_unit nquarter        nfet_01v8      0.5   4    1
+mos_unit nlong           nfet_01v8      0.5   20   1
+mos_unit nsmall          nfet_01v8      0.5   0.5  1
+mos_unit nswitch         nfet_01v8      1     0.5  1
+mos_unit nslow           nfet_01v8      1     1    1
+mos_unit nwide           nfet_01v8      2     0.5  1
+
+# R1 and R2 are eight units each, of one eighth of the schematic's length
+res_unit rdegeneration [expr {113.3 / 8}]
+unit_cell ccompensation sky130_fd_pr__cap_mim_m3_1 {w 22 l 22 nx 1 ny 1}
+unit_cell cfeedforward  sky130_fd_pr__cap_mim_m3_1 {w 12.25 l 12.25 nx 1 ny 1}
 
 load vref_buffer -silent
 
@@ -389,11 +393,12 @@ proc tap_spans {x1 x2 wells} {
 
 # ---------------------------------- Spines ----------------------------------
 
-# A spine serves the tracks of its net in the listed regions. Tracks are
-# drawn here, reaching every spine they meet.
+# Tracks are drawn here, each reaching every spine of its net that serves
+# its region. Rows of the mirror and of the output corner sit side by side,
+# so each reaches only the spines of its own region. The lower rows span the
+# cell and reach every spine of their nets (region all).
 proc draw_spines {} {
     global tracks spines spine_y
-    set drawn {}
     foreach track $tracks {
         lassign $track region net y x1 x2
         set reach {}
@@ -443,14 +448,14 @@ set slot_of {
     dummy {pmirror vdda {vdda vdda}}
 }
 set column_five {
-    {pmirror vdda {vdda vdda}}
-    {pmirror vdda {vdda vdda}}
-    {pbias vbpc {vdda vbpc}}
-    {pbias vbp  {vdda hold}}
-    {pbias vbpc {vdda vbnc}}
-    {pmirror vdda {vdda vdda}}
-    {pmirror vdda {vdda vdda}}
-    {pmirror vdda {vdda vdda}}
+    {pmirror         vdda   {vdda vdda}}
+    {pmirror         vdda   {vdda vdda}}
+    {pbias           vbpc   {vdda vbpc}}
+    {pbias           vbp    {vdda hold}}
+    {pbias           vbpc   {vdda vbnc}}
+    {pmirror         vdda   {vdda vdda}}
+    {pmirror         vdda   {vdda vdda}}
+    {pmirror         vdda   {vdda vdda}}
 }
 
 set mirror_x 1.0
@@ -464,7 +469,6 @@ for {set r 0} {$r < 8} {incr r} {
     set y [row mirror$r mirror p $mirror_x $y $slots {vdda folda foldb}]
 }
 set mirror_bottom $y
-set mirror_right [lindex $rows(mirror0) 1]
 
 # ------------------------------ Spine corridor ------------------------------
 
@@ -495,7 +499,7 @@ set c1_y1 [expr {$c1_y0 - $unit_y}]
 foreach cx [list $c1_x0 $c1_x1] {
     foreach cy [list $c1_y0 $c1_y1] {
         place $cx $cy
-        if {$cx == $c1_x0} {getcell ccomp h child 0 0} else {getcell ccomp child 0 0}
+        if {$cx == $c1_x0} {getcell ccompensation h child 0 0} else {getcell ccompensation child 0 0}
     }
     rect metal4 [expr {$cx - 9.0}] [expr {$c1_y1 + 10.7}] [expr {$cx + 9.0}] [expr {$c1_y0 - 10.7}]
 }
@@ -519,7 +523,7 @@ spine_reach casb $x(casb) $tab_y
 set c5_x [expr {$x(casb) + 1.5 + 7.055}]
 set c5_y [expr {$c1_top - 6.325}]
 place $c5_x $c5_y
-getcell cfeed child 0 0
+getcell cfeedforward child 0 0
 rect metal4 [expr {$x(vdda) - 0.25}] [expr {$c5_y - 0.6}] [expr {$c5_x - 6.0}] [expr {$c5_y + 0.6}]
 via3 $x(vdda) $c5_y
 set c5_casb [expr {$c5_y - 6.925}]
@@ -534,17 +538,17 @@ set c5_bottom [expr {$c5_y - 6.325}]
 # M13 in its own ring, the PMOS switches under it, both right of the corridor
 set right_row_x [expr {$right_x + 0.5}]
 set y [row output right p $right_row_x [expr {$c5_bottom - 1.6}] {
-    {poutput gate {vdda out vdda out vdda out vdda} vdda}
+    {poutput         gate   {vdda out vdda out vdda out vdda} vdda}
 } {out vdda}]
 set y [row switches right p $right_row_x $y {
-    {pswitch en   {vdda enb}}
-    {pswitch en   {vdda vbp}}
-    {pswitch en   {vdda vbpc}}
-    {pswitch en   {vdda folda}}
-    {pswitch en   {vdda foldb}}
-    {pswitch en   {vdda hold}}
-    {pswitch rel  {vdda gate}}
-    {pswitch hold {vdda rel}}
+    {pswitch         en     {vdda enb}}
+    {pswitch         en     {vdda vbp}}
+    {pswitch         en     {vdda vbpc}}
+    {pswitch         en     {vdda folda}}
+    {pswitch         en     {vdda foldb}}
+    {pswitch         en     {vdda hold}}
+    {pswitch         rel    {vdda gate}}
+    {pswitch         hold   {vdda rel}}
 } {vdda}]
 set right_bottom $y
 
@@ -564,98 +568,97 @@ set y [expr {min($mirror_bottom, $c1_bottom, $right_bottom) - 1.5}]
 # interleaved about the centre (R1 R2 R2 R1 R1 R2 R2 R1), with a dummy at
 # each end.
 set y [row cascodes all n $lower_x $y {
-    {pcascode vbpc {folda mira folda} folda}
-    {pcascode vbpc {foldb gate foldb} foldb}
-    {ncascd   vssa {vssa vssa}}
-    {ncascode vbnc {casa mira casa}}
-    {ncascode vbnc {casb gate casb}}
-    {ncascode vbnc {casb gate casb}}
-    {ncascode vbnc {casa mira casa}}
-    {ncascd   vssa {vssa vssa}}
+    {pcascode        vbpc   {folda mira folda} folda}
+    {pcascode        vbpc   {foldb gate foldb} foldb}
+    {ncascode_dummy  vssa   {vssa vssa}}
+    {ncascode        vbnc   {casa mira casa}}
+    {ncascode        vbnc   {casb gate casb}}
+    {ncascode        vbnc   {casb gate casb}}
+    {ncascode        vbnc   {casa mira casa}}
+    {ncascode_dummy  vssa   {vssa vssa}}
     {gap 0.3}
-    {rdeg vssa vssa}
-    {rdeg r1_1 vssa}
-    {rdeg r1_1 r1_2}
-    {rdeg r2_1 vssa}
-    {rdeg r2_1 r2_2}
-    {rdeg r2_3 r2_2}
-    {rdeg r2_3 r2_4}
-    {rdeg r1_3 r1_2}
-    {rdeg r1_3 r1_4}
-    {rdeg r1_5 r1_4}
-    {rdeg r1_5 r1_6}
-    {rdeg r2_5 r2_4}
-    {rdeg r2_5 r2_6}
-    {rdeg r2_7 r2_6}
-    {rdeg r2_7 degb}
-    {rdeg r1_7 r1_6}
-    {rdeg r1_7 dega}
-    {rdeg vssa vssa}
+    {rdegeneration   vssa   vssa}
+    {rdegeneration   r1_1   vssa}
+    {rdegeneration   r1_1   r1_2}
+    {rdegeneration   r2_1   vssa}
+    {rdegeneration   r2_1   r2_2}
+    {rdegeneration   r2_3   r2_2}
+    {rdegeneration   r2_3   r2_4}
+    {rdegeneration   r1_3   r1_2}
+    {rdegeneration   r1_3   r1_4}
+    {rdegeneration   r1_5   r1_4}
+    {rdegeneration   r1_5   r1_6}
+    {rdegeneration   r2_5   r2_4}
+    {rdegeneration   r2_5   r2_6}
+    {rdegeneration   r2_7   r2_6}
+    {rdegeneration   r2_7   degb}
+    {rdegeneration   r1_7   r1_6}
+    {rdegeneration   r1_7   dega}
+    {rdegeneration   vssa   vssa}
 } {folda foldb mira gate casa casb}]
 
 # Input pair in two rows, A B B A over B A A B, so that gradients along and
 # across the rows cancel. M11 and M12 beside the first row, the bias and
 # output sinks beside the second.
 set y [row pair_upper all n $lower_x $y {
-    {ninputd vssa {vssa vssa}}
-    {ninput  inp  {tail foldb tail}}
-    {ninput  inn  {tail folda tail}}
-    {ninput  inn  {tail folda tail}}
-    {ninput  inp  {tail foldb tail}}
-    {ninputd vssa {vssa vssa}}
+    {ninput_dummy    vssa   {vssa vssa}}
+    {ninput          inp    {tail foldb tail}}
+    {ninput          inn    {tail folda tail}}
+    {ninput          inn    {tail folda tail}}
+    {ninput          inp    {tail foldb tail}}
+    {ninput_dummy    vssa   {vssa vssa}}
     {gap 1.0}
-    {nmirror vssa {vssa vssa}}
-    {nmirror mira {dega casa}}
-    {nmirror mira {degb casb}}
-    {nmirror vssa {vssa vssa}}
+    {nmirror         vssa   {vssa vssa}}
+    {nmirror         mira   {dega casa}}
+    {nmirror         mira   {degb casb}}
+    {nmirror         vssa   {vssa vssa}}
 } {tail folda foldb}]
 
 set y [row pair_lower all n $lower_x $y {
-    {ninputd  vssa  {vssa vssa}}
-    {ninput   inn   {tail folda tail}}
-    {ninput   inp   {tail foldb tail}}
-    {ninput   inp   {tail foldb tail}}
-    {ninput   inn   {tail folda tail}}
-    {ninputd  vssa  {vssa vssa}}
+    {ninput_dummy    vssa   {vssa vssa}}
+    {ninput          inn    {tail folda tail}}
+    {ninput          inp    {tail foldb tail}}
+    {ninput          inp    {tail foldb tail}}
+    {ninput          inn    {tail folda tail}}
+    {ninput_dummy    vssa   {vssa vssa}}
     {gap 1.0}
-    {nbias    ibias {vssa out}}
-    {nquarter ibias {vssa vbp}}
-    {nbias    ibias {vssa out}}
-    {nbias    ibias {vssa ibias}}
-    {nbias    ibias {vssa out}}
-    {nquarter ibias {vssa vbpc}}
+    {nbias           ibias  {vssa out}}
+    {nquarter        ibias  {vssa vbp}}
+    {nbias           ibias  {vssa out}}
+    {nbias           ibias  {vssa ibias}}
+    {nbias           ibias  {vssa out}}
+    {nquarter        ibias  {vssa vbpc}}
 } {tail folda foldb}]
 
 # Tail units about the tail diode M28 and the release sink M42
 set y [row tail all n $lower_x $y {
-    {ntail vssa {vssa vssa}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa vbn}}
-    {ntail vbn  {vssa hold}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vbn  {vssa tail}}
-    {ntail vssa {vssa vssa}}
+    {ntail           vssa   {vssa vssa}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa vbn}}
+    {ntail           vbn    {vssa hold}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vbn    {vssa tail}}
+    {ntail           vssa   {vssa vssa}}
 } {vssa tail}]
 
 # NMOS cascode bias and the power-down switches
 set y [row switches_low all n $lower_x $y {
-    {nlong   vbnc  {vssa vbnc}}
-    {nsmall  en    {vssa enb}}
-    {nslow   enb   {vssa ibias}}
-    {nwide   enb   {vssa out}}
-    {nslow   enb   {vssa vbn}}
-    {nswitch enb   {vssa vbnc}}
-    {nswitch enb   {vssa mira}}
-    {nsmall  hold  {vssa rel}}
+    {nlong           vbnc   {vssa vbnc}}
+    {nsmall          en     {vssa enb}}
+    {nslow           enb    {vssa ibias}}
+    {nwide           enb    {vssa out}}
+    {nslow           enb    {vssa vbn}}
+    {nswitch         enb    {vssa vbnc}}
+    {nswitch         enb    {vssa mira}}
+    {nsmall          hold   {vssa rel}}
 } {vssa}]
-set lower_bottom $y
 
 # ------------------------------- Lower spines -------------------------------
 
