@@ -64,15 +64,7 @@ C {devices/lab_pin.sym} 1060 260 0 0 {name=l30 lab=pc}
 C {devices/lab_pin.sym} 1100 290 0 1 {name=l31 lab=out}
 C {devices/lab_pin.sym} 1100 260 0 1 {name=l32 lab=vdda}
 T {matched to M5} 1140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=R7 W=1.41 L=212 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 230 0 1 {name=l33 lab=o1x}
-C {devices/lab_pin.sym} 1420 260 0 0 {name=l34 lab=vssa}
-C {devices/lab_pin.sym} 1440 290 0 1 {name=l35 lab=vssa}
-T {mirror degeneration, 49 kOhm at W=1.41, 60 mV at tt} 1480 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 260 0 0 {name=R8 W=1.41 L=212 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l37 lab=outx}
-C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=vssa}
-C {devices/lab_pin.sym} 1800 290 0 1 {name=l39 lab=vssa}
+T {mirror degeneration, 49 kOhm in four units as drawn, 60 mV at tt} 1480 250 0 0 0.2 0.2 {}
 T {matched to R7} 1840 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M9 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=d9}
@@ -168,3 +160,35 @@ C {devices/lab_pin.sym} 1780 1040 0 0 {name=l86 lab=enb}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l87 lab=vssa}
 C {devices/lab_pin.sym} 1820 1040 0 1 {name=l88 lab=vssa}
 T {Wire loads} 0 1220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 260 0 0 {name=R7A W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 230 0 1 {name=l1019 sig_type=std_logic lab=o1x}
+C {devices/lab_pin.sym} 1420 260 0 0 {name=l1020 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1440 290 0 1 {name=l1021 sig_type=std_logic lab=o1x_1}
+C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=R7B W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 230 0 1 {name=l1022 sig_type=std_logic lab=o1x_1}
+C {devices/lab_pin.sym} 1480 260 0 0 {name=l1023 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1500 290 0 1 {name=l1024 sig_type=std_logic lab=o1x_2}
+C {sky130_fd_pr/res_high_po.sym} 1560 260 0 0 {name=R7C W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1560 230 0 1 {name=l1025 sig_type=std_logic lab=o1x_2}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l1026 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1560 290 0 1 {name=l1027 sig_type=std_logic lab=o1x_3}
+C {sky130_fd_pr/res_high_po.sym} 1620 260 0 0 {name=R7D W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l1028 sig_type=std_logic lab=o1x_3}
+C {devices/lab_pin.sym} 1600 260 0 0 {name=l1029 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1620 290 0 1 {name=l1030 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 1800 260 0 0 {name=R8A W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l1031 sig_type=std_logic lab=outx}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l1032 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1800 290 0 1 {name=l1033 sig_type=std_logic lab=outx_1}
+C {sky130_fd_pr/res_high_po.sym} 1860 260 0 0 {name=R8B W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1860 230 0 1 {name=l1034 sig_type=std_logic lab=outx_1}
+C {devices/lab_pin.sym} 1840 260 0 0 {name=l1035 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1860 290 0 1 {name=l1036 sig_type=std_logic lab=outx_2}
+C {sky130_fd_pr/res_high_po.sym} 1920 260 0 0 {name=R8C W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l1037 sig_type=std_logic lab=outx_2}
+C {devices/lab_pin.sym} 1900 260 0 0 {name=l1038 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l1039 sig_type=std_logic lab=outx_3}
+C {sky130_fd_pr/res_high_po.sym} 1980 260 0 0 {name=R8D W=1.41 L=52.095 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 230 0 1 {name=l1040 sig_type=std_logic lab=outx_3}
+C {devices/lab_pin.sym} 1960 260 0 0 {name=l1041 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1980 290 0 1 {name=l1042 sig_type=std_logic lab=vssa}

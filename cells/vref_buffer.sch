@@ -243,15 +243,7 @@ T {C5 draws from casb, through M10, the current that the ground capacitance of t
 output-device gate needs to follow a falling VDDA, so the first stage does not have
 to. Without it VREF sat 0.9 mV low while VDDA fell at 0.21 V/us (ss_cold). At 0.3 pF
 the first excursion of a 0.39 V/us fall stays within 0.8 mV at ff_hot.} 3680 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 1120 0 0 {name=R1 W=1.41 L=113.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 1090 0 1 {name=l129 sig_type=std_logic lab=dega}
-C {devices/lab_pin.sym} 1680 1120 0 0 {name=l130 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1700 1150 0 1 {name=l131 sig_type=std_logic lab=vssa}
-T {26 kOhm, 0.11 V at 4 uA} 1640 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2040 1120 0 0 {name=R2 W=1.41 L=113.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2040 1090 0 1 {name=l132 sig_type=std_logic lab=degb}
-C {devices/lab_pin.sym} 2020 1120 0 0 {name=l133 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2040 1150 0 1 {name=l134 sig_type=std_logic lab=vssa}
+T {26 kOhm, 0.11 V at 4 uA; eight units as drawn, each end pair counted} 1640 1170 0 0 0.2 0.2 {}
 T {matches R1} 1980 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4740 0 0 0 {name=M41 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4760 -30 0 1 {name=l149 sig_type=std_logic lab=mira}
@@ -295,3 +287,67 @@ conduct, and the mirror then pulls the output gate down and VREF overshoots.
 M42 pulls hold low only once vbn carries the tail bias, and rel then lets the
 loop take the gate with every branch biased. M23 copies vbpc, which settles
 within 0.3 us of en, so the cascodes conduct before the folding sources.} 4340 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 1120 0 0 {name=R1A W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 1090 0 1 {name=l173 sig_type=std_logic lab=dega}
+C {devices/lab_pin.sym} 1680 1120 0 0 {name=l174 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1700 1150 0 1 {name=l175 sig_type=std_logic lab=dega_1}
+C {sky130_fd_pr/res_high_po.sym} 1760 1120 0 0 {name=R1B W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1760 1090 0 1 {name=l176 sig_type=std_logic lab=dega_1}
+C {devices/lab_pin.sym} 1740 1120 0 0 {name=l177 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1760 1150 0 1 {name=l178 sig_type=std_logic lab=dega_2}
+C {sky130_fd_pr/res_high_po.sym} 1820 1120 0 0 {name=R1C W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1090 0 1 {name=l179 sig_type=std_logic lab=dega_2}
+C {devices/lab_pin.sym} 1800 1120 0 0 {name=l180 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1820 1150 0 1 {name=l181 sig_type=std_logic lab=dega_3}
+C {sky130_fd_pr/res_high_po.sym} 1880 1120 0 0 {name=R1D W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1880 1090 0 1 {name=l182 sig_type=std_logic lab=dega_3}
+C {devices/lab_pin.sym} 1860 1120 0 0 {name=l183 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1880 1150 0 1 {name=l184 sig_type=std_logic lab=dega_4}
+C {sky130_fd_pr/res_high_po.sym} 1940 1120 0 0 {name=R1E W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1940 1090 0 1 {name=l185 sig_type=std_logic lab=dega_4}
+C {devices/lab_pin.sym} 1920 1120 0 0 {name=l186 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1940 1150 0 1 {name=l187 sig_type=std_logic lab=dega_5}
+C {sky130_fd_pr/res_high_po.sym} 2000 1120 0 0 {name=R1F W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1090 0 1 {name=l188 sig_type=std_logic lab=dega_5}
+C {devices/lab_pin.sym} 1980 1120 0 0 {name=l189 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2000 1150 0 1 {name=l190 sig_type=std_logic lab=dega_6}
+C {sky130_fd_pr/res_high_po.sym} 2060 1120 0 0 {name=R1G W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2060 1090 0 1 {name=l191 sig_type=std_logic lab=dega_6}
+C {devices/lab_pin.sym} 2040 1120 0 0 {name=l192 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2060 1150 0 1 {name=l193 sig_type=std_logic lab=dega_7}
+C {sky130_fd_pr/res_high_po.sym} 2120 1120 0 0 {name=R1H W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2120 1090 0 1 {name=l194 sig_type=std_logic lab=dega_7}
+C {devices/lab_pin.sym} 2100 1120 0 0 {name=l195 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2120 1150 0 1 {name=l196 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 2040 1120 0 0 {name=R2A W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2040 1090 0 1 {name=l197 sig_type=std_logic lab=degb}
+C {devices/lab_pin.sym} 2020 1120 0 0 {name=l198 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2040 1150 0 1 {name=l199 sig_type=std_logic lab=degb_1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1120 0 0 {name=R2B W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1090 0 1 {name=l200 sig_type=std_logic lab=degb_1}
+C {devices/lab_pin.sym} 2080 1120 0 0 {name=l201 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2100 1150 0 1 {name=l202 sig_type=std_logic lab=degb_2}
+C {sky130_fd_pr/res_high_po.sym} 2160 1120 0 0 {name=R2C W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2160 1090 0 1 {name=l203 sig_type=std_logic lab=degb_2}
+C {devices/lab_pin.sym} 2140 1120 0 0 {name=l204 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2160 1150 0 1 {name=l205 sig_type=std_logic lab=degb_3}
+C {sky130_fd_pr/res_high_po.sym} 2220 1120 0 0 {name=R2D W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 1090 0 1 {name=l206 sig_type=std_logic lab=degb_3}
+C {devices/lab_pin.sym} 2200 1120 0 0 {name=l207 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2220 1150 0 1 {name=l208 sig_type=std_logic lab=degb_4}
+C {sky130_fd_pr/res_high_po.sym} 2280 1120 0 0 {name=R2E W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2280 1090 0 1 {name=l209 sig_type=std_logic lab=degb_4}
+C {devices/lab_pin.sym} 2260 1120 0 0 {name=l210 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2280 1150 0 1 {name=l211 sig_type=std_logic lab=degb_5}
+C {sky130_fd_pr/res_high_po.sym} 2340 1120 0 0 {name=R2F W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2340 1090 0 1 {name=l212 sig_type=std_logic lab=degb_5}
+C {devices/lab_pin.sym} 2320 1120 0 0 {name=l213 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2340 1150 0 1 {name=l214 sig_type=std_logic lab=degb_6}
+C {sky130_fd_pr/res_high_po.sym} 2400 1120 0 0 {name=R2G W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1090 0 1 {name=l215 sig_type=std_logic lab=degb_6}
+C {devices/lab_pin.sym} 2380 1120 0 0 {name=l216 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2400 1150 0 1 {name=l217 sig_type=std_logic lab=degb_7}
+C {sky130_fd_pr/res_high_po.sym} 2460 1120 0 0 {name=R2H W=1.41 L=13.105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2460 1090 0 1 {name=l218 sig_type=std_logic lab=degb_7}
+C {devices/lab_pin.sym} 2440 1120 0 0 {name=l219 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2460 1150 0 1 {name=l220 sig_type=std_logic lab=vssa}

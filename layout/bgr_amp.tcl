@@ -9,7 +9,7 @@ set fold_columns    4
 set fold_units      {m3 12 m4 12 mpb 2 mpt 2}
 set bias_units      {mt 10 mb 1 mnt 1 mnb 1 mnc 1}
 set res_segments    4
-set res_length      53.0
+set res_length      52.095
 
 # ------------------------------- Pitches ------------------------------------
 

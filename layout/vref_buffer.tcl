@@ -60,8 +60,8 @@ mos_unit nswitch         nfet_01v8      1     0.5  1
 mos_unit nslow           nfet_01v8      1     1    1
 mos_unit nwide           nfet_01v8      2     0.5  1
 
-# R1 and R2 are eight units each, of one eighth of the schematic's length
-res_unit rdegeneration [expr {113.3 / 8}]
+# R1 and R2 are eight units each, as the schematic draws them
+res_unit rdegeneration 13.105
 unit_cell ccompensation sky130_fd_pr__cap_mim_m3_1 {w 22 l 22 nx 1 ny 1}
 unit_cell cfeedforward  sky130_fd_pr__cap_mim_m3_1 {w 12.25 l 12.25 nx 1 ny 1}
 
