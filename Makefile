@@ -130,12 +130,14 @@ datasheet:
 	$(PYTHON) tools/datasheet_tables.py rows $(CONFIG) build/signoff/sitreftrim/spec/values.csv > build/characteristics.md
 	$(PYTHON) tools/datasheet_tables.py model build/signoff/sitreftrim/spec/model > build/model_tables.md
 
-# The configurations run side by side on the 8 cores: the macro's benches on
-# six, the drawn core's checks and start-up bench on two. Each run's output is
-# printed whole once all have ended.
+# The configurations run side by side on the 8 cores. The macro's benches take
+# eight workers and each drawn cell's configuration one, so the cells' short
+# runs share the cores early on and the macro's long benches have them all
+# once the cells are done. Each run's output is printed whole once all have
+# ended.
 CONFIGS          := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORES_sitreftrim := 6
-cores             = $(or $(CORES_$(basename $(notdir $(1)))),2)
+CORES_sitreftrim := 8
+cores             = $(or $(CORES_$(basename $(notdir $(1)))),1)
 
 signoff: all
 	@mkdir -p build/logs

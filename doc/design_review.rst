@@ -351,9 +351,11 @@ cells drawn after it, and their cover is the layout of those cells.
    * - D5
      - res_high_po at W = 1 um is not one of the kit's fitted widths.
      - minor
-     - bgr_amp's R7 and R8 and vref_buffer's R1 and R2 are drawn at
-       W = 1.41 um, with lengths of 212 and 113.3 um that keep their values
-       at tt (49.1 and 26.4 kOhm); the drawn core keeps its units.
+     - bgr_amp's R7 and R8 and vref_buffer's R1 and R2 are at W = 1.41 um,
+       in the schematic as the series units that are drawn (four of
+       52.095 um and eight of 13.105 um), each unit's end contacts counted,
+       so they keep their values at tt (49.1 and 26.4 kOhm); the drawn core
+       keeps its units.
      - lvs of bgr_amp and vref_buffer; core_loop and buffer_loop
    * - D6
      - The bypass PMOS MS1 sits at threshold at ss_cold, 2.5 to 3.95 kOhm

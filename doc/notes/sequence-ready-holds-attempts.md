@@ -30,3 +30,17 @@ A short deck of the sequence bench (VDDA up in 20 us, the dip at 45 us, 60 us in
 | tt | 0.187 | 0.692 | 0.023 | 0.692 |
 | ss_cold | 0.017 | 0.676 | 0.018 | 0.676 |
 | ff_hot | 0.326 | 0.747 | 0.017 | 0.747 |
+
+## 5. With the drawn buffer
+
+With vref_buffer simulated from its extraction, the sequence bench at tt gives 2.516 mV, all of it in the dip, against 0.772 mV with the buffer's schematic and every other cell as before. The error is the first excursion again: VREF falls 2.5 mV within 100 ns of the start of the fall, while the output device's gate lags VDDA by 3.5 mV in the first 20 ns (1.9 mV with the schematic), and then settles 0.2 mV high while VDDA keeps falling. With every extracted capacitor of the buffer removed the dip gives 0.82 mV, the schematic's figure, but no single group of them carries the difference: removing those of the output gate, of casb, of the output, or of the folding nodes and their wells leaves 2.1 to 2.6 mV, and each quarter of the 381 capacitors takes off 0.1 to 0.6 mV.
+
+The attempts below were made on a short deck of the sequence bench at tt (EN at 1 us, the dip from 1.80 to 1.20 V at 30 us, 45 us in all), which gives 2.56 mV with the extracted buffer and 0.82 mV with its schematic, by editing the extracted netlist.
+
+| Attempt | Change | Dip at tt (mV) |
+|---|---|---|
+| 5 | C5 from 0.3 pF (12.25 um) to 0.19, 0.40, 0.52 and 0.66 pF (10, 14, 16 and 18 um) | 2.98, 2.18, 1.71, 1.82 |
+| 6 | a capacitor from the output gate to VDDA of 100, 200 and 400 fF | 2.72, 2.80, 2.96 |
+| 7 | the 57.7 fF between vbp and the output removed, as C1 moved off the folding sources would do | 2.81 |
+
+A larger C5 trades the first excursion for a standing error while VDDA falls (1.2 mV high at 0.52 pF), and the best figure, 1.71 mV, is still over the limit. The row stands in signoff/pending with the figures of the CI run.
