@@ -135,12 +135,18 @@ def read_raw(text):
     return point
 
 
+# A device's own nodes carry a suffix after '#' (m.x1.msky130_fd_pr__nfet_01v8#body). Nets that
+# Magic names in an extracted cell end in '#' (x1.a_n771_18689#) and are circuit nodes.
+DEVICE_NODE = re.compile(r"#\w")
+
+
 def node_sets(voltages, skip=SEED_ONLY):
-    """.nodeset lines for every circuit node. Device-internal nodes and currents have none, and
-    neither have the nodes of the bypass path, whose logic the deck turns from the seed's state:
-    a level receiver's latch held at its other state keeps Newton from converging."""
+    """.nodeset lines for every circuit node, those of extracted cells included. Device-internal
+    nodes and currents have none, and neither have the nodes of the bypass path, whose logic the
+    deck turns from the seed's state: a level receiver's latch held at its other state keeps
+    Newton from converging."""
     lines = [f".nodeset {name}={value:.9g}" for name, value in sorted(voltages.items())
-             if name.startswith("v(") and "#" not in name and not any(word in name for word in skip)]
+             if name.startswith("v(") and not DEVICE_NODE.search(name) and not any(word in name for word in skip)]
     if not lines:
         raise ValueError("no node voltage to set")
     return "\n".join(lines)

@@ -96,6 +96,13 @@ proc pin {net layer x1 y1 x2 y2} {
     port make
 }
 
+# A label that names an inner net, so that the extraction keeps the
+# schematic's name for it
+proc name_net {net layer x1 y1 x2 y2} {
+    place $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
 # Every script starts here: internal snapping and the kit's device cells
 proc begin_layout {} {
     snap internal

@@ -186,6 +186,7 @@ foreach net $channel {
     if {$net in {byp en}} {set x1 $left_edge}
     wire metal3 $x1 $yt $x2 $yt
     set track_y($net) $yt
+    if {$net ni {byp en}} {name_net $net metal3 $x1 [expr {$yt - 0.15}] [expr {$x1 + 0.3}] [expr {$yt + 0.15}]}
     incr index
 }
 
@@ -232,7 +233,11 @@ proc link {first last side} {
 
 set first $res_dummies
 for {set k 0} {$k < $res_segments - 1} {incr k} {
-    link [expr {$first + $k}] [expr {$first + $k + 1}] [expr {$k % 2 ? -1 : 1}]
+    set side [expr {$k % 2 ? -1 : 1}]
+    link [expr {$first + $k}] [expr {$first + $k + 1}] $side
+    set y [expr {$res_y + $side * $head}]
+    set x [res_x [expr {$first + $k}]]
+    name_net rmid[expr {$k + 1}] metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 foreach side {-1 1} {
     link 0 [expr {$res_dummies - 1}] $side

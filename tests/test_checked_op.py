@@ -33,11 +33,13 @@ def test_raw_values():
 
 
 def test_node_sets_cover_circuit_nodes_only():
+    # A device's body node has none; a net that Magic named in an extracted cell has one.
     lines = bench.node_sets(bench.read_raw(RAW)).splitlines()
     assert lines == [
         ".nodeset v(vdda)=1.8",
         ".nodeset v(xdut.vflt)=0.99893",
         ".nodeset v(xdut.xbody.vbg)=0.99894",
+        ".nodeset v(xdut.xfilt.a_n771_18689#)=0.7491",
     ]
 
 
