@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 from sitreftrim import trim  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "sitreftrim.limits.toml"
-SOURCE = "transistor-level simulation with the extracted core"
+SOURCE = "transistor-level simulation with the drawn cells extracted"
 SIZE = (6.0, 4.0)
 DPI = 100
 MAX_PNG_BYTES = 60_000
@@ -277,7 +277,7 @@ def plot_wakeup(plt, runs, label, path):
                ha="right", va="center")
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)
-    upper.set_title(title("Wake-up from EN with EN09 high, centre code", label), fontsize=9)
+    upper.set_title(title("Wake-up from EN and a 50 ns EN dip, EN09 high", label), fontsize=9)
     save(figure, path)
 
 
