@@ -36,97 +36,102 @@ The pins are listed below.
 | READY | output | high while VREF is within 0.1 % of its final value |
 | READY09 | output | high while VREF09 is within 0.1 % of its final value, never before READY |
 
-EN must be low while VCCD powers up. With EN09 low the macro is the 1.0 V reference alone, and the second buffer draws no current; its filter stays charged, so VREF09 settles within 8.2 us of EN09 rising (worst at ss_cold in the CI run of section 2), and READY09 rises about 14.2 us after EN09.
+EN must be low while VCCD powers up. With EN09 low the macro is the 1.0 V reference alone, and the second buffer draws no current; its filter stays charged, so VREF09 settles within 10.6 us of EN09 rising (worst at ss_cold in the CI run of section 2), and READY09 rises about 14.2 us after EN09. Each buffer holds its output device off until its own bias is up, so neither output overshoots when its buffer starts against a settled filter (at most 0.88 mV in that run).
 
 ## 2. Results
 
-The tables below are spec/table.md of the two configurations in the CI run of commit 062d108 on 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, 19 min 52 s on 8 cores, the two configurations side by side). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt, those of the supply detector at ss_cold too. In every row bgr_core is simulated from its extracted layout (Magic's flat extraction with parallel units merged, build/extracted/bgr_core_merged.spice); the other cells are simulated from their schematic netlists with estimated wire loads, which is why the status column says "on the schematic". The model rows compare the Python model with those transistors, and the five sequencer rows come from its Icarus testbenches and its OpenROAD flow.
+The tables below are spec/table.md of the configurations in the CI run of commit 4bb522c on 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, 24 min 43 s on 8 cores, the six configurations side by side). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt, those of the supply detector at every corner. bgr_core, bgr_amp, ptat_trim, rc_filter and vref_buffer are simulated from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged, build/extracted/CELL_merged.spice). bgr_startup, bias_gen, level_rx and enable_and are simulated from their schematic netlists, and the nets between cells carry estimated wire loads, which is why the status column says "on the schematic". The model rows compare the Python model with those transistors, and the five sequencer rows come from its Icarus testbenches and its OpenROAD flow.
 
-signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Every row of the specification's locked limits is met. The one row that failed, the own row noise_margin (at most 35 uV, 5 uV under the specification's noise limit), missed by 0.28 uV at ff_hot and 85 C after three recorded attempts, stands in signoff/pending with its reason, which CI prints beside the four cells that are not drawn yet. The four planted faults were caught: the buffer's compensation capacitor on the wrong node (buffer_stability), the MSB trim leg drawn with nine units (model_agreement), READY one count early and READY09 not gated by READY (sequencer_bench), and, in signoff/bgr_core.toml, one Q2 emitter left unconnected (lvs).
+signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Every row of the specification's locked limits is met. The one row that failed, the own row ready_holds (at most 1 mV of output error while READY is high), gave 2.32 to 2.62 mV in the VDDA dip once vref_buffer was drawn; it stands in signoff/pending with three attempts, which CI prints beside the four cells not drawn yet and the analog part not assembled. The own row noise_margin, pending before, is met with the drawn cells (34.84 uV at ff_hot and 85 C). The four planted faults of this configuration were caught: the buffer's compensation capacitors on the wrong node, in its schematic and its layout (buffer_stability), the MSB trim leg drawn with nine units, in its schematic and its layout (model_agreement), READY one count early and READY09 not gated by READY (sequencer_bench).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Drift after trim, box method, -40 to 85 C | at most 50 | 16.969 | ppm/C | ff_hot | 15.709 | 16.969 | met on the schematic |
-| Drift after trim in each mismatch sample | at most 50 | 18.624 | ppm/C | tt sample 22 | 14.482 | 18.624 | met on the schematic |
-| Drift after trim, stretch target | at most 25 | 16.969 | ppm/C | ff_hot | 15.709 | 16.969 | met on the schematic (stretch) |
-| Drift at the centre code, reported | no limit | 15.816 | ppm/C | tt | 15.709 | 18.647 | measured on the schematic (stretch) |
-| Output at 27 C and the centre code, reported | no limit | 0.99707 | V | tt | 0.99707 | 0.9973 | measured on the schematic (stretch) |
-| Largest change of temperature coefficient between adjacent codes | at most 20 | 16.797 | ppm/C | ff_hot | 16.697 | 16.797 | met on the schematic |
-| Largest trim step in each mismatch sample | at most 20 | 16.825 | ppm/C | tt sample 14 | 16.657 | 16.825 | met on the schematic |
-| Lowest temperature coefficient reached, relative to the centre code | at most -100 | -129.41 | ppm/C | ss_cold | -130.17 | -129.41 | met on the schematic |
-| Highest temperature coefficient reached, relative to the centre code | at least 100 | 105.82 | ppm/C | ss_cold | 105.82 | 106.43 | met on the schematic |
-| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 | 35.279 | uV | ff_hot temp=85 | 30.994 | 35.279 | met on the schematic |
-| Output noise, stretch target | at most 20 | 35.279 | uV | ff_hot temp=85 | 30.994 | 35.279 | missed on the schematic (stretch) |
-| Supply rejection at 10 kHz | at least 40 | 57.067 | dB | ff_hot temp=-40 | 57.067 | 57.946 | met on the schematic |
-| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.3025 | us | ss_cold temp=-40 | 0.1775 | 0.3025 | met on the schematic |
-| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | 13.021 | us | ss_cold | 9.1919 | 13.021 | met on the schematic |
-| Analog supply current, enabled, load current excluded | at most 140 | 127.48 | uA | tt | 127.48 | 127.48 | met on the schematic |
-| Analog supply current in power-down, output held low | at most 500 | 158.26 | nA | ff_hot | 158.26 | 158.26 | met on the schematic |
+| Drift after trim, box method, -40 to 85 C | at most 50 | 16.994 | ppm/C | ff_hot | 15.728 | 16.994 | met on the schematic |
+| Drift after trim in each mismatch sample | at most 50 | 18.648 | ppm/C | tt sample 22 | 13.532 | 18.648 | met on the schematic |
+| Drift after trim, stretch target | at most 25 | 16.994 | ppm/C | ff_hot | 15.728 | 16.994 | met on the schematic (stretch) |
+| Drift at the centre code, reported | no limit | 15.801 | ppm/C | tt | 15.728 | 18.623 | measured on the schematic (stretch) |
+| Output at 27 C and the centre code, reported | no limit | 0.99706 | V | tt | 0.99706 | 0.99729 | measured on the schematic (stretch) |
+| Largest change of temperature coefficient between adjacent codes | at most 20 | 16.792 | ppm/C | ff_hot | 16.693 | 16.792 | met on the schematic |
+| Largest trim step in each mismatch sample | at most 20 | 16.789 | ppm/C | tt sample 14 | 16.652 | 16.789 | met on the schematic |
+| Lowest temperature coefficient reached, relative to the centre code | at most -100 | -129.38 | ppm/C | ss_cold | -130.13 | -129.38 | met on the schematic |
+| Highest temperature coefficient reached, relative to the centre code | at least 100 | 105.8 | ppm/C | ss_cold | 105.8 | 106.4 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 | 34.842 | uV | ff_hot temp=85 | 30.93 | 34.842 | met on the schematic |
+| Output noise, stretch target | at most 20 | 34.842 | uV | ff_hot temp=85 | 30.93 | 34.842 | missed on the schematic (stretch) |
+| Supply rejection at 10 kHz | at least 40 | 55.309 | dB | ff_hot temp=-40 | 55.309 | 56.102 | met on the schematic |
+| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.3225 | us | ss_cold temp=-40 | 0.2225 | 0.3225 | met on the schematic |
+| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | 13.406 | us | ss_cold | 10.003 | 13.406 | met on the schematic |
+| Analog supply current, enabled, load current excluded | at most 140 | 127.86 | uA | tt | 127.86 | 127.86 | met on the schematic |
+| Analog supply current in power-down, output held low | at most 500 | 157.27 | nA | ff_hot | 157.27 | 157.27 | met on the schematic |
 | Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | 0.99707 | V | tt | 0.99707 | 0.99707 | met on the schematic |
-| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | 0.99548 | V | ss_cold | 0.99548 | 0.99707 | met on the schematic |
-| Distance of the output from its final value when ready rises | at most 1 | 0.016178 | mV | tt | 0.0039727 | 0.016178 | met on the schematic |
-| Phase margin of the bandgap core loop | at least 45 | 62.262 | deg | ss_cold temp=85 | 62.262 | 67.407 | met on the schematic |
-| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | 58.028 | deg | ff_hot iload=0 temp=85 | 58.028 | 90.693 | met on the schematic |
-| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99497 | V | ff_hot temp=-40 | 0.99497 | 0.99622 | met on the schematic |
-| Start-up injector current once the core is up | at most 100 | 0.004585 | nA | ff_hot temp=85 | 0.00065755 | 0.004585 | met on the schematic |
-| Model against transistors after trim, output over temperature | at most 1.5 | 0.17246 | mV | ff_hot | 0.053405 | 0.17246 | met on the schematic |
+| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | 0.99546 | V | ss_cold | 0.99546 | 0.99707 | met on the schematic |
+| Distance of the output from its final value when ready rises | at most 1 | 0.10285 | mV | ff_hot | 0.018969 | 0.10285 | met on the schematic |
+| Phase margin of the bandgap core loop | at least 45 | 60.424 | deg | ss_cold temp=85 | 60.424 | 64.831 | met on the schematic |
+| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | 55.444 | deg | ff_hot iload=0 temp=85 | 55.444 | 88.662 | met on the schematic |
+| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99497 | V | ff_hot temp=-40 | 0.99497 | 0.99621 | met on the schematic |
+| Start-up injector current once the core is up | at most 100 | 0.0045847 | nA | ff_hot temp=85 | 0.00065755 | 0.0045847 | met on the schematic |
+| Model against transistors after trim, output over temperature | at most 1.5 | 0.17226 | mV | ff_hot | 0.053334 | 0.17226 | met on the schematic |
 | Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC and routing violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 6.7153 | ns | tt | 6.7153 | 6.7153 | met |
 | Worst hold slack at slow and fast corners, 5 % derate | at least 0 | 0.1032 | ns | tt | 0.1032 | 0.1032 | met |
-| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | 0.75045 | mV | ff_hot | 0.66415 | 0.75045 | met on the schematic |
-| Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | 16.969 | ppm/C | ff_hot | 15.709 | 16.969 | met on the schematic |
-| Drift after the production trim in each mismatch sample | at most 50 | 18.889 | ppm/C | tt sample 22 | 14.482 | 18.889 | met on the schematic |
+| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | 2.6155 | mV | ff_hot | 2.3165 | 2.6155 | missed on the schematic |
+| Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | 16.994 | ppm/C | ff_hot | 15.728 | 16.994 | met on the schematic |
+| Drift after the production trim in each mismatch sample | at most 50 | 19.194 | ppm/C | tt sample 14 | 13.532 | 19.194 | met on the schematic |
 | Code chosen by the production trim, reported | no limit | 8 |  | tt | 7 | 8 | measured on the schematic (stretch) |
-| Output shift from filter leakage, bypass open against closed | at most 100 | 7.8809 | uV | ff_hot | 7.8809 | 7.8809 | met on the schematic |
+| Output shift from filter leakage, bypass open against closed | at most 100 | 11.465 | uV | ff_hot | 11.465 | 11.465 | met on the schematic |
 | res_xhigh_po noise density in .noise over a linear resistor's | at most 0.5 | 0.00073593 |  | tt | 0.00070118 | 0.00073593 | met |
 | res_high_po noise density in .noise over a linear resistor's | at least 0.5 | 1 |  | tt | 1 | 1 | met |
-| VDDA at which core_ok rises on a slow ramp | at most 1.61 | 1.5791 | V | ff_hot | 1.5439 | 1.5791 | met on the schematic |
-| Rising trip of core_ok in each mismatch sample | at most 1.61 | 1.5785 | V | tt sample 24 | 1.5314 | 1.5785 | met on the schematic |
-| Falling trip of core_ok above the VDDA where VREF leaves its value at 1.62 V, and at 1.98 V, by 1 mV | at least 0 | 130.47 | mV | ff_hot | 130.47 | 206.67 | met on the schematic |
-| Falling trip above the headroom edge at both ends of the supply range, in each mismatch sample | at least 0 | 135.86 | mV | ss_cold sample 25 | 135.86 | 234.49 | met on the schematic |
-| Drain-source voltage above saturation of the supply comparator's input device at both trips | at least 0.1 | 0.43503 | V | ss_cold | 0.43503 | 0.63713 | met on the schematic |
+| VDDA at which core_ok rises on a slow ramp | at most 1.61 | 1.5791 | V | ff_hot | 1.5444 | 1.5791 | met on the schematic |
+| Rising trip of core_ok in each mismatch sample | at most 1.61 | 1.5954 | V | ff_hot sample 16 | 1.5333 | 1.5954 | met on the schematic |
+| Falling trip of core_ok above the VDDA where VREF leaves its value at 1.62 V, and at 1.98 V, by 1 mV | at least 0 | 133.12 | mV | ff_hot | 133.12 | 206.68 | met on the schematic |
+| Falling trip above the headroom edge at both ends of the supply range, in each mismatch sample | at least 0 | 115.56 | mV | ff_hot sample 2 | 115.56 | 230.4 | met on the schematic |
+| Drain-source voltage above saturation of the supply comparator's input device at both trips | at least 0.1 | 0.4348 | V | ss_cold | 0.4348 | 0.63714 | met on the schematic |
 | Time core_ok spends high while VDDA rises slowly from 0.85 to 1.40 V | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | 0.17136 | mV | ff_hot | 0.13325 | 0.17136 | met on the schematic |
-| Bypass switch resistance at the worst trim code, reported | at most 3 | 3.922 | kOhm | ss_cold | 0.19384 | 3.922 | missed on the schematic (stretch) |
-| Supply rejection at DC, stretch target | at least 60 | 65.655 | dB | ss_cold temp=85 | 65.655 | 69.67 | met on the schematic (stretch) |
-| Supply rejection at 10 kHz, stretch target | at least 60 | 57.067 | dB | ff_hot temp=-40 | 57.067 | 57.946 | missed on the schematic (stretch) |
-| Peak of VREF above its final value after EN | at most 50 | 0.013432 | mV | ff_hot | 0.0032966 | 0.013432 | met on the schematic |
-| VREF09 drift at the code chosen for VREF, box method, -40 to 85 C | at most 50 | 16.946 | ppm/C | ff_hot | 15.677 | 16.946 | met on the schematic |
-| VREF09 drift at the code chosen for VREF in each mismatch sample | at most 50 | 19.35 | ppm/C | tt sample 11 | 14.601 | 19.35 | met on the schematic |
-| Model against transistors after trim, VREF09 over temperature | at most 1.5 | 0.15519 | mV | ff_hot | 0.048073 | 0.15519 | met on the schematic |
-| Output noise, 10 Hz to 100 kHz, with 5 uV of margin to the specification's limit | at most 35 | 35.279 | uV | ff_hot temp=85 | 30.994 | 35.279 | missed on the schematic |
-| VREF09 noise, 10 Hz to 100 kHz, with 5 uV of margin | at most 35 | 33.467 | uV | ff_hot temp=85 | 29.916 | 33.467 | met on the schematic |
-| VREF09 noise, 10 Hz to 100 kHz, by .noise | at most 40 | 33.467 | uV | ff_hot temp=85 | 29.916 | 33.467 | met on the schematic |
-| VREF09 supply rejection at 10 kHz | at least 40 | 57.317 | dB | ff_hot temp=-40 | 57.317 | 58.228 | met on the schematic |
-| VREF09 settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.4925 | us | ss_cold temp=-40 | 0.2575 | 0.4925 | met on the schematic |
-| Phase margin of the VREF09 buffer loop, 20 pF load, light and full load current | at least 45 | 56.487 | deg | ff_hot iload=0 temp=85 | 56.487 | 91.833 | met on the schematic |
-| Largest move of either output while the other takes its load step | at most 0.25 | 0.00046304 | mV | ff_hot temp=85 | 0.00027978 | 0.00046304 | met on the schematic |
+| Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | 0.16739 | mV | ff_hot | 0.13362 | 0.16739 | met on the schematic |
+| Bypass switch resistance at the worst trim code, reported | at most 3 | 3.9594 | kOhm | ss_cold | 0.20524 | 3.9594 | missed on the schematic (stretch) |
+| Supply rejection at DC, stretch target | at least 60 | 65.405 | dB | ss_cold temp=85 | 65.405 | 69.737 | met on the schematic (stretch) |
+| Supply rejection at 10 kHz, stretch target | at least 60 | 55.309 | dB | ff_hot temp=-40 | 55.309 | 56.102 | missed on the schematic (stretch) |
+| Peak of VREF above its final value after EN, from rest and after a 50 ns EN dip with READY high | at most 50 | 0.73455 | mV | ff_hot | 0.55531 | 0.73455 | met on the schematic |
+| VREF09 drift at the code chosen for VREF, box method, -40 to 85 C | at most 50 | 16.972 | ppm/C | ff_hot | 15.697 | 16.972 | met on the schematic |
+| VREF09 drift at the code chosen for VREF in each mismatch sample | at most 50 | 19.054 | ppm/C | tt sample 11 | 13.807 | 19.054 | met on the schematic |
+| Model against transistors after trim, VREF09 over temperature | at most 1.5 | 0.155 | mV | ff_hot | 0.047992 | 0.155 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, with 5 uV of margin to the specification's limit | at most 35 | 34.842 | uV | ff_hot temp=85 | 30.93 | 34.842 | met on the schematic |
+| VREF09 noise, 10 Hz to 100 kHz, with 5 uV of margin | at most 35 | 33.083 | uV | ff_hot temp=85 | 29.942 | 33.083 | met on the schematic |
+| VREF09 noise, 10 Hz to 100 kHz, by .noise | at most 40 | 33.083 | uV | ff_hot temp=85 | 29.942 | 33.083 | met on the schematic |
+| VREF09 supply rejection at 10 kHz | at least 40 | 55.548 | dB | ff_hot temp=-40 | 55.548 | 56.45 | met on the schematic |
+| VREF09 settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.4525 | us | ss_cold temp=-40 | 0.3025 | 0.4525 | met on the schematic |
+| Phase margin of the VREF09 buffer loop, 20 pF load, light and full load current | at least 45 | 53.667 | deg | ff_hot iload=0 temp=85 | 53.667 | 89.939 | met on the schematic |
+| Largest move of either output while the other takes its load step | at most 0.25 | 0.00040039 | mV | ff_hot temp=85 | 0.00024819 | 0.00040039 | met on the schematic |
 | VREF09 after wake-up with EN09 high, centre code, typical | at least 0.882, at most 0.918 | 0.89736 | V | tt | 0.89736 | 0.89736 | met on the schematic |
-| VREF09 after wake-up with EN09 high, centre code, every corner | at least 0.855, at most 0.945 | 0.89593 | V | ss_cold | 0.89593 | 0.89736 | met on the schematic |
-| Distance of VREF09 from its final value when READY09 rises, both outputs woken by EN | at most 0.9 | 0.032499 | mV | tt | 0.00048187 | 0.032499 | met on the schematic |
-| Distance of VREF09 from its final value while READY09 is high, after each EN09 rise and a 50 ns dip | at most 0.9 | 0.041841 | mV | tt | 0.016787 | 0.041841 | met on the schematic |
-| From EN09, with READY high, to VREF09 within 0.1 % of its final value | at most 20 | 8.1714 | us | ss_cold | 3.7516 | 8.1714 | met on the schematic |
-| Largest move of VREF while EN09 rises and falls and dips for 50 ns, READY high | at most 0.25 | 0.15105 | mV | ff_hot | 0.066228 | 0.15105 | met on the schematic |
-| Analog supply current with both outputs enabled, load current excluded | at most 150 | 147.82 | uA | tt | 147.82 | 147.82 | met on the schematic |
-| Analog supply current with both outputs enabled, stretch target | at most 140 | 147.82 | uA | tt | 147.82 | 147.82 | missed on the schematic (stretch) |
+| VREF09 after wake-up with EN09 high, centre code, every corner | at least 0.855, at most 0.945 | 0.8959 | V | ss_cold | 0.8959 | 0.89736 | met on the schematic |
+| Distance of VREF09 from its final value when READY09 rises, both outputs woken by EN | at most 0.9 | 0.061464 | mV | ss_cold | 0.014303 | 0.061464 | met on the schematic |
+| Distance of VREF09 from its final value while READY09 is high, after each EN09 rise and a 50 ns dip | at most 0.9 | 0.09907 | mV | ss_cold | 0.020006 | 0.09907 | met on the schematic |
+| Peak of VREF09 above its final value after each EN09 rise and after a 50 ns EN09 dip | at most 45 | 0.88167 | mV | ff_hot | 0.77364 | 0.88167 | met on the schematic |
+| From EN09, with READY high, to VREF09 within 0.1 % of its final value | at most 20 | 10.592 | us | ss_cold | 4.1612 | 10.592 | met on the schematic |
+| Largest move of VREF while EN09 rises and falls and dips for 50 ns, READY high | at most 0.25 | 0.15974 | mV | ff_hot | 0.069473 | 0.15974 | met on the schematic |
+| Analog supply current with both outputs enabled, load current excluded | at most 150 | 148.51 | uA | tt | 148.51 | 148.51 | met on the schematic |
+| Analog supply current with both outputs enabled, stretch target | at most 140 | 148.51 | uA | tt | 148.51 | 148.51 | missed on the schematic (stretch) |
 
-signoff/bgr_core.toml, the drawn core alone with its tap for the second output, ended SIGNOFF PASS: lock, drc, lvs, pex, its one row and its planted layout fault, with an area of 45534 um2.
+Each drawn cell has its own configuration, which lists that cell alone with its layout and runs one row on its extraction, with the other cells from their schematics. All five ended SIGNOFF PASS: lock, drc (KLayout and Magic's full rules), lvs, pex and the row, and the planted layout faults in signoff/bgr_core.toml (one Q2 emitter left unconnected) and signoff/rc_filter.toml (one MIM unit left off the vflt strap) were both caught by lvs. The areas were 45534 um2 (bgr_core), 11257 um2 (bgr_amp), 5690 um2 (ptat_trim), 16968 um2 (rc_filter) and 9406 um2 (vref_buffer).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Core output with the extracted core, after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | 0.99497 | V | ff_hot temp=-40 | 0.99497 | 0.99622 | met |
+| Phase margin of the bandgap core loop with the extracted error amplifier | at least 45 | 60.035 | deg | ss_cold temp=85 | 60.035 | 64.616 | met |
+| Largest change of temperature coefficient between adjacent codes, with the extracted trim legs | at most 20 | 16.78 | ppm/C | ff_hot | 16.681 | 16.78 | met |
+| Output noise, 10 Hz to 100 kHz by .noise, with the extracted filter | at most 40 | 34.887 | uV | ff_hot temp=85 | 30.867 | 34.887 | met |
+| Phase margin of the buffer loop with the extracted buffer, 20 pF, light and full load current | at least 45 | 55.483 | deg | ff_hot iload=0 temp=85 | 55.483 | 88.663 | met |
 
-The datasheet, doc/datasheet.md, gives these results by corner with the typical curves of the same run, the trim procedure, the wake-up timing and the model. The trim bench's output at every code over temperature at tt, from the same run, is shown below. At tt the search picks code 1000.
+The datasheet, doc/datasheet.md, gives these results by corner with the typical curves of the same run, the trim procedure, the wake-up timing, the model and the layout of each drawn cell. The trim bench's output at every code over temperature at tt, from the same run, is shown below. At tt the search picks code 1000.
 
 ![VREF against temperature at every trim code, tt](doc/figures/trim_curves_tt.png)
 
-The plot is made by tools/plot_trim.py, which tools/plot_datasheet.py calls, from the curves.csv that the trim bench writes in its run folder. The layout of bgr_core, drawn by layout/bgr_core.tcl and shown by tools/plot_layout.py, is below.
+The plot is made by tools/plot_trim.py, which tools/plot_datasheet.py calls, from the curves.csv that the trim bench writes in its run folder. The layout of bgr_core, drawn by layout/bgr_core.tcl and shown by tools/plot_layout.py, is below; the datasheet shows the other four drawn cells.
 
 ![Layout of bgr_core](doc/figures/bgr_core_layout.png)
 
-The crossings of the specification's ranges that CI does not run (ss transistors with low resistors and capacitors, ff with high ones, ss_cold at 1.98 V, ff_hot at 1.62 V) are recorded in the document sitreftrim at the crossings of the specification's ranges, under doc/. Every row held there on the circuit before the second output except the edge margin of the supply detector at ss_cold and 1.98 V in 11 of 30 mismatch samples. That case is now a row of every CI run, and its 30 samples hold at least 135.9 mV of margin. On the circuit with the second output the crossings were run again for noise alone, and noise_margin is missed at the two fast crossings as at ff_hot.
+The crossings of the specification's ranges that CI does not run (ss transistors with low resistors and capacitors, ff with high ones, ss_cold at 1.98 V, ff_hot at 1.62 V) are recorded in the document sitreftrim at the crossings of the specification's ranges, under doc/. Every row held there on the circuit before the second output except the edge margin of the supply detector at ss_cold and 1.98 V in 11 of 30 mismatch samples. That case is now a row of every CI run, and its 30 samples at each corner hold at least 115.6 mV of margin. On the circuit with the second output the crossings were run again for noise alone, where noise_margin was missed at the two fast crossings as at ff_hot; they were not run on the drawn cells.
 
 ## 3. Layout of the project
 
@@ -138,8 +143,8 @@ The crossings of the specification's ranges that CI does not run (ss transistors
 | flow/ | the sequencer's OpenROAD flow script, constraints and report reader |
 | benches/ | ngspice decks, one for each figure's prefix; the trim, model and sequencer command benches; checked_op.py, which runs the noise, supply rejection, load step, loop, bypass, line and leakage decks from a checked Newton operating point |
 | sitreftrim/ | the model of the output and its noise, the trim search and the production trim, in Python |
-| layout/ | Magic Tcl scripts that draw bgr_core and extract it |
-| tools/ | the merge of the extracted core's parallel units, the model records, and the datasheet scripts |
+| layout/ | one Magic Tcl script for each drawn cell, the drawing helpers that they share, and the extraction |
+| tools/ | the merge of the extracted cells' parallel units, the model records, the layout pictures and the datasheet scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | records/ | the configuration that runs the model bench over mismatch samples for the records |
 | tests/ | pytest tests of the project's own measurements, with their cases and planted faults |

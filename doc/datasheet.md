@@ -21,7 +21,7 @@ sitreftrim gives a buffered 1.0 V reference to successive-approximation converte
                                    +------------+
 ```
 
-The macro contains the blocks below. bgr_core (the pnp array, R1, Ra, Rb with its tap and the core mirror) is drawn in common centroid and simulated from its extracted layout. The other cells are simulated from their schematics with estimated wire loads.
+The macro contains the blocks below. bgr_core, bgr_amp, ptat_trim, rc_filter and vref_buffer are drawn (section 9) and simulated from their extracted layouts. bgr_startup, bias_gen, level_rx and enable_and are simulated from their schematics, and the nets between the cells carry estimated wire loads.
 
 | Block | Function |
 |---|---|
@@ -63,7 +63,7 @@ The macro has three modes, set by EN and EN09.
 | high | low | VREF alone: the second buffer is off and draws no current, its filter stays charged on the tap |
 | high | high | both outputs |
 
-In the CI run of commit 062d108 the analog supply drew 127.5 uA with VREF alone and 147.8 uA with both outputs at tt, and 158.3 nA in power-down at ff_hot and 85 C.
+In the CI run of commit 4bb522c the analog supply drew 127.9 uA with VREF alone and 148.5 uA with both outputs at tt, and 157.3 nA in power-down at ff_hot and 85 C.
 
 ## 3. Conditions
 
@@ -78,89 +78,90 @@ Every characteristic of section 4 holds under the conditions below, which are th
 | CLK | 10 MHz |
 | Logic inputs | driven through 1 kOhm with 1 ns edges in the testbenches |
 
-The corners of the sign-off run are tt (typical devices, 1.8 V, 27 C), ss_cold (slow devices, high resistors and capacitors, 1.62 V, -40 C, VCCD 1.62 V) and ff_hot (fast devices, low resistors and capacitors, 1.98 V, 85 C, VCCD 1.62 V). Rows that name temperatures are judged at -40 and 85 C at each corner, and the mismatch rows in 30 fixed-seed samples at tt, those of the supply detector at ss_cold as well.
+The corners of the sign-off run are tt (typical devices, 1.8 V, 27 C), ss_cold (slow devices, high resistors and capacitors, 1.62 V, -40 C, VCCD 1.62 V) and ff_hot (fast devices, low resistors and capacitors, 1.98 V, 85 C, VCCD 1.62 V). Rows that name temperatures are judged at -40 and 85 C at each corner, and the mismatch rows in 30 fixed-seed samples at tt, those of the supply detector at every corner.
 
 ## 4. Electrical characteristics
 
-Every figure in this section and the next comes from the CI run of commit 062d108 (`.ci/run` in a fresh clone with an empty HOME, 19 min 52 s on 8 cores). All are transistor-level ngspice simulations with bgr_core from its extracted layout (Magic's flat extraction with parallel units merged) and every other cell from its schematic with estimated wire loads. The model rows compare the Python model of section 8 with those transistors.
+Every figure in this section and the next comes from the CI run of commit 4bb522c (`.ci/run` in a fresh clone with an empty HOME, 24 min 43 s on 8 cores). All are transistor-level ngspice simulations with the five drawn cells from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged) and the other four from their schematics, with estimated wire loads on the nets between cells. The model rows compare the Python model of section 8 with those transistors.
 
-The table below was typed out by tools/datasheet_tables.py from that run's values.csv and the configuration's rows (`make datasheet`). Each corner's column gives the worst value over the points at which the row is judged there (-40 and 85 C, and light and full load for the buffer's phase margin), and a range for a row without a limit. The last two columns give the worst of the 30 mismatch samples at tt and, for the supply detector, at ss_cold. A row that names one corner is judged there alone, as the specification sets it.
+The table below was typed out by tools/datasheet_tables.py from that run's values.csv and the configuration's rows (`make datasheet`). Each corner's column gives the worst value over the points at which the row is judged there (-40 and 85 C, and light and full load for the buffer's phase margin), and a range for a row without a limit. The last three columns give the worst of the 30 mismatch samples at each corner where a row has them: at tt for the trim rows, and at every corner for the supply detector. A row that names one corner is judged there alone, as the specification sets it.
 
-| Characteristic | Limit | Unit | tt | ss_cold | ff_hot | 30 samples at tt | 30 samples at ss_cold |
-|---|---|---|---|---|---|---|---|
-| Drift after trim, box method, -40 to 85 C | at most 50 | ppm/C | 15.82 | 15.71 | 16.97 |  |  |
-| Drift after trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 18.62 |  |
-| Drift after trim, stretch target | at most 25 (stretch) | ppm/C | 15.82 | 15.71 | 16.97 |  |  |
-| Drift at the centre code, reported | reported | ppm/C | 15.82 | 15.71 | 18.65 |  |  |
-| Output at 27 C and the centre code, reported | reported | V | 0.9971 | 0.9972 | 0.9973 |  |  |
-| Largest change of temperature coefficient between adjacent codes | at most 20 | ppm/C | 16.74 | 16.7 | 16.8 |  |  |
-| Largest trim step in each mismatch sample | at most 20 | ppm/C |  |  |  | 16.83 |  |
-| Lowest temperature coefficient reached, relative to the centre code | at most -100 | ppm/C | -129.8 | -129.4 | -130.2 |  |  |
-| Highest temperature coefficient reached, relative to the centre code | at least 100 | ppm/C | 106.1 | 105.8 | 106.4 |  |  |
-| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 | uV | 33.82 | 32.5 | 35.28 |  |  |
-| Output noise, stretch target | at most 20 (stretch) | uV | 33.82 | 32.5 | 35.28 |  |  |
-| Supply rejection at 10 kHz | at least 40 | dB | 57.32 | 57.85 | 57.07 |  |  |
-| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | us | 0.2575 | 0.3025 | 0.2575 |  |  |
-| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | us | 10.37 | 13.02 | 9.192 |  |  |
-| Analog supply current, enabled, load current excluded | at most 140 | uA | 127.5 |  |  |  |  |
-| Analog supply current in power-down, output held low | at most 500 | nA |  |  | 158.3 |  |  |
-| Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | V | 0.9971 |  |  |  |  |
-| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | V | 0.9971 | 0.9955 | 0.9962 |  |  |
-| Distance of the output from its final value when ready rises | at most 1 | mV | 0.01618 | 0.01451 | 0.003973 |  |  |
-| Phase margin of the bandgap core loop | at least 45 | deg | 63.2 | 62.26 | 64.23 |  |  |
-| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | deg | 67.4 | 74.96 | 58.03 |  |  |
-| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | V | 0.9951 to 0.9955 | 0.9953 to 0.9956 | 0.995 to 0.9962 |  |  |
-| Start-up injector current once the core is up | at most 100 | nA | 0.003197 | 0.002266 | 0.004585 |  |  |
-| Model against transistors after trim, output over temperature | at most 1.5 | mV | 0.05341 | 0.08258 | 0.1725 |  |  |
-| Failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  |  |  |
-| Outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 |  |  |  |  |
-| DRC and routing violations of the routed sequencer | at most 0 |  | 0 |  |  |  |  |
-| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | ns | 6.715 |  |  |  |  |
-| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | ns | 0.1032 |  |  |  |  |
-| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | mV | 0.7071 | 0.6641 | 0.7505 |  |  |
-| Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | ppm/C | 15.82 | 15.71 | 16.97 |  |  |
-| Drift after the production trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 18.89 |  |
-| Code chosen by the production trim, reported | reported |  | 8 | 8 | 7 |  |  |
-| Output shift from filter leakage, bypass open against closed | at most 100 | uV |  |  | 7.881 |  |  |
-| res_xhigh_po noise density in .noise over a linear resistor's | at most 0.5 |  | 0.0007359 | 0.0007012 | 0.0007032 |  |  |
-| res_high_po noise density in .noise over a linear resistor's | at least 0.5 |  | 1 | 1 | 1 |  |  |
-| VDDA at which core_ok rises on a slow ramp | at most 1.61 | V | 1.56 | 1.544 | 1.579 |  |  |
-| Rising trip of core_ok in each mismatch sample | at most 1.61 | V |  |  |  | 1.579 | 1.561 |
-| Falling trip of core_ok above the VDDA where VREF leaves its value at 1.62 V, and at 1.98 V, by 1 mV | at least 0 | mV | 197 | 158.5 | 130.5 |  |  |
-| Falling trip above the headroom edge at both ends of the supply range, in each mismatch sample | at least 0 | mV |  |  |  | 171.3 | 135.9 |
-| Drain-source voltage above saturation of the supply comparator's input device at both trips | at least 0.1 | V | 0.5428 | 0.435 | 0.6371 |  |  |
-| Time core_ok spends high while VDDA rises slowly from 0.85 to 1.40 V | at most 0 | us | 0 | 0 | 0 |  |  |
-| Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | mV | 0.1333 | 0.1342 | 0.1714 |  |  |
-| Bypass switch resistance at the worst trim code, reported | at most 3 (stretch) | kOhm | 0.4524 | 3.922 | 0.2005 |  |  |
-| Supply rejection at DC, stretch target | at least 60 (stretch) | dB | 68.11 | 65.66 | 69.42 |  |  |
-| Supply rejection at 10 kHz, stretch target | at least 60 (stretch) | dB | 57.32 | 57.85 | 57.07 |  |  |
-| Peak of VREF above its final value after EN | at most 50 | mV | 0.005645 | 0.003297 | 0.01343 |  |  |
-| VREF09 drift at the code chosen for VREF, box method, -40 to 85 C | at most 50 | ppm/C | 15.84 | 15.68 | 16.95 |  |  |
-| VREF09 drift at the code chosen for VREF in each mismatch sample | at most 50 | ppm/C |  |  |  | 19.35 |  |
-| Model against transistors after trim, VREF09 over temperature | at most 1.5 | mV | 0.04807 | 0.07439 | 0.1552 |  |  |
-| Output noise, 10 Hz to 100 kHz, with 5 uV of margin to the specification's limit | at most 35 | uV | 33.82 | 32.5 | 35.28 |  |  |
-| VREF09 noise, 10 Hz to 100 kHz, with 5 uV of margin | at most 35 | uV | 32.47 | 31.7 | 33.47 |  |  |
-| VREF09 noise, 10 Hz to 100 kHz, by .noise | at most 40 | uV | 32.47 | 31.7 | 33.47 |  |  |
-| VREF09 supply rejection at 10 kHz | at least 40 | dB | 57.57 | 58.03 | 57.32 |  |  |
-| VREF09 settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | us | 0.3675 | 0.4925 | 0.3325 |  |  |
-| Phase margin of the VREF09 buffer loop, 20 pF load, light and full load current | at least 45 | deg | 66.65 | 75.23 | 56.49 |  |  |
-| Largest move of either output while the other takes its load step | at most 0.25 | mV | 0.0003998 | 0.0002977 | 0.000463 |  |  |
-| VREF09 after wake-up with EN09 high, centre code, typical | at least 0.882, at most 0.918 | V | 0.8974 |  |  |  |  |
-| VREF09 after wake-up with EN09 high, centre code, every corner | at least 0.855, at most 0.945 | V | 0.8974 | 0.8959 | 0.8966 |  |  |
-| Distance of VREF09 from its final value when READY09 rises, both outputs woken by EN | at most 0.9 | mV | 0.0325 | 0.02428 | 0.0004819 |  |  |
-| Distance of VREF09 from its final value while READY09 is high, after each EN09 rise and a 50 ns dip | at most 0.9 | mV | 0.04184 | 0.02267 | 0.01679 |  |  |
-| From EN09, with READY high, to VREF09 within 0.1 % of its final value | at most 20 | us | 4.861 | 8.171 | 3.752 |  |  |
-| Largest move of VREF while EN09 rises and falls and dips for 50 ns, READY high | at most 0.25 | mV | 0.1049 | 0.06623 | 0.1511 |  |  |
-| Analog supply current with both outputs enabled, load current excluded | at most 150 | uA | 147.8 |  |  |  |  |
-| Analog supply current with both outputs enabled, stretch target | at most 140 (stretch) | uA | 147.8 |  |  |  |  |
+| Characteristic | Limit | Unit | tt | ss_cold | ff_hot | 30 samples at tt | 30 samples at ss_cold | 30 samples at ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| Drift after trim, box method, -40 to 85 C | at most 50 | ppm/C | 15.8 | 15.73 | 16.99 |  |  |  |
+| Drift after trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 18.65 |  |  |
+| Drift after trim, stretch target | at most 25 (stretch) | ppm/C | 15.8 | 15.73 | 16.99 |  |  |  |
+| Drift at the centre code, reported | reported | ppm/C | 15.8 | 15.73 | 18.62 |  |  |  |
+| Output at 27 C and the centre code, reported | reported | V | 0.9971 | 0.9972 | 0.9973 |  |  |  |
+| Largest change of temperature coefficient between adjacent codes | at most 20 | ppm/C | 16.74 | 16.69 | 16.79 |  |  |  |
+| Largest trim step in each mismatch sample | at most 20 | ppm/C |  |  |  | 16.79 |  |  |
+| Lowest temperature coefficient reached, relative to the centre code | at most -100 | ppm/C | -129.7 | -129.4 | -130.1 |  |  |  |
+| Highest temperature coefficient reached, relative to the centre code | at least 100 | ppm/C | 106.1 | 105.8 | 106.4 |  |  |  |
+| Output noise, 10 Hz to 100 kHz, by .noise | at most 40 | uV | 33.53 | 32.35 | 34.84 |  |  |  |
+| Output noise, stretch target | at most 20 (stretch) | uV | 33.53 | 32.35 | 34.84 |  |  |  |
+| Supply rejection at 10 kHz | at least 40 | dB | 55.53 | 56.02 | 55.31 |  |  |  |
+| Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | us | 0.2975 | 0.3225 | 0.2725 |  |  |  |
+| From enable to within 0.1 % of the final output, sequencer acting | at most 20 | us | 10.94 | 13.41 | 10 |  |  |  |
+| Analog supply current, enabled, load current excluded | at most 140 | uA | 127.9 |  |  |  |  |  |
+| Analog supply current in power-down, output held low | at most 500 | nA |  |  | 157.3 |  |  |  |
+| Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | V | 0.9971 |  |  |  |  |  |
+| Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | V | 0.9971 | 0.9955 | 0.9962 |  |  |  |
+| Distance of the output from its final value when ready rises | at most 1 | mV | 0.01897 | 0.05522 | 0.1029 |  |  |  |
+| Phase margin of the bandgap core loop | at least 45 | deg | 60.82 | 60.42 | 61.41 |  |  |  |
+| Phase margin of the buffer loop, 20 pF load, light and full load current | at least 45 | deg | 65.75 | 74.01 | 55.44 |  |  |  |
+| Core output after a slow supply ramp and after an enable toggle | at least 0.95, at most 1.05 | V | 0.9951 to 0.9955 | 0.9953 to 0.9955 | 0.995 to 0.9962 |  |  |  |
+| Start-up injector current once the core is up | at most 100 | nA | 0.003197 | 0.002266 | 0.004585 |  |  |  |
+| Model against transistors after trim, output over temperature | at most 1.5 | mV | 0.05333 | 0.08259 | 0.1723 |  |  |  |
+| Failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  |  |  |  |
+| Outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 |  |  |  |  |  |
+| DRC and routing violations of the routed sequencer | at most 0 |  | 0 |  |  |  |  |  |
+| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | ns | 6.715 |  |  |  |  |  |
+| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | ns | 0.1032 |  |  |  |  |  |
+| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | mV | 2.516 | 2.317 | 2.616 |  |  |  |
+| Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | ppm/C | 15.8 | 15.73 | 16.99 |  |  |  |
+| Drift after the production trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 19.19 |  |  |
+| Code chosen by the production trim, reported | reported |  | 8 | 8 | 7 |  |  |  |
+| Output shift from filter leakage, bypass open against closed | at most 100 | uV |  |  | 11.47 |  |  |  |
+| res_xhigh_po noise density in .noise over a linear resistor's | at most 0.5 |  | 0.0007359 | 0.0007012 | 0.0007032 |  |  |  |
+| res_high_po noise density in .noise over a linear resistor's | at least 0.5 |  | 1 | 1 | 1 |  |  |  |
+| VDDA at which core_ok rises on a slow ramp | at most 1.61 | V | 1.56 | 1.544 | 1.579 |  |  |  |
+| Rising trip of core_ok in each mismatch sample | at most 1.61 | V |  |  |  | 1.575 | 1.558 | 1.595 |
+| Falling trip of core_ok above the VDDA where VREF leaves its value at 1.62 V, and at 1.98 V, by 1 mV | at least 0 | mV | 195.9 | 151.9 | 133.1 |  |  |  |
+| Falling trip above the headroom edge at both ends of the supply range, in each mismatch sample | at least 0 | mV |  |  |  | 172.3 | 130.9 | 115.6 |
+| Drain-source voltage above saturation of the supply comparator's input device at both trips | at least 0.1 | V | 0.5428 | 0.4348 | 0.6371 |  |  |  |
+| Time core_ok spends high while VDDA rises slowly from 0.85 to 1.40 V | at most 0 | us | 0 | 0 | 0 |  |  |  |
+| Move of VREF from VDDA 1.62 V to 1.98 V, centre code, at the corner's temperature | at most 1 | mV | 0.1336 | 0.1363 | 0.1674 |  |  |  |
+| Bypass switch resistance at the worst trim code, reported | at most 3 (stretch) | kOhm | 0.4639 | 3.959 | 0.2127 |  |  |  |
+| Supply rejection at DC, stretch target | at least 60 (stretch) | dB | 68.09 | 65.41 | 69.56 |  |  |  |
+| Supply rejection at 10 kHz, stretch target | at least 60 (stretch) | dB | 55.53 | 56.02 | 55.31 |  |  |  |
+| Peak of VREF above its final value after EN, from rest and after a 50 ns EN dip with READY high | at most 50 | mV | 0.6406 | 0.5553 | 0.7346 |  |  |  |
+| VREF09 drift at the code chosen for VREF, box method, -40 to 85 C | at most 50 | ppm/C | 15.82 | 15.7 | 16.97 |  |  |  |
+| VREF09 drift at the code chosen for VREF in each mismatch sample | at most 50 | ppm/C |  |  |  | 19.05 |  |  |
+| Model against transistors after trim, VREF09 over temperature | at most 1.5 | mV | 0.04799 | 0.07439 | 0.155 |  |  |  |
+| Output noise, 10 Hz to 100 kHz, with 5 uV of margin to the specification's limit | at most 35 | uV | 33.53 | 32.35 | 34.84 |  |  |  |
+| VREF09 noise, 10 Hz to 100 kHz, with 5 uV of margin | at most 35 | uV | 32.23 | 31.65 | 33.08 |  |  |  |
+| VREF09 noise, 10 Hz to 100 kHz, by .noise | at most 40 | uV | 32.23 | 31.65 | 33.08 |  |  |  |
+| VREF09 supply rejection at 10 kHz | at least 40 | dB | 55.78 | 56.26 | 55.55 |  |  |  |
+| VREF09 settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | us | 0.3925 | 0.4525 | 0.3375 |  |  |  |
+| Phase margin of the VREF09 buffer loop, 20 pF load, light and full load current | at least 45 | deg | 64.96 | 74.38 | 53.67 |  |  |  |
+| Largest move of either output while the other takes its load step | at most 0.25 | mV | 0.0003685 | 0.0003113 | 0.0004004 |  |  |  |
+| VREF09 after wake-up with EN09 high, centre code, typical | at least 0.882, at most 0.918 | V | 0.8974 |  |  |  |  |  |
+| VREF09 after wake-up with EN09 high, centre code, every corner | at least 0.855, at most 0.945 | V | 0.8974 | 0.8959 | 0.8966 |  |  |  |
+| Distance of VREF09 from its final value when READY09 rises, both outputs woken by EN | at most 0.9 | mV | 0.0143 | 0.06146 | 0.03903 |  |  |  |
+| Distance of VREF09 from its final value while READY09 is high, after each EN09 rise and a 50 ns dip | at most 0.9 | mV | 0.02001 | 0.09907 | 0.02967 |  |  |  |
+| Peak of VREF09 above its final value after each EN09 rise and after a 50 ns EN09 dip | at most 45 | mV | 0.7736 | 0.8217 | 0.8817 |  |  |  |
+| From EN09, with READY high, to VREF09 within 0.1 % of its final value | at most 20 | us | 6.253 | 10.59 | 4.161 |  |  |  |
+| Largest move of VREF while EN09 rises and falls and dips for 50 ns, READY high | at most 0.25 | mV | 0.1144 | 0.06947 | 0.1597 |  |  |  |
+| Analog supply current with both outputs enabled, load current excluded | at most 150 | uA | 148.5 |  |  |  |  |  |
+| Analog supply current with both outputs enabled, stretch target | at most 140 (stretch) | uA | 148.5 |  |  |  |  |  |
 
-Every row of the specification's locked limits is met at every corner and in every mismatch sample. Of the project's own rows, noise_margin, which holds the output noise 5 uV under the specification's 40 uV, is missed by 0.28 uV at ff_hot and 85 C (section 9). Every other own row is met, ready_holds among them with 0.75 mV at ff_hot.
+Every row of the specification's locked limits is met at every corner and in every mismatch sample. Of the project's own rows, ready_holds, which holds the output within 1 mV while READY is high, is missed in the VDDA dip at every corner once the buffer is drawn (section 10). Every other own row is met, noise_margin among them with 34.84 uV at ff_hot and 85 C, and wakeup09_overshoot with 0.88 mV.
 
 The sequencer was placed and routed by the kit's stock OpenROAD flow on sky130hd in an 80 um by 80 um die with a 60 um by 60 um core, of 154 cells besides the fill (38 flip-flops, 1934 um2 of cells with the taps, 57 % utilisation). With a 5 % derate its worst setup slack is 6.72 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.103 ns at the fast corner (ff, -40 C, 1.95 V), against a 100 ns clock period. Routing and antenna checks report no violation.
 
 ## 5. Typical curves
 
-The curves below were drawn by tools/plot_datasheet.py from the files that the benches wrote into their run folders in the same CI run. They are transistor-level simulations with the extracted core, at the centre code unless a code is named.
+The curves below were drawn by tools/plot_datasheet.py from the files that the benches wrote into their run folders in the same CI run. They are transistor-level simulations with the drawn cells extracted, at the centre code unless a code is named.
 
 VREF over temperature at every trim code, at tt, from the trim testbench's 12.5 C grid:
 
@@ -178,13 +179,9 @@ VREF around the rising and falling edges of a 0 to 20 uA load step with 10 ns ed
 
 ![Load step at tt](figures/load_step_tt.png)
 
-Wake-up from EN with EN09 high at every corner: VREF, VREF09 and the first filter node, with the bypass and READY:
+Wake-up from EN with EN09 high at every corner, and the restart after a 50 ns EN dip 28 us later: VREF, VREF09 and the first filter node, with the bypass and READY:
 
 ![Wake-up with READY](figures/wakeup.png)
-
-The layout of bgr_core, drawn by layout/bgr_core.tcl (45534 um2 in the same run), is shown below. Q1 sits at the centre of the 5x5 pnp array with the 24 units of Q2 around it.
-
-![Layout of bgr_core](figures/bgr_core_layout.png)
 
 ## 6. Trim
 
@@ -206,12 +203,12 @@ The production trim was applied in the same CI run to the transistors' curves at
 
 | Corner | Search code | Search drift (ppm/C) | Production code | Production drift (ppm/C) |
 |---|---|---|---|---|
-| tt | 1000 | 15.82 | 1000 | 15.82 |
-| ss_cold | 1000 | 15.71 | 1000 | 15.71 |
-| ff_hot | 0111 | 16.97 | 0111 | 16.97 |
-| 30 samples, worst | | 18.62 | | 18.89 |
+| tt | 1000 | 15.80 | 1000 | 15.80 |
+| ss_cold | 1000 | 15.73 | 1000 | 15.73 |
+| ff_hot | 0111 | 16.99 | 0111 | 16.99 |
+| 30 samples, worst | | 18.65 | | 19.19 |
 
-The production trim picks the best code at every corner, and misses it by one in 2 of the 30 samples (14 and 22), at a cost of at most 2.24 ppm/C. VREF09 carries the same code: its drift at the code chosen for VREF is at most 16.95 ppm/C at the corners and 19.35 ppm/C in the samples. In the model's record of 500 drawn mismatch samples (section 8.3), on the circuit before the second output, the drift after the production trim is at most 25.18 ppm/C.
+The production trim picks the best code at every corner, and misses it by one in 2 of the 30 samples (14 and 22), at a cost of at most 2.50 ppm/C. VREF09 carries the same code: its drift at the code chosen for VREF is at most 16.97 ppm/C at the corners and 19.05 ppm/C in the samples. In the model's record of 500 drawn mismatch samples (section 8.3), on the circuit before the second output, the drift after the production trim is at most 25.18 ppm/C.
 
 ### 6.2 Search over full curves
 
@@ -227,31 +224,32 @@ When EN rises the core starts and core_ok rises once vbg is up, the core's trim-
 - core_ok falls, however briefly.
 - TRIM changes.
 
-The second output has its own count. byp09 is closed whenever the bypass is, and whenever EN09 is low, so the second filter charges with the first at every wake-up whatever EN09 does. Once the sequence runs with EN09 high (synchronised by two flops), the second count starts. byp09 opens N4 edges later, and never before the bypass, and READY09 rises N5 edges after byp09 opens, with N4 = 120 and N5 = 20. N4 covers the second buffer's start, 8.2 us to within 0.1 % at ss_cold. With EN09 high when EN rises, both counts run together and READY09 rises with READY. When EN09 rises later, READY09 rises about 14.2 us after it. EN09 low clears its synchroniser and the second count at once, drops READY09 in the same instant and holds VREF09 low, and leaves READY alone. The second buffer's bias leg stays on while EN is high and is steered into a dump while EN09 is low, so VREF does not move with EN09.
+The second output has its own count. byp09 is closed whenever the bypass is, and whenever EN09 is low, so the second filter charges with the first at every wake-up whatever EN09 does. Once the sequence runs with EN09 high (synchronised by two flops), the second count starts. byp09 opens N4 edges later, and never before the bypass, and READY09 rises N5 edges after byp09 opens, with N4 = 120 and N5 = 20. N4 covers the second buffer's start, 10.6 us to within 0.1 % at ss_cold. Each buffer holds its output device off until its own tail bias is up, so an output never overshoots when its buffer starts against a settled filter. With EN09 high when EN rises, both counts run together and READY09 rises with READY. When EN09 rises later, READY09 rises about 14.2 us after it. EN09 low clears its synchroniser and the second count at once, drops READY09 in the same instant and holds VREF09 low, and leaves READY alone. The second buffer's bias leg stays on while EN is high and is steered into a dump while EN09 is low, so VREF does not move with EN09.
 
 If CLK stops, both bypasses stay closed and both READY flags stay low.
 
-The wake-up testbench runs the whole macro with the sequencer in d_cosim from EN rising with VDDA already up and EN09 high. The table below gives its figures in the CI run of commit 062d108, on transistors with the extracted core. Settling is to within 0.1 % of the output's final value, which is solved apart with the bypasses open.
+The wake-up testbench runs the whole macro with the sequencer in d_cosim from EN rising with VDDA already up and EN09 high, then dips EN for 50 ns between clock edges with READY high while the core stays up, and wakes again. The table below gives its figures in the CI run of commit 4bb522c, on transistors with the drawn cells extracted. Settling is to within 0.1 % of the output's final value, which is solved apart with the bypasses open. The peak is the highest over both wakes, and the distances hold over every rise of READY.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| EN to VREF within 0.1 % (us) | 10.37 | 13.02 | 9.19 |
-| EN to VREF09 within 0.1 % (us) | 10.66 | 13.63 | 9.41 |
-| EN to READY, and to READY09 with it (us) | 17.81 | 19.21 | 17.00 |
-| bypass closed after EN and core_ok (cycles) | 121.76 | 121.44 | 121.13 |
-| VREF distance from its final value when READY rises (mV) | 0.016 | 0.015 | 0.004 |
-| VREF09 distance from its final value when READY09 rises (mV) | 0.032 | 0.024 | 0.0005 |
-| VREF peak above its final value (mV) | 0.006 | 0.003 | 0.013 |
+| EN to VREF within 0.1 % (us) | 10.94 | 13.41 | 10.00 |
+| EN to VREF09 within 0.1 % (us) | 11.26 | 14.11 | 10.24 |
+| EN to READY, and to READY09 with it (us) | 17.91 | 19.31 | 17.21 |
+| bypass closed after EN and core_ok (cycles) | 121.60 | 121.03 | 121.29 |
+| VREF distance from its final value when READY rises (mV) | 0.019 | 0.055 | 0.103 |
+| VREF09 distance from its final value when READY09 rises (mV) | 0.014 | 0.061 | 0.039 |
+| VREF peak above its final value (mV) | 0.64 | 0.56 | 0.73 |
 
 The EN09 testbench wakes VREF09 by EN09 once READY is high, then drops EN09, raises it again and dips it for 50 ns, all with READY high. Its figures in the same run are below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| EN09 to VREF09 within 0.1 % (us) | 4.86 | 8.17 | 3.75 |
-| VREF09 distance from its final value while READY09 is high (mV) | 0.042 | 0.023 | 0.017 |
-| largest move of VREF over the EN09 edges and the dip (mV) | 0.105 | 0.066 | 0.151 |
+| EN09 to VREF09 within 0.1 % (us) | 6.25 | 10.59 | 4.16 |
+| VREF09 distance from its final value while READY09 is high (mV) | 0.020 | 0.099 | 0.030 |
+| VREF09 peak above its final value after every EN09 rise (mV) | 0.77 | 0.82 | 0.88 |
+| largest move of VREF over the EN09 edges and the dip (mV) | 0.114 | 0.069 | 0.160 |
 
-In power-down the analog supply draws 158.3 nA at ff_hot and 85 C, with VREF and VREF09 held at 0.3 uV and TRIM at 1111. The time VREF takes to fall after EN falls is not characterised.
+In power-down the analog supply draws 157.3 nA at ff_hot and 85 C, with VREF and VREF09 held at 0.1 uV and TRIM at 1111. The time VREF takes to fall after EN falls is not characterised.
 
 ## 8. Model
 
@@ -274,16 +272,16 @@ The output noise is a sum of fitted block contributions. Each block's output noi
 
 ### 8.1 Agreement with the transistors
 
-The model bench fitted the model at each corner in the CI run of commit 062d108 and compared it with the transistors with the extracted core at the code the model picked. The table below gives the result, and the model_agreement row of section 4 holds its limit of 1.5 mV. Noise is compared at the corner's own temperature (27, -40 and 85 C), centre code.
+The model bench fitted the model at each corner in the CI run of commit 4bb522c and compared it with the transistors, with the drawn cells extracted, at the code the model picked. The table below gives the result, and the model_agreement row of section 4 holds its limit of 1.5 mV. Noise is compared at the corner's own temperature (27, -40 and 85 C), centre code.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code picked by the model | 1000 | 1000 | 0111 |
 | largest distance from the transistors at that code (mV) | 0.053 | 0.083 | 0.172 |
-| drift at that code, model, 1 C grid (ppm/C) | 15.82 | 15.20 | 18.87 |
-| drift at that code, transistors, 12.5 C grid (ppm/C) | 15.82 | 15.71 | 16.97 |
-| output noise, 10 Hz to 100 kHz, model (uVrms) | 32.74 | 30.98 | 35.24 |
-| output noise, 10 Hz to 100 kHz, .noise (uVrms) | 32.77 | 30.99 | 35.28 |
+| drift at that code, model, 1 C grid (ppm/C) | 15.81 | 15.22 | 18.89 |
+| drift at that code, transistors, 12.5 C grid (ppm/C) | 15.80 | 15.73 | 16.99 |
+| output noise, 10 Hz to 100 kHz, model (uVrms) | 32.44 | 30.83 | 34.79 |
+| output noise, 10 Hz to 100 kHz, .noise (uVrms) | 32.51 | 30.93 | 34.84 |
 
 The model's VREF09, (54 / 60) vbg + Vbuf09 at the same code, agreed with the transistors within 0.048, 0.074 and 0.155 mV at tt, ss_cold and ff_hot (row model09_agreement).
 
@@ -295,14 +293,14 @@ The model's noise contributions at each corner, 10 Hz to 100 kHz at the corner's
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core pnp | 21.0 | 20.7 | 21.9 |
-| core resistors | 4.7 | 3.8 | 5.5 |
-| core mirror | 9.6 | 8.1 | 10.9 |
-| amplifier | 12.6 | 11.1 | 14.4 |
-| trim legs | 1.7 | 1.4 | 1.9 |
-| filter resistor | 13.7 | 11.4 | 15.7 |
+| core pnp | 21.0 | 20.7 | 21.8 |
+| core resistors | 4.5 | 3.7 | 5.4 |
+| core mirror | 9.4 | 8.0 | 10.7 |
+| amplifier | 12.3 | 10.8 | 14.0 |
+| trim legs | 1.6 | 1.4 | 1.9 |
+| filter resistor | 13.3 | 11.2 | 15.3 |
 | filter switch | 0.4 | 0.3 | 0.4 |
-| buffer | 13.0 | 14.0 | 12.3 |
+| buffer | 13.1 | 14.2 | 12.4 |
 
 ### 8.3 Records
 
@@ -313,29 +311,66 @@ The model runs two records that are too long for CI, each a make target that wri
 
 Both records were run on commit 9ef475f, on the circuit and model before the second output and the repairs of the amplifier and the supply detector, and were not run again on this circuit.
 
-## 9. Limits not met
+## 9. Layout
+
+Five cells are drawn, each by one Magic Tcl script under layout/ on drawing helpers that the scripts share (layout/common.tcl), and every row of section 4 simulates them from their extractions (capacitance only, parallel units merged). bgr_startup, bias_gen, level_rx and enable_and are still simulated from their schematics, and the nets between the cells carry estimated wire loads until the analog part is assembled. Each drawn cell has a sign-off configuration of its own, in which it passes the kit's DRC in KLayout and in Magic's full rules, LVS against its schematic, and one row on its extraction beside the other cells' schematics.
+
+The table below gives each cell's area in the CI run of commit 4bb522c, the number of its instances in the macro, and how its devices are matched.
+
+| Cell | Area (um2) | Instances | Matching |
+|---|---|---|---|
+| bgr_core | 45534 | 1 | Q1 at the centre of the 5x5 pnp array with the 24 units of Q2 around it and Q3 beside; R1, Ra and Rb interleaved in one row with dummies; mirror and cascode legs in common centroid |
+| bgr_amp | 11257 | 1 | input pair of four units each in a 4 by 2 common-centroid grid with dummies; folding sources with their bias units in one 7 by 4 common-centroid array; mirror pairs interleaved; R7 and R8 interleaved with dummies; a guard ring round each block |
+| ptat_trim | 5690 | 1 | the 15 unit legs in one row, ordered so that every bit shares the centre, with dummies at both ends and the cascodes in a second row in the same order; steering switches beside the cascodes, ports on the side that faces the core's mirror |
+| rc_filter | 16968 | 2 | four res_xhigh_po segments side by side with two dummies at each end; 4 by 4 MIM units of 25 um in a ring of dummy units; the bypass switch and its charge-cancelling dummies on either side of vflt, inside a guard ring on VSSA |
+| vref_buffer | 9406 | 2 | input pair as two-finger units in two rows (A B B A over B A A B) with dummies; folding sources and bias diodes in one 4 by 8 common-centroid grid under C1, a 2 by 2 array of MIM units; output device in its own guard ring |
+
+The drawn cells of the macro take 115230 um2 with both filters and both buffers counted. The assembly of the analog part, its wiring and its outline are not drawn yet.
+
+The pictures below are drawn by tools/plot_layout.py from the layouts that CI builds.
+
+![Layout of bgr_core](figures/bgr_core_layout.png)
+
+![Layout of bgr_amp](figures/bgr_amp_layout.png)
+
+![Layout of ptat_trim](figures/ptat_trim_layout.png)
+
+![Layout of rc_filter](figures/rc_filter_layout.png)
+
+![Layout of vref_buffer](figures/vref_buffer_layout.png)
+
+The row of each cell's own configuration in the same run is given below. Each is simulated with that cell extracted and every other cell from its schematic; the trim legs' row runs its testbench on a 25 C grid, which gave a largest step of 16.727 ppm/C at tt against 16.734 ppm/C on the 12.5 C grid (`signoff sim signoff/ptat_trim.toml trim --corner tt` with each grid, on the drawn legs before their configuration was set).
+
+| Cell | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bgr_amp | amp_loop_stability, phase margin of the core loop | at least 45 deg | 60.46 | 60.04 | 61.07 |
+| ptat_trim | trim_legs_step, largest step between adjacent codes | at most 20 ppm/C | 16.73 | 16.68 | 16.78 |
+| rc_filter | filter_noise, output noise 10 Hz to 100 kHz | at most 40 uV | 33.53 | 32.30 | 34.89 |
+| vref_buffer | buffer_loop_stability, phase margin of the buffer loop | at least 45 deg | 65.78 | 74.03 | 55.48 |
+
+## 10. Limits not met
 
 The row below is the project's own and is not met. It stands in signoff/pending with its reason, and CI prints it.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Output noise, 10 Hz to 100 kHz, with 5 uV of margin to the specification's limit (noise_margin) | at most 35 uV | 35.28 uV | ff_hot, 85 C |
+| Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change (ready_holds) | at most 1 mV | 2.62 mV | ff_hot, in the VDDA dip |
 
-The specification's noise row of 40 uV is met at every corner. The margin row is missed at ff_hot and 85 C alone (33.82 uV at tt, 32.50 uV at ss_cold), where the core's pnp devices, the amplifier and the filter resistor are all at their noisiest. Three attempts at it are recorded in the note noise: margin to 40 uV. VREF09 holds its own margin row with 33.47 uV.
+The error is VREF's first excursion in the first 100 ns of the VDDA dip, from the corner's supply to 1.2 V in 2 us, before the supply detector drops READY: 2.52 mV at tt, 2.32 mV at ss_cold and 2.62 mV at ff_hot with vref_buffer drawn, against 0.77 mV at tt with its schematic and every other cell as in this run. No single group of the buffer's extracted capacitances carries the difference. Three attempts on the drawn buffer, none of which reached the limit (best 1.71 mV at tt), are recorded in the note sequence: ready_holds attempts. The slow ramp and the TRIM change stay under 0.2 mV, and every locked row of the wake-up and READY is met.
 
-The own row ready_holds, missed at ff_hot with 1.085 mV in the CI run of commit 8671046, is met in this run with 0.707, 0.664 and 0.750 mV at tt, ss_cold and ff_hot, after its fourth attempt (note sequence: ready_holds attempts).
+The own row noise_margin, missed by 0.28 uV at ff_hot and 85 C in the CI run of commit 062d108, is met in this run with 34.84 uV there, with the drawn cells extracted.
 
 Six stretch targets of the specification and of the own rows print without gating:
 
 | Stretch target | Aim | Figure | Where |
 |---|---|---|---|
-| Drift after trim | at most 25 ppm/C | 16.97 ppm/C, met | ff_hot |
-| Output noise | at most 20 uVrms | 35.28 uVrms, missed | ff_hot, 85 C |
-| Supply rejection at 10 kHz | at least 60 dB | 57.07 dB, missed | ff_hot, -40 C |
-| Supply rejection at DC | at least 60 dB | 65.66 dB, met | ss_cold, 85 C |
-| Supply current with both outputs | at most 140 uA | 147.8 uA, missed | tt |
-| Bypass switch resistance at the worst code | at most 3 kOhm | 3.92 kOhm, missed | ss_cold |
+| Drift after trim | at most 25 ppm/C | 16.99 ppm/C, met | ff_hot |
+| Output noise | at most 20 uVrms | 34.84 uVrms, missed | ff_hot, 85 C |
+| Supply rejection at 10 kHz | at least 60 dB | 55.31 dB, missed | ff_hot, -40 C |
+| Supply rejection at DC | at least 60 dB | 65.41 dB, met | ss_cold, 85 C |
+| Supply current with both outputs | at most 140 uA | 148.5 uA, missed | tt |
+| Bypass switch resistance at the worst code | at most 3 kOhm | 3.96 kOhm, missed | ss_cold |
 
-The supply rejection at 10 kHz rose from 53.7 to 57.1 dB once the amplifier's supply path was cut; what is left between 1 and 100 kHz is the subject of the note bgr_amp: supply path into vbg through the amplifier's output conductance. The bypass resistance of 3.92 kOhm at ss_cold slows the filter's charge, and the wake-up at ss_cold still settles in 13.02 us against 20 us.
+The supply rejection at 10 kHz fell from 57.1 to 55.3 dB at ff_hot once the buffer was drawn; what is left between 1 and 100 kHz is the subject of the note bgr_amp: supply path into vbg through the amplifier's output conductance. The bypass resistance of 3.96 kOhm at ss_cold slows the filter's charge, and the wake-up at ss_cold still settles in 13.41 us against 20 us.
 
-Cases at the crossings of the specification's ranges, which CI does not run, are given in the document sitreftrim at the crossings of the specification's ranges. The case it listed, the supply detector's headroom edge at ss_cold with VDDA at 1.98 V, is now judged in every CI run: the detector testbench reads the edge from both ends of the supply range, and in the 30 samples at ss_cold the falling trip lies at least 135.9 mV above it. The supply current at ff_hot, which the specification does not judge (it sets the supply current at typical only), was 172.4 uA at 1.98 V on the circuit before the second output and was not measured again.
+Cases at the crossings of the specification's ranges, which CI does not run, are given in the document sitreftrim at the crossings of the specification's ranges; they were run on the circuit before the cells were drawn and not again. The case it listed, the supply detector's headroom edge at ss_cold with VDDA at 1.98 V, is judged in every CI run: the detector testbench reads the edge from both ends of the supply range, and in the 30 samples at each corner the falling trip lies at least 115.6 mV above it (ff_hot), and the rising trip is at most 1.595 V (ff_hot). The supply current at ff_hot, which the specification does not judge (it sets the supply current at typical only), was 172.4 uA at 1.98 V on the circuit before the second output and was not measured again.

@@ -37,3 +37,7 @@ The best figure is 35.28 uV for VREF at ff_hot and 85 C, and 35.36 uV at the cro
 ## 3. Run that showed it
 
 noise at tt, ss_cold and ff_hot with the per-device breakdown at ff_hot and 85 C; buffer_loop and load_step at ff_hot and ss_cold for the second attempt; core_loop, psr, line, startup and supply at the three corners for the third.
+
+## 4. With the drawn cells
+
+In the CI run of commit 4bb522c, with bgr_amp, ptat_trim, rc_filter and vref_buffer drawn and both filter resistors' noise added in every noise run, the row is met at every corner: 34.84 uV at ff_hot and 85 C, 33.53 uV at tt and 32.35 uV at ss_cold. It left the pending list. The crossings were not run again on the drawn cells.
