@@ -489,7 +489,8 @@ kit's binned library. The table below gives each case in the same form.
        trip belongs to the drawing of the start-up cell.
      - detector (detector_below_supply_mismatch,
        detector_above_edge_mismatch) at tt, ss_cold and ff_hot over 30
-       samples
+       samples; in the CI run of commit 4bb522c the rising trip is at most
+       1.595 V and the margin at least 115.6 mV, both at ff_hot
    * - E2
      - The wake-up bench prints ready09_error_mv without as_printed, so a
        good figure of 0.0055 mV at ss_cold and 1.98 V reads as not
@@ -507,7 +508,8 @@ kit's binned library. The table below gives each case in the same form.
        vref_buffer: overshoot when the buffer starts against a settled
        input). The wake-up bench dips EN for 50 ns with READY high.
      - en09 (own row wakeup09_overshoot, at most 45 mV); wakeup
-       (wakeup_overshoot after a wake from rest and after the EN dip)
+       (wakeup_overshoot after a wake from rest and after the EN dip); in
+       the CI run of commit 4bb522c at most 0.88 and 0.73 mV
    * - E4
      - bgr_amp's input devices (W = 320 um) have no bin in the kit's binned
        library, so a client deck on it stops before its operating point.

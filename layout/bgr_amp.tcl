@@ -191,15 +191,6 @@ proc mos_row {x ylimit slots gates channel} {
     return [list [expr {$ytop + $below}] $x $at]
 }
 
-proc tap_strip {tap x1 x2 y} {
-    if {$tap eq "n"} {set contact nsc; set diffusion nsubdiff} else {set contact psc; set diffusion psubdiff}
-    place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    paint li
-    paint $diffusion
-    place [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    paint $contact
-}
-
 set x0 0.0
 set right 0.0
 

@@ -96,6 +96,16 @@ proc pin {net layer x1 y1 x2 y2} {
     port make
 }
 
+# A strip of n-tap or p-tap under local interconnect, with its contacts
+proc tap_strip {tap x1 x2 y} {
+    if {$tap eq "n"} {set contact nsc; set diffusion nsubdiff} else {set contact psc; set diffusion psubdiff}
+    place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    paint li
+    paint $diffusion
+    place [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    paint $contact
+}
+
 # A label that names an inner net, so that the extraction keeps the
 # schematic's name for it
 proc name_net {net layer x1 y1 x2 y2} {

@@ -119,12 +119,7 @@ set used {}
 # A tap strip under a row, tied by metal at its left end to its net's track.
 proc tap_row {tap net x1 x2 y channel y_bottom} {
     global track_pitch
-    if {$tap eq "n"} {set contact nsc; set diffusion nsubdiff} else {set contact psc; set diffusion psubdiff}
-    place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    paint li
-    paint $diffusion
-    place [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    paint $contact
+    tap_strip $tap $x1 $x2 $y
     set xc [expr {$x1 + 0.3}]
     place [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
     sky130::mcon_draw

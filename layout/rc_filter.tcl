@@ -70,13 +70,8 @@ proc ring_metal {x1 y1 x2 y2} {
 }
 
 # A strip of tap under local interconnect and metal 1
-proc tap_strip {tap x1 x2 y} {
-    if {$tap eq "n"} {set contact nsc; set diffusion nsubdiff} else {set contact psc; set diffusion psubdiff}
-    place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    paint li
-    paint $diffusion
-    place [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    paint $contact
+proc tap_strip_metal {tap x1 x2 y} {
+    tap_strip $tap $x1 $x2 $y
     sky130::mcon_draw
 }
 
@@ -154,8 +149,8 @@ foreach {x in out} $drivers {
     rect metal1 [expr {$x - 0.51}] $y_ptap [expr {$x - 0.28}] [expr {$yn_driver - 0.2}]
 }
 rect nwell -6.7 -21.0 5.4 -18.1
-tap_strip n -6.5 4.9 $y_ntap
-tap_strip p -7.6 4.9 $y_ptap
+tap_strip_metal n -6.5 4.9 $y_ntap
+tap_strip_metal p -7.6 4.9 $y_ptap
 
 # ------------------------------ Gate channel --------------------------------
 

@@ -80,13 +80,8 @@ proc via3 {x y} {
 }
 
 # A strip of tap under the tracks of a row, n-tap in PMOS rows
-proc tap_strip {kind x1 x2 y} {
-    if {$kind eq "p"} {set diffusion nsubdiff; set contact nsc} else {set diffusion psubdiff; set contact psc}
-    place $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    paint li
-    paint $diffusion
-    place [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    paint $contact
+proc row_tap {kind x1 x2 y} {
+    tap_strip [expr {$kind eq "p" ? "n" : "p"}] $x1 $x2 $y
 }
 
 # The metal of a tap tie is as wide as the via over its whole height, since
@@ -159,7 +154,7 @@ proc row {name region kind x0 ytop slots {first_nets {}}} {
     # Taps under the row, outside own wells, tied at the left end
     set y_tap [expr {$y_bottom - 0.6 - $track_pitch / 2.0}]
     set spans [tap_spans [expr {$x0 - 1.0}] [expr {$x_end + 0.5}] $wells]
-    foreach span $spans {tap_strip $kind {*}$span $y_tap}
+    foreach span $spans {row_tap $kind {*}$span $y_tap}
     if {[lindex $spans 0 0] == $x0 - 1.0} {
         set x_tie [expr {$x0 - 0.6}]
         tie $x_tie $y_tap [dict get $track_y $tie]
@@ -169,7 +164,7 @@ proc row {name region kind x0 ytop slots {first_nets {}}} {
     # Rows of tall units get a second strip over their gate tracks, so that
     # every diffusion stays within the latch-up distance of a tap.
     if {$y_top - $y_bottom > 12.0} {
-        foreach span $spans {tap_strip $kind {*}$span [expr {$ytop - 0.15}]}
+        foreach span $spans {row_tap $kind {*}$span [expr {$ytop - 0.15}]}
     }
 
     set y_low [expr {min($y_last, $y_tap) - 0.4}]
