@@ -6,6 +6,7 @@
 # every device of the delivered netlists must fall in a bin. The macro, with
 # the sequencer in co-simulation, takes an operating point there at tt.
 
+import importlib.util
 import os
 import re
 import shutil
@@ -15,10 +16,13 @@ import pytest
 
 from spliced import ROOT
 
+spec = importlib.util.spec_from_file_location("final_value", ROOT / "benches" / "final_value.py")
+final_value = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(final_value)
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/sky130.lib.spice"
-CELLS = ["bgr_core", "bgr_amp", "bgr_startup", "bias_gen", "ptat_trim", "rc_filter",
-         "vref_buffer", "level_rx", "enable_and"]
+CELLS = final_value.LEAF_CELLS
 
 
 def macro_deck(tmp_path, corner="tt"):
