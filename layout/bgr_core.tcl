@@ -338,26 +338,7 @@ set right [expr {max($right, $pnp_right + 1.5)}]
 
 # --------------------------------- Spines -----------------------------------
 
-set spine_x [expr {$right + 2.0}]
-foreach net $spine_nets {
-    set x($net) $spine_x
-    set spine_x [expr {$spine_x + 0.9}]
-}
-foreach entry $tracks {
-    lassign $entry net yt x1
-    rect metal2 [expr {$x1 - 0.18}] [expr {$yt - 0.18}] [expr {$x($net) + 0.19}] [expr {$yt + 0.18}]
-    via2 $x($net) $yt
-    lappend spine_y($net) $yt
-}
-foreach net $spine_nets {
-    set low  [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.3}]
-    rect metal3 [expr {$x($net) - 0.2}] $low [expr {$x($net) + 0.2}] $high
-    if {$net in $port_nets} {
-        set middle [expr {($low + $high) / 2}]
-        pin $net metal3 [expr {$x($net) - 0.2}] [expr {$middle - 0.2}] [expr {$x($net) + 0.2}] [expr {$middle + 0.2}]
-    }
-}
+spines $spine_nets $port_nets $tracks [expr {$right + 2.0}] 0.9
 
 # ---------------------------------- Output ----------------------------------
 

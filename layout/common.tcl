@@ -106,6 +106,32 @@ proc tap_strip {tap x1 x2 y} {
     paint $contact
 }
 
+# Metal 3 spines at x0, pitch apart, one for each net of spine_nets. Each
+# track {net y x1} runs in metal 2 from x1 to its net's spine, and every net
+# of port_nets is labelled as a port halfway along its spine.
+proc spines {spine_nets port_nets tracks x0 pitch} {
+    set spine_x $x0
+    foreach net $spine_nets {
+        set x($net) $spine_x
+        set spine_x [expr {$spine_x + $pitch}]
+    }
+    foreach entry $tracks {
+        lassign $entry net yt x1
+        rect metal2 [expr {$x1 - 0.18}] [expr {$yt - 0.18}] [expr {$x($net) + 0.19}] [expr {$yt + 0.18}]
+        via2 $x($net) $yt
+        lappend spine_y($net) $yt
+    }
+    foreach net $spine_nets {
+        set low  [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.3}]
+        rect metal3 [expr {$x($net) - 0.2}] $low [expr {$x($net) + 0.2}] $high
+        if {$net in $port_nets} {
+            set middle [expr {($low + $high) / 2}]
+            pin $net metal3 [expr {$x($net) - 0.2}] [expr {$middle - 0.2}] [expr {$x($net) + 0.2}] [expr {$middle + 0.2}]
+        }
+    }
+}
+
 # A label that names an inner net, so that the extraction keeps the
 # schematic's name for it
 proc name_net {net layer x1 y1 x2 y2} {

@@ -219,26 +219,7 @@ dict for {key span} $used {
 
 # --------------------------------- Spines -----------------------------------
 
-set spine_x [expr {max($mirror_right, $band_right) + 2.0}]
-foreach net $spine_nets {
-    set xs($net) $spine_x
-    set spine_x [expr {$spine_x + $spine_pitch}]
-}
-foreach entry $tracks {
-    lassign $entry net yt x1
-    rect metal2 [expr {$x1 - 0.18}] [expr {$yt - 0.18}] [expr {$xs($net) + 0.19}] [expr {$yt + 0.18}]
-    via2 $xs($net) $yt
-    lappend spine_y($net) $yt
-}
-foreach net $spine_nets {
-    set low  [expr {[tcl::mathfunc::min {*}$spine_y($net)] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$spine_y($net)] + 0.3}]
-    rect metal3 [expr {$xs($net) - 0.2}] $low [expr {$xs($net) + 0.2}] $high
-    if {$net in $port_nets} {
-        set middle [expr {($low + $high) / 2}]
-        pin $net metal3 [expr {$xs($net) - 0.2}] [expr {$middle - 0.2}] [expr {$xs($net) + 0.2}] [expr {$middle + 0.2}]
-    }
-}
+spines $spine_nets $port_nets $tracks [expr {max($mirror_right, $band_right) + 2.0}] $spine_pitch
 
 # ---------------------------------- Output ----------------------------------
 
