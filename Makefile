@@ -14,7 +14,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCKTS  := $(CELLS:%=build/subckt/%.spice)
 
-.PHONY: all netlists subckt layout rtl pytest test bench main trim-fine model-trim model-mismatch datasheet sequencer sequencer-flow signoff clean
+.PHONY: all netlists subckt layout rtl gates pytest test bench main trim-fine model-trim model-mismatch datasheet sequencer sequencer-flow signoff clean
 
 all: netlists subckt layout rtl
 
@@ -84,6 +84,38 @@ build/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # ----------------------------------------------------------------------------
+# Sequencer on transistors
+# ----------------------------------------------------------------------------
+# The routed netlist on the kit's cells with its wire capacitance, and its state
+# once both outputs are up, from a gate-level simulation. The supply bench starts
+# it in that state and clocks it.
+
+SEQ_DIR     := build/sequencer
+SEQ_RESULTS := $(SEQ_DIR)/orfs/results/sky130hd/sequencer/base
+SC_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_PORTS   := vccd vssd clk en en09 core_ok trim_in0 trim_in1 trim_in2 trim_in3 \
+               bypass bypass09 ready ready09 trim0 trim1 trim2 trim3
+
+gates: $(SEQ_DIR)/sequencer_gates.spice
+
+$(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.spef &: rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/run_flow.sh
+	@mkdir -p $(SEQ_DIR)
+	env -u MAKEFLAGS -u MFLAGS SIGNOFF_DIR=$(CURDIR)/$(SEQ_DIR) bash flow/run_flow.sh > $(SEQ_DIR)/flow.log 2>&1 \
+	    || { tail -30 $(SEQ_DIR)/flow.log; exit 1; }
+
+$(SEQ_DIR)/steady.vcd: tb/sequencer_steady_tb.sv $(SEQ_RESULTS)/6_final.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(SEQ_DIR)/steady.vvp $^ \
+	    $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
+	cd $(SEQ_DIR) && vvp -n steady.vvp > steady.log
+
+$(SEQ_DIR)/sequencer_gates.spice $(SEQ_DIR)/sequencer_state.txt &: $(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.spef \
+        $(SEQ_DIR)/steady.vcd tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py --verilog $(SEQ_RESULTS)/6_final.v --spef $(SEQ_RESULTS)/6_final.spef \
+	    --library $(SC_HD)/spice/sky130_fd_sc_hd.spice --name sequencer_gates --ports "$(SEQ_PORTS)" \
+	    --out $(SEQ_DIR)/sequencer_gates.spice --vcd $(SEQ_DIR)/steady.vcd --at 30025000 \
+	    --state $(SEQ_DIR)/sequencer_state.txt
+
+# ----------------------------------------------------------------------------
 # Tests, benches and sign-off
 # ----------------------------------------------------------------------------
 
@@ -139,7 +171,7 @@ CONFIGS          := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES_sitreftrim := 8
 cores             = $(or $(CORES_$(basename $(notdir $(1)))),1)
 
-signoff: all
+signoff: all gates
 	@mkdir -p build/logs
 	@rm -f $(CONFIGS:signoff/%.toml=build/logs/%.rc)
 	@$(foreach config,$(CONFIGS),\
@@ -154,7 +186,10 @@ signoff: all
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+# The sequencer's flow for the supply bench runs beside the Python tests.
+test:
+	$(MAKE) -j2 pytest gates
+	$(MAKE) signoff
 
 clean:
 	rm -rf build spec

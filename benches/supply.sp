@@ -1,4 +1,4 @@
-* sitreftrim supply current, enabled, centre code, no load, EN09 low then high
+* sitreftrim analog supply currents, enabled, centre code, no load, EN09 low then high
 
 .include ../cells/sitreftrim_analog.spice
 .include include/pins.inc
@@ -40,14 +40,25 @@ if vecmax(time) lt 120u
 end
 let idd_avg = 1
 let idd_both_avg = 1
+let iccd_avg = 1
+let iccd_both_avg = 1
 meas tran idd_avg avg i(vdda) from=70u to=80u
 meas tran idd_both_avg avg i(vdda) from=110u to=120u
+meas tran iccd_avg avg i(vccd) from=70u to=80u
+meas tran iccd_both_avg avg i(vccd) from=110u to=120u
 if idd_avg ge 0 or idd_both_avg ge 0
   echo Error: no supply current measured
   quit 1
 end
+* The receivers draw some picoamperes from VCCD, which may read either way.
+if iccd_avg ge 1e-6 or iccd_both_avg ge 1e-6
+  echo Error: no VCCD current measured
+  quit 1
+end
 let idd_ua = -idd_avg*1e6
 let idd_both_ua = -idd_both_avg*1e6
+let iccd_ua = -iccd_avg*1e6
+let iccd_both_ua = -iccd_both_avg*1e6
 * current measure end
 
 let vbg_end = -1
@@ -78,6 +89,6 @@ if abs(vref09_on - vflt09_end) gt 10e-3
   quit 1
 end
 let vref09_v = vref09_on
-print idd_ua idd_both_ua vref09_v
+print idd_ua idd_both_ua iccd_ua iccd_both_ua vref09_v
 .endc
 .end
