@@ -33,3 +33,11 @@ export PLACE_DENSITY  = 0.60
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
 export TNS_END_PERCENT    = 100
+
+# Clock tree
+
+# The 38 flip-flops at 10 MHz need no strong tree, and every clock buffer's
+# charge is drawn from VCCD on each edge, so the tree is built of the small
+# clock buffer alone and without the dummy loads that balance it.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_2
