@@ -433,9 +433,9 @@ each case in the same form.
      - Two copies of the landed buffer take about 148 uA, and a 180 uA row
        would pass a doubled buffer.
      - serious
-     - supply_current_both at most 150 uA, stretch 140 uA; the second leg
-       carries 8 units.
-     - supply (supply_current, supply_current_both and its stretch row)
+     - The second leg carries 7 units, and the specification's 140 uA row
+       is judged with both outputs on (E5).
+     - supply (supply_current, supply_current_all)
    * - V5
      - A 50 ns EN09 dip between clock edges collapses VREF09, and a plain
        synchroniser lets READY09 back over a dead output.
@@ -517,3 +517,10 @@ kit's binned library. The table below gives each case in the same form.
      - Each input device is four instances of W = 80 um, nf = 8.
      - tests/test_kit_library.py: an operating point of the whole macro,
        sequencer included, on the kit's binned library at tt
+   * - E5
+     - With both outputs on, VDDA and the clocked sequencer's VCCD draw
+       158.3 uA against 140 uA, which no row judged.
+     - serious
+     - The sequencer is counted on transistors, and the buffers' output
+       sinks and the clock tree were made smaller. The row is still missed.
+     - supply (supply_current_all)
