@@ -95,18 +95,18 @@ C {devices/lab_pin.sym} 1100 550 0 1 {name=l51 lab=vssa}
 C {devices/lab_pin.sym} 1100 520 0 1 {name=l52 lab=vssa}
 T {Wire loads} 0 700 0 0 0.3 0.3 {}
 T {Second buffer leg} 0 960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MGM[6:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MGM[7:0] L=8 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l60 lab=vdda}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l61 lab=vbp}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l62 lab=g_x}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l63 lab=vdda}
-T {7 units, 1.75 uA, fewest that settle VREF09 in 1 us at ss_cold} 60 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1040 0 0 {name=MGC[6:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {8 units, 2.0 uA: the second buffer runs at 0.8 of the first, to hold both outputs under 150 uA} 60 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1040 0 0 {name=MGC[7:0] L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 1010 0 1 {name=l64 lab=g_x}
 C {devices/lab_pin.sym} 340 1040 0 0 {name=l65 lab=vbpc}
 C {devices/lab_pin.sym} 380 1070 0 1 {name=l66 lab=steer09}
 C {devices/lab_pin.sym} 380 1040 0 1 {name=l67 lab=vdda}
-T {cascode, 7 units} 420 1030 0 0 0.2 0.2 {}
+T {cascode, 8 units} 420 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1040 0 0 {name=MGS L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 740 1010 0 1 {name=l68 lab=steer09}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l69 lab=en09}

@@ -225,16 +225,16 @@ C {devices/lab_pin.sym} 3420 30 0 1 {name=l114 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3420 0 0 1 {name=l115 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l116 sig_type=std_logic lab=gate}
 T {wide for low VSG at ss, -40 C} 3340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 840 0 0 {name=M14[1:0] L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 840 0 0 {name=M14[2:0] L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3420 810 0 1 {name=l117 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3420 870 0 1 {name=l118 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3420 840 0 1 {name=l119 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 3380 840 0 0 {name=l120 sig_type=std_logic lab=ibias}
-T {2 units of M20, 5 uA, holds no-load margin with C1} 3340 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 280 0 0 {name=C1[5:0] model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {3 units of M20, 7.5 uA} 3340 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 280 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 250 0 1 {name=l121 sig_type=std_logic lab=casb}
 C {devices/lab_pin.sym} 3740 310 0 1 {name=l122 sig_type=std_logic lab=out}
-T {6 x 0.98 pF, 2 x 3 array, into cascode source} 3680 330 0 0 0.2 0.2 {}
+T {4 x 0.98 pF, 2 x 2 array, into cascode source} 3680 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 560 0 0 {name=C5 model=cap_mim_m3_1 W=12.25 L=12.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 530 0 1 {name=l135 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3740 590 0 1 {name=l136 sig_type=std_logic lab=casb}

@@ -433,7 +433,7 @@ each case in the same form.
      - Two copies of the landed buffer take about 148 uA, and a 180 uA row
        would pass a doubled buffer.
      - serious
-     - The second leg carries 7 units, and the specification's 140 uA row
+     - The second leg carries 8 units, and the specification's 140 uA row
        is judged with both outputs on (E5).
      - supply (supply_current, supply_current_all)
    * - V5
@@ -521,6 +521,6 @@ kit's binned library. The table below gives each case in the same form.
      - With both outputs on, VDDA and the clocked sequencer's VCCD draw
        158.3 uA against 140 uA, which no row judged.
      - serious
-     - The sequencer is counted on transistors, and the buffers' output
-       sinks and the clock tree were made smaller. The row is still missed.
+     - The sequencer is counted on transistors, and its clock tree was made
+       smaller. The row is still missed.
      - supply (supply_current_all)

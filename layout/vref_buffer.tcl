@@ -479,11 +479,10 @@ set right_x [expr {$x(casb) + 1.0}]
 
 # ---------------------------- Compensation caps -----------------------------
 
-# C1 is six units in three rows, over the mirror and below it. The left column
-# is flipped, so the bottom plate contacts of the array face outwards and the
-# top plates (casb) join in the middle. The bottom plates (out) are joined
-# across the gaps, which must be filled whole to keep metal3 clear of the
-# caps, and run into the out spine.
+# C1 is four units over the mirror. The left column is flipped, so the bottom
+# plate contacts of the array face outwards and the top plates (casb) join in
+# the middle. The bottom plates (out) are joined across the gaps, which must
+# be filled whole to keep metal3 clear of the caps, and run into the out spine.
 set unit_x 24.66
 set unit_y 23.2
 set c1_left -0.6
@@ -491,13 +490,9 @@ set c1_top   1.0
 set c1_x0 [expr {$c1_left + 11.93}]
 set c1_y0 [expr {$c1_top - 11.2}]
 set c1_x1 [expr {$c1_x0 + $unit_x}]
-set c1_rows {}
-for {set r 0} {$r < 3} {incr r} {
-    lappend c1_rows [expr {$c1_y0 - $r * $unit_y}]
-}
-set c1_y1 [lindex $c1_rows end]
+set c1_y1 [expr {$c1_y0 - $unit_y}]
 foreach cx [list $c1_x0 $c1_x1] {
-    foreach cy $c1_rows {
+    foreach cy [list $c1_y0 $c1_y1] {
         place $cx $cy
         if {$cx == $c1_x0} {getcell ccompensation h child 0 0} else {getcell ccompensation child 0 0}
     }
@@ -506,9 +501,7 @@ foreach cx [list $c1_x0 $c1_x1] {
 set c1_right  [expr {$c1_x1 + 11.93}]
 set c1_bottom [expr {$c1_y1 - 11.2}]
 rect metal4 [expr {$c1_x0 + 11.4}] [expr {$c1_y1 - 10.7}] [expr {$c1_x1 - 11.4}] [expr {$c1_y0 + 10.7}]
-foreach upper [lrange $c1_rows 0 end-1] lower [lrange $c1_rows 1 end] {
-    rect metal3 [expr {$c1_x0 - 11.93}] [expr {$lower + 11.2}] $c1_right [expr {$upper - 11.2}]
-}
+rect metal3 [expr {$c1_x0 - 11.93}] [expr {$c1_y1 + 11.2}] $c1_right [expr {$c1_y0 - 11.2}]
 rect metal3 [expr {$c1_x0 + 11.93}] $c1_bottom [expr {$c1_x1 - 11.93}] $c1_top
 rect metal3 $c1_right [expr {$c1_bottom + 2.0}] [expr {$x(out) + 0.15}] [expr {$c1_top - 2.0}]
 
@@ -600,8 +593,8 @@ set y [row cascodes all n $lower_x $y {
 } {folda foldb mira gate casa casb}]
 
 # Input pair in two rows, A B B A over B A A B, so that gradients along and
-# across the rows cancel. M11 and M12 beside the first row, the bias diode
-# M20 between the two output sinks M14 beside the second.
+# across the rows cancel. M11 and M12 beside the first row, the bias and
+# output sinks beside the second.
 set y [row pair_upper all n $lower_x $y {
     {ninput_dummy    vssa   {vssa vssa}}
     {ninput          inp    {tail foldb tail}}
@@ -624,7 +617,7 @@ set y [row pair_lower all n $lower_x $y {
     {ninput          inn    {tail folda tail}}
     {ninput_dummy    vssa   {vssa vssa}}
     {gap 1.0}
-    {nbias           vssa   {vssa vssa}}
+    {nbias           ibias  {vssa out}}
     {nquarter        ibias  {vssa vbp}}
     {nbias           ibias  {vssa out}}
     {nbias           ibias  {vssa ibias}}

@@ -139,12 +139,12 @@ The crossings of the specification's ranges that CI does not run (ss transistors
 |---|---|
 | cells/ | leaf cells as xschem schematics, and the hand-written SPICE above them |
 | rtl/ | the sequencer in SystemVerilog |
-| tb/ | the sequencer's self-checking testbench and its reset test |
+| tb/ | the sequencer's self-checking testbench and its reset test, and the gate-level run that gives the routed sequencer's state once both outputs are up |
 | flow/ | the sequencer's OpenROAD flow script, constraints and report reader |
-| benches/ | ngspice decks, one for each figure's prefix; the trim, model and sequencer command benches; checked_op.py, which runs the noise, supply rejection, load step, loop, bypass, line and leakage decks from a checked Newton operating point |
+| benches/ | ngspice decks, one for each figure's prefix; the trim, model, supply and sequencer command benches; checked_op.py, which runs the noise, supply rejection, load step, loop, bypass, line and leakage decks from a checked Newton operating point |
 | sitreftrim/ | the model of the output and its noise, the trim search and the production trim, in Python |
 | layout/ | one Magic Tcl script for each drawn cell, the drawing helpers that they share, and the extraction |
-| tools/ | the merge of the extracted cells' parallel units, the model records, the layout pictures and the datasheet scripts |
+| tools/ | the merge of the extracted cells' parallel units, the routed sequencer written as SPICE on the kit's cells, the model records, the layout pictures and the datasheet scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | records/ | the configuration that runs the model bench over mismatch samples for the records |
 | tests/ | pytest tests of the project's own measurements, with their cases and planted faults |
@@ -162,6 +162,6 @@ and the tests, then `signoff run` on every configuration in signoff/, with
 
     make test
 
-`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner without mismatch samples (SAMPLES=30 adds them), and `make trim-fine CORNER=tt` runs the trim bench on a 5 C grid instead of CI's 12.5 C grid. `make sequencer` runs the sequencer's own testbench and reset test, and `make sequencer-flow` its OpenROAD flow (OpenROAD-flow-scripts under $FLOW_HOME, platform sky130hd). `.ci/run` installs what is missing and runs `make test`, which is what CI runs.
+`make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner without mismatch samples (SAMPLES=30 adds them), and `make trim-fine CORNER=tt` runs the trim bench on a 5 C grid instead of CI's 12.5 C grid. `make sequencer` runs the sequencer's own testbench and reset test, and `make sequencer-flow` its OpenROAD flow (OpenROAD-flow-scripts under $FLOW_HOME, platform sky130hd). `make gates` runs the same flow into build/sequencer/ and writes the routed sequencer as SPICE on the kit's cells with its state once both outputs are up, which the supply bench simulates. `.ci/run` installs what is missing and runs `make test`, which is what CI runs.
 
 The model's long records run outside CI. `make model-trim` solves every code on a 1 C grid at each corner from the model bench's fits, and `make model-mismatch` fits the model in 30 mismatch samples and draws 500 samples from the spread of its terms. Each writes its record under doc/records/, named by the commit it ran on. `make datasheet LABEL="..."` redraws the datasheet's figures and its table of characteristics from the last `signoff run`.
