@@ -40,9 +40,9 @@ EN must be low while VCCD powers up. With EN09 low the macro is the 1.0 V refere
 
 ## 2. Results
 
-The tables below are spec/table.md of the configurations in the CI run of commit 4bb522c on 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, 24 min 43 s on 8 cores, the six configurations side by side). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt, those of the supply detector at every corner. bgr_core, bgr_amp, ptat_trim, rc_filter and vref_buffer are simulated from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged, build/extracted/CELL_merged.spice). bgr_startup, bias_gen, level_rx and enable_and are simulated from their schematic netlists, and the nets between cells carry estimated wire loads, which is why the status column says "on the schematic". The model rows compare the Python model with those transistors, and the five sequencer rows come from its Icarus testbenches and its OpenROAD flow.
+The tables below are spec/table.md of the configurations in the CI run of commit 531c20f on 2026-12-27 (`.ci/run` in a fresh clone with an empty HOME, 53 min 25 s on 8 cores, the six configurations side by side). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt, those of the supply detector at every corner. bgr_core, bgr_amp, ptat_trim, rc_filter and vref_buffer are simulated from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged, build/extracted/CELL_merged.spice). bgr_startup, bias_gen, level_rx and enable_and are simulated from their schematic netlists, and the nets between cells carry estimated wire loads, which is why the status column says "on the schematic". The model rows compare the Python model with those transistors, and the five sequencer rows come from its Icarus testbenches and its OpenROAD flow.
 
-signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Every row of the specification's locked limits is met. The one row that failed, the own row ready_holds (at most 1 mV of output error while READY is high), gave 2.32 to 2.62 mV in the VDDA dip once vref_buffer was drawn; it stands in signoff/pending with three attempts, which CI prints beside the four cells not drawn yet and the analog part not assembled. The own row noise_margin, pending before, is met with the drawn cells (34.84 uV at ff_hot and 85 C). The four planted faults of this configuration were caught: the buffer's compensation capacitors on the wrong node, in its schematic and its layout (buffer_stability), the MSB trim leg drawn with nine units, in its schematic and its layout (model_agreement), READY one count early and READY09 not gated by READY (sequencer_bench).
+signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. The specification's supply current row is missed with both outputs enabled: VDDA and VCCD, with the sequencer clocked at 10 MHz, draw 156.10 uA at tt with both supplies at 1.98 V against 140 uA (supply_current_all). The supply testbench counts the routed sequencer on the kit's cells as transistors, started in its state once both outputs are up. With VREF alone the analog part draws 127.86 uA of VDDA (supply_current). The row stands in signoff/pending with four attempts, recorded in the note supply: current with both outputs enabled. Every other row of the specification's locked limits is met. The own row ready_holds (at most 1 mV of output error while READY is high) gave 2.32 to 2.62 mV in the VDDA dip once vref_buffer was drawn, and stands in signoff/pending with three attempts. CI prints both beside the four cells not drawn yet and the analog part not assembled. The four planted faults of this configuration were caught: the buffer's compensation capacitors on the wrong node, in its schematic and its layout (buffer_stability), the MSB trim leg drawn with nine units, in its schematic and its layout (model_agreement), READY one count early and READY09 not gated by READY (sequencer_bench).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,6 +61,7 @@ signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Ever
 | Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | 0.3225 | us | ss_cold temp=-40 | 0.2225 | 0.3225 | met on the schematic |
 | From enable to within 0.1 % of the final output, sequencer acting | at most 20 | 13.406 | us | ss_cold | 10.003 | 13.406 | met on the schematic |
 | Analog supply current, enabled, load current excluded | at most 140 | 127.86 | uA | tt | 127.86 | 127.86 | met on the schematic |
+| Supply current with both outputs enabled, VDDA and VCCD, sequencer clocked, load current excluded | at most 140 | 156.1 | uA | tt vccd=1.98 vdd=1.98 | 153.26 | 156.1 | missed on the schematic |
 | Analog supply current in power-down, output held low | at most 500 | 157.27 | nA | ff_hot | 157.27 | 157.27 | met on the schematic |
 | Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | 0.99707 | V | tt | 0.99707 | 0.99707 | met on the schematic |
 | Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | 0.99546 | V | ss_cold | 0.99546 | 0.99707 | met on the schematic |
@@ -73,8 +74,8 @@ signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Ever
 | Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC and routing violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 6.7153 | ns | tt | 6.7153 | 6.7153 | met |
-| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | 0.1032 | ns | tt | 0.1032 | 0.1032 | met |
+| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | 6.7186 | ns | tt | 6.7186 | 6.7186 | met |
+| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | 0.1195 | ns | tt | 0.1195 | 0.1195 | met |
 | Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | 2.6155 | mV | ff_hot | 2.3165 | 2.6155 | missed on the schematic |
 | Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | 16.994 | ppm/C | ff_hot | 15.728 | 16.994 | met on the schematic |
 | Drift after the production trim in each mismatch sample | at most 50 | 19.194 | ppm/C | tt sample 14 | 13.532 | 19.194 | met on the schematic |
@@ -110,8 +111,6 @@ signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. Ever
 | Peak of VREF09 above its final value after each EN09 rise and after a 50 ns EN09 dip | at most 45 | 0.88167 | mV | ff_hot | 0.77364 | 0.88167 | met on the schematic |
 | From EN09, with READY high, to VREF09 within 0.1 % of its final value | at most 20 | 10.592 | us | ss_cold | 4.1612 | 10.592 | met on the schematic |
 | Largest move of VREF while EN09 rises and falls and dips for 50 ns, READY high | at most 0.25 | 0.15974 | mV | ff_hot | 0.069473 | 0.15974 | met on the schematic |
-| Analog supply current with both outputs enabled, load current excluded | at most 150 | 148.51 | uA | tt | 148.51 | 148.51 | met on the schematic |
-| Analog supply current with both outputs enabled, stretch target | at most 140 | 148.51 | uA | tt | 148.51 | 148.51 | missed on the schematic (stretch) |
 
 Each drawn cell has its own configuration, which lists that cell alone with its layout and runs one row on its extraction, with the other cells from their schematics. All five ended SIGNOFF PASS: lock, drc (KLayout and Magic's full rules), lvs, pex and the row, and the planted layout faults in signoff/bgr_core.toml (one Q2 emitter left unconnected) and signoff/rc_filter.toml (one MIM unit left off the vflt strap) were both caught by lvs. The areas were 45534 um2 (bgr_core), 11257 um2 (bgr_amp), 5690 um2 (ptat_trim), 16968 um2 (rc_filter) and 9406 um2 (vref_buffer).
 

@@ -63,7 +63,7 @@ The macro has three modes, set by EN and EN09.
 | high | low | VREF alone: the second buffer is off and draws no current, its filter stays charged on the tap |
 | high | high | both outputs |
 
-In the CI run of commit 4bb522c the analog supply drew 127.9 uA with VREF alone and 148.5 uA with both outputs at tt, and 157.3 nA in power-down at ff_hot and 85 C.
+In the CI run of commit 531c20f at tt the analog supply drew 127.86 uA with VREF alone and 148.51 uA with both outputs, and the routed sequencer 6.17 uA from VCCD at 1.8 V, clocked at 10 MHz. With both outputs and both supplies at 1.98 V the macro draws 156.10 uA in all, over the specification's 140 uA (section 10). In power-down the analog supply drew 157.3 nA at ff_hot and 85 C.
 
 ## 3. Conditions
 
@@ -82,7 +82,7 @@ The corners of the sign-off run are tt (typical devices, 1.8 V, 27 C), ss_cold (
 
 ## 4. Electrical characteristics
 
-Every figure in this section and the next comes from the CI run of commit 4bb522c (`.ci/run` in a fresh clone with an empty HOME, 24 min 43 s on 8 cores). All are transistor-level ngspice simulations with the five drawn cells from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged) and the other four from their schematics, with estimated wire loads on the nets between cells. The model rows compare the Python model of section 8 with those transistors.
+Every figure in this section comes from the CI run of commit 531c20f (`.ci/run` in a fresh clone with an empty HOME, 53 min 25 s on 8 cores), and the curves of section 5 from the CI run of commit 4bb522c on the same analog circuit. All are transistor-level ngspice simulations with the five drawn cells from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged) and the other four from their schematics, with estimated wire loads on the nets between cells. The model rows compare the Python model of section 8 with those transistors.
 
 The table below was typed out by tools/datasheet_tables.py from that run's values.csv and the configuration's rows (`make datasheet`). Each corner's column gives the worst value over the points at which the row is judged there (-40 and 85 C, and light and full load for the buffer's phase margin), and a range for a row without a limit. The last three columns give the worst of the 30 mismatch samples at each corner where a row has them: at tt for the trim rows, and at every corner for the supply detector. A row that names one corner is judged there alone, as the specification sets it.
 
@@ -103,6 +103,7 @@ The table below was typed out by tools/datasheet_tables.py from that run's value
 | Settling within 1 mV after a 0 to 20 uA load step with 10 ns edges | at most 1 | us | 0.2975 | 0.3225 | 0.2725 |  |  |  |
 | From enable to within 0.1 % of the final output, sequencer acting | at most 20 | us | 10.94 | 13.41 | 10 |  |  |  |
 | Analog supply current, enabled, load current excluded | at most 140 | uA | 127.9 |  |  |  |  |  |
+| Supply current with both outputs enabled, VDDA and VCCD, sequencer clocked, load current excluded | at most 140 | uA | 156.1 |  |  |  |  |  |
 | Analog supply current in power-down, output held low | at most 500 | nA |  |  | 157.3 |  |  |  |
 | Whole macro after wake-up, centre code, typical | at least 0.98, at most 1.02 | V | 0.9971 |  |  |  |  |  |
 | Whole macro after wake-up, centre code, every corner | at least 0.95, at most 1.05 | V | 0.9971 | 0.9955 | 0.9962 |  |  |  |
@@ -115,8 +116,8 @@ The table below was typed out by tools/datasheet_tables.py from that run's value
 | Failed checks of the self-checking sequencer bench | at most 0 |  | 0 |  |  |  |  |  |
 | Outputs unknown after reset in the Icarus reset test | at most 0 |  | 0 |  |  |  |  |  |
 | DRC and routing violations of the routed sequencer | at most 0 |  | 0 |  |  |  |  |  |
-| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | ns | 6.715 |  |  |  |  |  |
-| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | ns | 0.1032 |  |  |  |  |  |
+| Worst setup slack at slow and fast corners, 5 % derate | at least 0 | ns | 6.719 |  |  |  |  |  |
+| Worst hold slack at slow and fast corners, 5 % derate | at least 0 | ns | 0.1195 |  |  |  |  |  |
 | Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change | at most 1 | mV | 2.516 | 2.317 | 2.616 |  |  |  |
 | Drift after the two-temperature production trim, box method, -40 to 85 C | at most 50 | ppm/C | 15.8 | 15.73 | 16.99 |  |  |  |
 | Drift after the production trim in each mismatch sample | at most 50 | ppm/C |  |  |  | 19.19 |  |  |
@@ -152,12 +153,10 @@ The table below was typed out by tools/datasheet_tables.py from that run's value
 | Peak of VREF09 above its final value after each EN09 rise and after a 50 ns EN09 dip | at most 45 | mV | 0.7736 | 0.8217 | 0.8817 |  |  |  |
 | From EN09, with READY high, to VREF09 within 0.1 % of its final value | at most 20 | us | 6.253 | 10.59 | 4.161 |  |  |  |
 | Largest move of VREF while EN09 rises and falls and dips for 50 ns, READY high | at most 0.25 | mV | 0.1144 | 0.06947 | 0.1597 |  |  |  |
-| Analog supply current with both outputs enabled, load current excluded | at most 150 | uA | 148.5 |  |  |  |  |  |
-| Analog supply current with both outputs enabled, stretch target | at most 140 (stretch) | uA | 148.5 |  |  |  |  |  |
 
-Every row of the specification's locked limits is met at every corner and in every mismatch sample. Of the project's own rows, ready_holds, which holds the output within 1 mV while READY is high, is missed in the VDDA dip at every corner once the buffer is drawn (section 10). Every other own row is met, noise_margin among them with 34.84 uV at ff_hot and 85 C, and wakeup09_overshoot with 0.88 mV.
+Every row of the specification's locked limits is met at every corner and in every mismatch sample, except the supply current with both outputs enabled (section 10). Of the project's own rows, ready_holds, which holds the output within 1 mV while READY is high, is missed in the VDDA dip at every corner once the buffer is drawn (section 10). Every other own row is met, noise_margin among them with 34.84 uV at ff_hot and 85 C, and wakeup09_overshoot with 0.88 mV.
 
-The sequencer was placed and routed by the kit's stock OpenROAD flow on sky130hd in an 80 um by 80 um die with a 60 um by 60 um core, of 154 cells besides the fill (38 flip-flops, 1934 um2 of cells with the taps, 57 % utilisation). With a 5 % derate its worst setup slack is 6.72 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.103 ns at the fast corner (ff, -40 C, 1.95 V), against a 100 ns clock period. Routing and antenna checks report no violation.
+The sequencer was placed and routed by the kit's stock OpenROAD flow on sky130hd in an 80 um by 80 um die with a 60 um by 60 um core, of 151 cells besides the fill and the taps (38 flip-flops, 1874 um2 of cells with the taps, 55 % utilisation), with a clock tree of five clkbuf_2 and no dummy loads. With a 5 % derate its worst setup slack is 6.72 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.120 ns at the fast corner (ff, -40 C, 1.95 V), against a 100 ns clock period. Routing and antenna checks report no violation.
 
 ## 5. Typical curves
 
@@ -350,17 +349,20 @@ The row of each cell's own configuration in the same run is given below. Each is
 
 ## 10. Limits not met
 
-The row below is the project's own and is not met. It stands in signoff/pending with its reason, and CI prints it.
+The specification's supply current row is missed with both outputs enabled. Its limit of 140 uA at typical names no mode, so it holds with EN09 high as well and counts VDDA and VCCD with the sequencer clocked at 10 MHz. The row below stands in signoff/pending with its reason, as does the project's own row after it, and CI prints both.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
+| Supply current with both outputs enabled, VDDA and VCCD, sequencer clocked (supply_current_all) | at most 140 uA | 156.10 uA | tt, VDDA and VCCD at 1.98 V |
 | Worst output error while READY is high, over a slow VDDA ramp, a VDDA dip and a TRIM change (ready_holds) | at most 1 mV | 2.62 mV | ff_hot, in the VDDA dip |
+
+With VREF alone (EN09 low) the analog part draws 127.86 uA of VDDA, the figure of the locked row supply_current, and the sequencer's VCCD current in that mode was not measured. With both outputs the second buffer and its bias leg add about 20.7 uA of VDDA, and the routed sequencer draws 6.93 uA of VCCD at 1.98 V. The core's branches and the error amplifier take 85 uA, set by the noise row, and smaller buffers broke a phase margin, load step or noise row, or made the output error in the VDDA dip worse. The attempts are recorded in the note supply: current with both outputs enabled.
 
 The error is VREF's first excursion in the first 100 ns of the VDDA dip, from the corner's supply to 1.2 V in 2 us, before the supply detector drops READY: 2.52 mV at tt, 2.32 mV at ss_cold and 2.62 mV at ff_hot with vref_buffer drawn, against 0.77 mV at tt with its schematic and every other cell as in this run. No single group of the buffer's extracted capacitances carries the difference. Three attempts on the drawn buffer, none of which reached the limit (best 1.71 mV at tt), are recorded in the note sequence: ready_holds attempts. The slow ramp and the TRIM change stay under 0.2 mV, and every locked row of the wake-up and READY is met.
 
 The own row noise_margin, missed by 0.28 uV at ff_hot and 85 C in the CI run of commit 062d108, is met in this run with 34.84 uV there, with the drawn cells extracted.
 
-Six stretch targets of the specification and of the own rows print without gating:
+Five stretch targets of the specification and of the own rows print without gating:
 
 | Stretch target | Aim | Figure | Where |
 |---|---|---|---|
@@ -368,7 +370,6 @@ Six stretch targets of the specification and of the own rows print without gatin
 | Output noise | at most 20 uVrms | 34.84 uVrms, missed | ff_hot, 85 C |
 | Supply rejection at 10 kHz | at least 60 dB | 55.31 dB, missed | ff_hot, -40 C |
 | Supply rejection at DC | at least 60 dB | 65.41 dB, met | ss_cold, 85 C |
-| Supply current with both outputs | at most 140 uA | 148.5 uA, missed | tt |
 | Bypass switch resistance at the worst code | at most 3 kOhm | 3.96 kOhm, missed | ss_cold |
 
 The supply rejection at 10 kHz fell from 57.1 to 55.3 dB at ff_hot once the buffer was drawn; what is left between 1 and 100 kHz is the subject of the note bgr_amp: supply path into vbg through the amplifier's output conductance. The bypass resistance of 3.96 kOhm at ss_cold slows the filter's charge, and the wake-up at ss_cold still settles in 13.41 us against 20 us.

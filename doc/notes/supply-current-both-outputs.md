@@ -16,7 +16,7 @@ The repairs and what each gave are listed below, VDDA at tt and 1.8 V with both 
 |---|---|---|---|---|
 | 1 | Buffer folding sources from 14 to 8 units and output sinks from 3 to 2 | 129.1 | 9.11 | both buffers oscillate, 220 mV peak to peak, once the folding current no longer exceeds the tail current; 9 units still oscillate, 10 and 11 units hold in a transient |
 | 2 | Folding sources at 12, one output sink, C1 of 4 to 8 units, second bias leg of 4 to 8 units | 127.2 to 135.4 | 9.11 | each setting breaks a row: phase margin down to 6.4 degrees, noise09_margin at 36.07 uV, or VREF09 ringing through the load step window at ss_cold |
-| 3 | Output sinks from 3 to 2 units, C1 from 4 to 6 units, second bias leg from 8 to 7 units | 141.45 | 9.11 | every row of the buffers holds, but ready_holds grows from 2.52 to 3.74 mV at tt and the sequence testbench runs three times as long; not kept (note vref_buffer: standing current with both outputs enabled) |
+| 3 | Output sinks from 3 to 2 units, C1 from 4 to 6 units, second bias leg from 8 to 7 units | 141.45 | 9.11 | every row of the buffers holds, but ready_holds, already missed, grows from 2.52 to 3.74 mV at tt; not kept (note vref_buffer: standing current with both outputs enabled) |
 | 4 | The sequencer's clock tree of five clkbuf_2 without dummy loads, instead of five clkbuf_8 and three dummy inverters | 148.5 | 6.93 | kept; slack and routing unchanged |
 
 The kept circuit misses the row by about 16 uA, and attempt 3 would have left about 9 uA. The core's branches and the amplifier take 85 uA, held by the noise row, whose own margin row has 0.16 uV left at ff_hot and 85 C, and two buffers that meet their stability, load step and noise rows take about 40 uA. Clock gating of the sequencer's counters would save a few microamperes more but not the rest. The row stays in signoff/pending with its best figure.

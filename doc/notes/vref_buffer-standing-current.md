@@ -14,7 +14,7 @@ Every current in vref_buffer is a ratio of ibias, so the cell can only be made c
 | C1, Miller capacitor | 6 units, 2 x 3, instead of 4 | With 2 sink units and 4 units of C1 the no-load phase margin fell to about 40 degrees at ff_hot. Five units gave about 55 degrees and six about 67 degrees. |
 | MGM and MGC, second leg | 7 units instead of 8 | The second buffer runs at 0.7 of the first. With 6 units VREF09 took 1.0 to 1.2 us to settle after its load step at ss_cold. |
 
-With the drawn cell, both outputs took 141.45 uA from VDDA at tt, and every row of the buffers held, as the table below shows. The sizes were not kept. In the CI run of commit 3240ff4 the own row ready_holds grew from 2.52 to 3.74 mV at tt (3.44 mV at ss_cold, 3.88 mV at ff_hot), since the weaker sink lets VREF rise further in the VDDA dip, and the sequence testbench took about 1000 s at each corner against about 350 s, which brought CI to 57 minutes. vref_buffer and bias_gen stay as they were.
+With the drawn cell, both outputs took 141.45 uA from VDDA at tt, and every row of the buffers held, as the table below shows. The sizes were not kept. In the CI run of commit 3240ff4 the own row ready_holds, already missed, grew from 2.52 to 3.74 mV at tt (3.44 mV at ss_cold, 3.88 mV at ff_hot), since the weaker sink lets VREF rise further in the VDDA dip. vref_buffer and bias_gen stay as they were.
 
 | Bench | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
