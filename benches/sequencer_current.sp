@@ -29,7 +29,7 @@ rt2    trim_in2 0     1k
 vclk   clk_s   0      pulse(0 {vccd} 100n 1n 1n 49n 100n)
 rclk   clk_s   clk    1k
 
-* Receivers of the analog part and the straps to them
+* Receivers of the analog part and the macro's READY loads, with their straps
 cbyp   bypass   0     30f
 cbyp09 bypass09 0     30f
 crdy   ready    0     50f
