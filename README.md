@@ -29,20 +29,20 @@ The pins are listed below.
 | VCCD, VSSD | supply | sequencer supply, 1.62 to 1.98 V |
 | EN | input | high enables, low powers down with VREF and VREF09 held low |
 | EN09 | input | high enables VREF09 while EN is high |
-| CLK | input | 10 MHz sequencer clock while EN is high |
+| CLK | input | 10 MHz sequencer clock while EN is high, stopped while EN is low |
 | TRIM[3:0] | input | trim code, 1000 is the centre |
-| VREF | output | 1.0 V reference |
-| VREF09 | output | 0.9 V reference, held low while EN09 or EN is low |
+| VREF | output | 1.0 V reference, sources up to 20 uA and sinks none |
+| VREF09 | output | 0.9 V reference, sources up to 20 uA and sinks none, held low while EN09 or EN is low |
 | READY | output | high while VREF is within 0.1 % of its final value |
 | READY09 | output | high while VREF09 is within 0.1 % of its final value, never before READY |
 
-EN must be low while VCCD powers up. With EN09 low the macro is the 1.0 V reference alone, and the second buffer draws no current; its filter stays charged, so VREF09 settles within 10.6 us of EN09 rising (worst at ss_cold in the CI run of section 2), and READY09 rises about 14.2 us after EN09. Each buffer holds its output device off until its own bias is up, so neither output overshoots when its buffer starts against a settled filter (at most 0.88 mV in that run).
+EN must be low while VCCD powers up. CLK must be stopped while EN is low, because a running clock still switches the sequencer's clock tree and the flip-flops' clock nodes, and the power-down current holds only with CLK stopped. Each output drives 20 pF and a load current of 0 to 20 uA drawn from the pin. Neither output sinks current, so a load must not push current into VREF or VREF09. With EN09 low the macro is the 1.0 V reference alone, and the second buffer draws no current; its filter stays charged, so VREF09 settles within 10.6 us of EN09 rising (worst at ss_cold in the CI run of section 2), and READY09 rises about 14.2 us after EN09. Each buffer holds its output device off until its own bias is up, so neither output overshoots when its buffer starts against a settled filter (at most 0.88 mV in that run).
 
 ## 2. Results
 
 The tables below are spec/table.md of the configurations in the CI run of commit 531c20f on 2026-12-27 (`.ci/run` in a fresh clone with an empty HOME, 53 min 25 s on 8 cores, the six configurations side by side). Rows are judged at the tt, ss_cold and ff_hot corners, at -40 and 85 C where a row asks for both, and the mismatch rows over 30 samples at tt, those of the supply detector at every corner. bgr_core, bgr_amp, ptat_trim, rc_filter and vref_buffer are simulated from their extracted layouts (Magic's flat extraction, capacitance only, with parallel units merged, build/extracted/CELL_merged.spice). bgr_startup, bias_gen, level_rx and enable_and are simulated from their schematic netlists, and the nets between cells carry estimated wire loads, which is why the status column says "on the schematic". The model rows compare the Python model with those transistors, and the five sequencer rows come from its Icarus testbenches and its OpenROAD flow.
 
-signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. The specification's supply current row is missed with both outputs enabled: VDDA and VCCD, with the sequencer clocked at 10 MHz, draw 156.10 uA at tt with both supplies at 1.98 V against 140 uA (supply_current_all). The supply testbench counts the routed sequencer on the kit's cells as transistors, started in its state once both outputs are up. With VREF alone the analog part draws 127.86 uA of VDDA (supply_current). The row stands in signoff/pending with four attempts, recorded in the note supply: current with both outputs enabled. Every other row of the specification's locked limits is met. The own row ready_holds (at most 1 mV of output error while READY is high) gave 2.32 to 2.62 mV in the VDDA dip once vref_buffer was drawn, and stands in signoff/pending with three attempts. CI prints both beside the four cells not drawn yet and the analog part not assembled. The four planted faults of this configuration were caught: the buffer's compensation capacitors on the wrong node, in its schematic and its layout (buffer_stability), the MSB trim leg drawn with nine units, in its schematic and its layout (model_agreement), READY one count early and READY09 not gated by READY (sequencer_bench).
+signoff/sitreftrim.toml ended SIGNOFF OPEN, so the macro is not signed off. The specification's supply current row is missed with both outputs enabled: VDDA and VCCD, with the sequencer clocked at 10 MHz, draw 156.10 uA at tt with both supplies at 1.98 V against 140 uA (supply_current_all). The supply testbench counts the routed sequencer on the kit's cells as transistors, started in its state once both outputs are up. With VREF alone the analog part draws 127.86 uA of VDDA (supply_current). The power-down row is the VDDA current with CLK stopped, and the sequencer's VCCD current in power-down is not characterised. The row stands in signoff/pending with four attempts, recorded in the note supply: current with both outputs enabled. Every other row of the specification's locked limits is met. The own row ready_holds (at most 1 mV of output error while READY is high) gave 2.32 to 2.62 mV in the VDDA dip once vref_buffer was drawn, and stands in signoff/pending with three attempts. CI prints both beside the four cells not drawn yet and the analog part not assembled. The four planted faults of this configuration were caught: the buffer's compensation capacitors on the wrong node, in its schematic and its layout (buffer_stability), the MSB trim leg drawn with nine units, in its schematic and its layout (model_agreement), READY one count early and READY09 not gated by READY (sequencer_bench).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

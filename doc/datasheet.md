@@ -4,7 +4,7 @@ Buffered 1.0 V bandgap reference hard macro for SKY130, with a second buffered o
 
 ## 1. Description
 
-sitreftrim gives a buffered 1.0 V reference to successive-approximation converters, and a buffered 0.9 V reference to 1.2 V converters on the same chip. A current-mode bandgap core on a 24:1 pnp_05v5 pair sets a PTAT current, and mirror legs copy it into an output branch beside a CTAT branch through a third pnp. Four binary legs add PTAT current to that branch or steer it away, so the trim moves the zero-drift point without a trimmed resistor. The branch voltage vbg passes a 1 MOhm, 20 pF filter, and a two-stage Miller-compensated buffer drives it onto VREF with 20 pF and up to 20 uA of load. The branch's resistor to VSSA is a chain of 60 equal units tapped at 54, so the tap vbg09 is nine tenths of vbg whatever the resistors' spread and temperature coefficient, and carries its trimmed drift. A second filter and a second buffer of the same cells drive it onto VREF09. A small sequencer in the VCCD domain closes each filter's bypass while the core starts, opens it after a counted time and then raises READY and READY09.
+sitreftrim gives a buffered 1.0 V reference to successive-approximation converters, and a buffered 0.9 V reference to 1.2 V converters on the same chip. A current-mode bandgap core on a 24:1 pnp_05v5 pair sets a PTAT current, and mirror legs copy it into an output branch beside a CTAT branch through a third pnp. Four binary legs add PTAT current to that branch or steer it away, so the trim moves the zero-drift point without a trimmed resistor. The branch voltage vbg passes a 1 MOhm, 20 pF filter, and a two-stage Miller-compensated buffer drives it onto VREF with 20 pF and up to 20 uA of load current drawn from the pin. The buffer's PMOS common-source output sources current and sinks none. The branch's resistor to VSSA is a chain of 60 equal units tapped at 54, so the tap vbg09 is nine tenths of vbg whatever the resistors' spread and temperature coefficient, and carries its trimmed drift. A second filter and a second buffer of the same cells drive it onto VREF09, with the same load drawn from VREF09. A small sequencer in the VCCD domain closes each filter's bypass while the core starts, opens it after a counted time and then raises READY and READY09.
 
 ```
              +--------------+   vbg    +-----------+   vflt   +-------------+   VREF
@@ -46,24 +46,24 @@ The pins are listed below.
 | VCCD, VSSD | supply | 1.62 to 1.98 V | sequencer supply and ground |
 | EN | input | VCCD | high enables, low powers down with VREF and VREF09 held low |
 | EN09 | input | VCCD | high enables VREF09 while EN is high |
-| CLK | input | VCCD | 10 MHz sequencer clock, running while EN is high |
+| CLK | input | VCCD | 10 MHz sequencer clock, running while EN is high and stopped while EN is low |
 | TRIM[3:0] | input | VCCD | trim code, binary, 1000 is the centre code; serves both outputs |
 | VREF | output | VDDA | 1.0 V reference |
 | VREF09 | output | VDDA | 0.9 V reference, held low while EN09 or EN is low |
 | READY | output | VCCD | high only while VREF is within 0.1 % of its final value |
 | READY09 | output | VCCD | high only while VREF09 is within 0.1 % of its final value, never while READY is low |
 
-EN must be low while VCCD powers up. TRIM must be a steady code, changed only as a whole; a change restarts the sequence of both outputs.
+EN must be low while VCCD powers up. CLK must be stopped while EN is low, and the power-down current holds only with CLK stopped (section 7). TRIM must be a steady code, changed only as a whole; a change restarts the sequence of both outputs.
 
 The macro has three modes, set by EN and EN09.
 
 | EN | EN09 | Mode |
 |---|---|---|
-| low | any | power-down: both outputs held low, both bypasses closed |
+| low | any | power-down, with CLK stopped: both outputs held low, both bypasses closed |
 | high | low | VREF alone: the second buffer is off and draws no current, its filter stays charged on the tap |
 | high | high | both outputs |
 
-In the CI run of commit 531c20f at tt the analog supply drew 127.86 uA with VREF alone and 148.51 uA with both outputs, and the routed sequencer 6.17 uA from VCCD at 1.8 V, clocked at 10 MHz. With both outputs and both supplies at 1.98 V the macro draws 156.10 uA in all, over the specification's 140 uA (section 10). In power-down the analog supply drew 157.3 nA at ff_hot and 85 C.
+In the CI run of commit 531c20f at tt the analog supply drew 127.86 uA with VREF alone and 148.51 uA with both outputs, and the routed sequencer 6.17 uA from VCCD at 1.8 V, clocked at 10 MHz. With both outputs and both supplies at 1.98 V the macro draws 156.10 uA in all, over the specification's 140 uA (section 10). In power-down, with CLK stopped, the analog supply (VDDA) drew 157.3 nA at ff_hot and 85 C.
 
 ## 3. Conditions
 
@@ -74,9 +74,12 @@ Every characteristic of section 4 holds under the conditions below, which are th
 | VDDA | 1.62 to 1.98 V |
 | VCCD | 1.62 to 1.98 V, independent of VDDA |
 | Junction temperature | -40 to 85 C |
-| Load on VREF | 20 pF, 0 to 20 uA sunk from VREF |
-| CLK | 10 MHz |
+| Load on VREF | 20 pF, 0 to 20 uA drawn from VREF |
+| Load on VREF09 | 20 pF, 0 to 20 uA drawn from VREF09 |
+| CLK | 10 MHz while EN is high, stopped while EN is low |
 | Logic inputs | driven through 1 kOhm with 1 ns edges in the testbenches |
+
+Neither output sinks current. A load that pushes current into VREF or VREF09 is outside these conditions.
 
 The corners of the sign-off run are tt (typical devices, 1.8 V, 27 C), ss_cold (slow devices, high resistors and capacitors, 1.62 V, -40 C, VCCD 1.62 V) and ff_hot (fast devices, low resistors and capacitors, 1.98 V, 85 C, VCCD 1.62 V). Rows that name temperatures are judged at -40 and 85 C at each corner, and the mismatch rows in 30 fixed-seed samples at tt, those of the supply detector at every corner.
 
@@ -215,7 +218,7 @@ Characterisation and the sign-off benches search all 16 codes over full curves f
 
 ## 7. Power-down and wake-up
 
-With EN low the sequencer is held in reset without a clock, the bypass is closed, TRIM is forced to 1111 on the analog side, the core and its biases are off and VREF is pulled low.
+With EN low the sequencer is held in reset, the bypass is closed, TRIM is forced to 1111 on the analog side, the core and its biases are off and VREF is pulled low. CLK must be stopped while EN is low. Reset holds the sequencer's state, but a running clock still switches its clock tree and the flip-flops' clock nodes, which draw current from VCCD, so the power-down current holds only with CLK stopped.
 
 When EN rises the core starts and core_ok rises once vbg is up, the core's trim-free copy carries its current and VDDA is above the supply detector's trip (at most 1.61 V rising). EN and core_ok reach the counter through two-flop synchronisers. The bypass opens at the clock edge 2 + N1 after both are high, and READY rises N2 edges later, with N1 = 120 and N2 = 20 (12 us and 2 us at 10 MHz). N1 covers the core's settling with both filter capacitors on it. READY falls in the same instant as any of the following, and both outputs' sequences restart with their bypasses closed:
 
@@ -248,7 +251,7 @@ The EN09 testbench wakes VREF09 by EN09 once READY is high, then drops EN09, rai
 | VREF09 peak above its final value after every EN09 rise (mV) | 0.77 | 0.82 | 0.88 |
 | largest move of VREF over the EN09 edges and the dip (mV) | 0.114 | 0.069 | 0.160 |
 
-In power-down the analog supply draws 157.3 nA at ff_hot and 85 C, with VREF and VREF09 held at 0.1 uV and TRIM at 1111. The time VREF takes to fall after EN falls is not characterised.
+In power-down, with CLK stopped, the analog supply (VDDA) draws 157.3 nA at ff_hot and 85 C, with VREF and VREF09 held at 0.1 uV and TRIM at 1111. The power-down testbench runs the analog part with the sequencer's outputs held as in reset, and the sequencer's VCCD current in power-down is not characterised. The time VREF takes to fall after EN falls is not characterised.
 
 ## 8. Model
 
