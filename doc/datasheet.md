@@ -53,7 +53,7 @@ The pins are listed below.
 | READY | output | VCCD | high only while VREF is within 0.1 % of its final value |
 | READY09 | output | VCCD | high only while VREF09 is within 0.1 % of its final value, never while READY is low |
 
-EN must be low while VCCD powers up. CLK must be stopped while EN is low, and the power-down current holds only with CLK stopped (section 7). TRIM must be a steady code, changed only as a whole; a change restarts the sequence of both outputs.
+EN must be low while VCCD powers up. TRIM must be a steady code, changed only as a whole; a change restarts the sequence of both outputs.
 
 The macro has three modes, set by EN and EN09.
 
